@@ -1,0 +1,59 @@
+"""Power-up of the whole macro with PRBS7 on DIN from the start of a slow supply ramp, through the power-on hold to lock."""
+
+import sys
+
+import measure
+import rig
+import spice
+import startup
+from measure import UI, MeasureError
+
+RAMP = 2e-6
+STOP = 9.6e-6
+VECTORS = ["v(vdd)", "v(din)", "v(xdut.ck)", "v(rclk)", "v(rdata)", "v(xdut.hold)", "v(xdut.vctl)"]
+
+
+def main():
+    corner = spice.Corner()
+    cpu = []
+    sent = measure.prbs7(int(STOP / UI))
+    driver = f"vdin dsrc 0 pwl({rig.data_pwl(sent, 0.0, corner.vdd, first=0, ramp=RAMP)})\nrdin dsrc din 500\n"
+    body = (rig.OPTIONS + "\n" + f"vsup vsrc 0 pwl(0 0 {RAMP} {corner.vdd})\nrsup vsrc vdd 1\n"
+            + rig.bandgap(corner.vbg, corner.rbg) + rig.pins(16, corner.vdd, 0, ramp=RAMP) + driver
+            + rig.MACRO + rig.kick("xdut.ringp", corner.seed)
+            + ".control\nsave " + " ".join(VECTORS) + "\n"
+            + f"tran 0.5n {STOP} 0 100p\n"
+            + "wrdata powerup.txt " + " ".join(VECTORS) + "\n.endc\n")
+    spice.run(corner, "powerup", body, cpu=cpu)
+    table = spice.waves(corner, "powerup", VECTORS)
+    time = table["time"]
+    half = corner.vdd / 2
+    valid = measure.crossings(time, table["v(vdd)"], 0.9 * corner.vdd, "rise")
+    released = measure.crossings(time, table["v(xdut.hold)"], half, "fall", 0.1 * corner.vdd)
+    if not valid or not released:
+        raise MeasureError("the supply never became valid or hold never released")
+    release = released[-1]
+
+    transitions = [t for t in measure.crossings(time, table["v(din)"], half, "both", 0.1 * corner.vdd) if t > release]
+    clocks = measure.crossings(time, table["v(xdut.ck)"], half, "rise", 0.1 * corner.vdd)
+    rclk = [t for t in measure.crossings(time, table["v(rclk)"], half, "rise", 0.1 * corner.vdd) if t > release]
+    phases = measure.sampling_phases(transitions, clocks)
+    samples = measure.retimed_bits(rclk, time, table["v(rdata)"], half)
+    _, flags = measure.bit_errors(rclk, samples, sent, 0.0)
+    locked = measure.lock_time(phases, flags, release)
+
+    print(f"hold_after_valid_us = {(release - valid[0]) * 1e6:.3f}")
+    print(f"ring_full_swing_us = {startup.full_swing_start(time, table['v(xdut.ck)'], corner.vdd) * 1e6:.3f}")
+    if locked is None:
+        print("powerup: the loop did not stay locked for a PRBS7 period before the end of the run")
+    else:
+        print(f"lock_after_release_us = {locked * 1e6:.3f}")
+    print(f"errors_last_period = {sum(flag for _, flag in flags[-127:])}")
+    print(f"cpu_s_per_us = {sum(cpu) / (STOP * 1e6):.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"powerup: {error}")

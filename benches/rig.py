@@ -1,0 +1,147 @@
+"""Sources, loads and the trim search around the sevlock netlists."""
+
+import math
+import random
+
+import measure
+import spice
+from measure import BIT_RATE, UI, MeasureError
+
+TARGET = BIT_RATE * 1.0034
+TRIM_VDD = 1.2
+TRIM_TEMP = 27
+CODES = 32
+
+# noise that starts the ring: 7.6 pA/rtHz at a ring node (.noise at tt), as a seeded gaussian
+# PWL of 50 ps steps over the first 15 ns, because trrandom's breakpoints would hold the
+# timestep at 50 ps for the whole run
+KICK_DENSITY = 7.6e-12
+KICK_STEP = 50e-12
+KICK_SPAN = 15e-9
+
+OPTIONS = ".options method=gear maxord=2 klu"
+
+
+def level(bit, vdd):
+    return vdd if bit else 0.0
+
+
+def supply(vdd, ripple=None):
+    """Supply through 1 ohm of package and grid resistance, with an optional square ripple (vpp, hz)."""
+    if ripple is None:
+        source = f"vsup vsrc 0 dc {vdd}"
+    else:
+        vpp, hz = ripple
+        period = 1 / hz
+        edge = 1e-9
+        source = (f"vsup vsrc 0 pulse({vdd - vpp / 2} {vdd + vpp / 2} 0 {edge} {edge} "
+                  f"{period / 2 - edge} {period})")
+    return f"{source}\nrsup vsrc vdd 1\n"
+
+
+def bandgap(vbg, rbg):
+    return f"vbgsrc vbgsrc 0 dc {vbg}\nrbg vbgsrc vbg {rbg}\n"
+
+
+def held(value, ramp):
+    return f"pwl(0 0 {ramp} {value})" if ramp else f"dc {value}"
+
+
+def pins(code, vdd, los_force, ramp=None):
+    """Trim code and LOS_FORCE from CMOS drivers of about 1 kohm, rising with the supply when it ramps."""
+    lines = []
+    for bit in range(5):
+        lines.append(f"vtrim{bit} trimsrc{bit} 0 {held(level(code >> bit & 1, vdd), ramp)}")
+        lines.append(f"rtrim{bit} trimsrc{bit} trim{bit} 1k")
+    lines.append(f"vforce forcesrc 0 {held(level(los_force, vdd), ramp)}")
+    lines.append("rforce forcesrc los_force 1k")
+    return "\n".join(lines) + "\n"
+
+
+def data_pwl(bits, start, vdd, first=0, edge=80e-12, ramp=None):
+    """NRZ data from start, one bit a UI, with linear edges; the line rests at first before start.
+    With ramp, the driver's high level rises with the supply over the ramp."""
+    def high(t):
+        return vdd * min(1.0, t / ramp) if ramp else vdd
+
+    points = [(0.0, high(0.0) * first)]
+    previous = first
+    for index, bit in enumerate(bits):
+        if bit != previous:
+            t = start + index * UI
+            points.append((t, high(t) * previous))
+            points.append((t + edge, high(t + edge) * bit))
+            previous = bit
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+
+
+def data(bits, start, vdd, first=0):
+    if bits:
+        source = f"vdin dsrc 0 pwl({data_pwl(bits, start, vdd, first)})"
+    else:
+        source = f"vdin dsrc 0 dc {level(first, vdd)}"
+    return f"{source}\nrdin dsrc din 500\n"
+
+
+def kick(node, seed):
+    """Seeded noise current into one ring node, in place of the device noise that starts the ring on silicon."""
+    draw = random.Random(seed)
+    sigma = KICK_DENSITY * math.sqrt(1 / (2 * KICK_STEP))
+    steps = int(KICK_SPAN / KICK_STEP)
+    points = [(index * KICK_STEP, draw.gauss(0.0, sigma)) for index in range(steps)]
+    points.append((KICK_SPAN + KICK_STEP, 0.0))
+    text = " ".join(f"{t:.4e} {i:.4e}" for t, i in points)
+    return f"ikick 0 {node} pwl({text})\n"
+
+
+MACRO = ("xdut vdd 0 vbg din los_force trim4 trim3 trim2 trim1 trim0 rclk rdata los sevlock\n"
+         "crclk rclk 0 50f\ncrdata rdata 0 50f\nclos los 0 20f\n"
+         ".include cells/sevlock.sp\n")
+
+VCO_SUBSET = ("xdut vdd 0 vbg trim4 trim3 trim2 trim1 trim0 hold ck ckb vco_subset\n"
+              ".include cells/vco_subset.sp\n")
+
+
+def hold_on(vdd):
+    return f"vhold holdsrc 0 dc {vdd}\nrhold holdsrc hold 1k\n"
+
+
+TAIL_MARGIN = "@n.xdut.xvco.xs1.xtail.nsg13_lv_pmos[vsat]"
+
+
+def subset_frequency(corner, code, vdd, temp, name, cpu, settle=40e-9, stop=110e-9, probes=()):
+    """Frequency of ck on the VCO subset in hold at one trim code, and the settled minimum of each probe."""
+    vectors = ["v(ck)"] + list(probes)
+    body = (OPTIONS + "\n" + supply(vdd) + bandgap(corner.vbg, corner.rbg) + pins(code, vdd, 1)
+            + hold_on(vdd) + VCO_SUBSET + kick("xdut.ringp", corner.seed)
+            + ".control\nsave " + " ".join(vectors) + "\n"
+            + f"tran 0.5n {stop} 0 100p\n"
+            + f"wrdata {name}.txt " + " ".join(vectors) + "\n.endc\n")
+    spice.run(corner, name, body, temp=temp, cpu=cpu)
+    table = spice.waves(corner, name, vectors)
+    rises = measure.crossings(table["time"], table["v(ck)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    settled = [t for t in rises if t > settle]
+    if len(settled) < 8:
+        raise MeasureError(f"{name}: ck gave {len(rises)} edges, the ring did not run")
+    lows = [min(v for t, v in zip(table["time"], table[probe]) if t > settle) for probe in probes]
+    return (measure.frequency(settled), *lows) if probes else measure.frequency(settled)
+
+
+def trim_search(corner, cpu, log=print):
+    """The trim logic's six decisions on measured periods at 27 C and 1.2 V: SAR from the MSB, then the nearer neighbour."""
+    measured = {}
+
+    def frequency(code):
+        if code not in measured:
+            measured[code] = subset_frequency(corner, code, TRIM_VDD, TRIM_TEMP, f"trim_{code:02d}", cpu)
+            log(f"trim code {code}: {measured[code] / 1e6:.3f} MHz")
+        return measured[code]
+
+    code = 0
+    for bit in reversed(range(5)):
+        trial = code | 1 << bit
+        if frequency(trial) <= TARGET:
+            code = trial
+    if code + 1 < CODES and abs(frequency(code + 1) - TARGET) < abs(frequency(code) - TARGET):
+        code += 1
+    return code, measured

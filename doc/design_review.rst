@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design work by hand calculation and small loop models, with no circuit simulated. A second review of the plan and the specification added the cases marked S. Each row gives the failing case, its severity, the fix, and the bench or recorded run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Each Hogge transition leaves a 16 mV triangle on C2 and a phase step of 0.027 UI, which drifts through PRBS7's 7-bit runs to 0.09 to 0.11 UI peak-to-peak before any supply ripple.
+     - serious
+     - Triwave detector, a third flip-flop and pump weights 1:2:1, so each bump integrates to zero.
+     - lock bench, phase_pp_ui without ripple; jitter row.
+   * - R2
+     - Lock time depends on the phase of the first returning transition, so two unrelated start phases make the model and the transistors disagree by chance.
+     - serious
+     - A short holdover run fixes the ring phase, and the first transition is placed 0.45 UI from a sampling edge on the side that adds to the frequency error.
+     - lock bench, start_phase_ui and aimed_start_phase_ui at every corner.
+   * - R3
+     - Six SAR windows with 3 us of filter settling each make one lock run about 70 minutes.
+     - serious
+     - Each SAR decision is a short transient from the operating point with hold forced, on the VCO subset.
+     - trim_cpu_s and the CPU figures of every bench (README, run times).
+   * - R4
+     - The rppd second-order coefficient, transistor capacitance on the ring nodes and a trim range ending 3.3% from the slow corner leave the holdover budget short.
+     - serious
+     - Trim 0.34% above 155.52 MHz, MIM at least 60% of each ring node, ring temperature drift measured, tap range with 5% to spare.
+     - holdover rows at 0 and 85 C; recorded ring frequency at fixed vctl at 0, 27 and 85 C.
+   * - R5
+     - At power-up with data present, vctl, the V-to-I current and the pump current all start at zero and LOS never asserts, so the loop never starts.
+     - serious
+     - Power-on timer holds hold high for at least 6 us whatever DIN does.
+     - startup bench with PRBS7 on DIN; recorded power-up run at typical.
+   * - R6
+     - Small pump devices give sigma(dI/I) near 6% and an uncascoded UP source adds 0.04 UI, against a 0.1 UI offset limit that the triwave makes twice as sensitive.
+     - serious
+     - Matched devices for 1.3%, cascoded UP sources, DN reference drain held at vctl by a replica, equal dump charges.
+     - phase_offset row over five mismatch samples; offset printed at every corner.
+   * - R7
+     - Charging C1 through the selector drags the shared string, so Vsw, Vth and the bias sag by a third for about 1 us.
+     - serious
+     - A separate reference string on VBG for Vsw, Vth and the bias tap.
+     - vco_startup row at every corner.
+   * - R8
+     - At ss, 1.08 V and 0 C a cascoded tail has 0.24 V at the crossing where it needs 0.25 V, so the tail current follows VDD.
+     - serious
+     - Headroom budgeted at the crossing, n-well tied to the common source, Vsw between 0.30 and 0.40 V, one long regulated tail if a cascode does not fit.
+     - pushing rows at 1.08 V; tail margin printed by the holdover bench.
+   * - m1
+     - Phase margin of the loop was about 45 degrees with the detector latency.
+     - minor
+     - C1/C2 = 15, V-to-I bandwidth at least ten times the crossover.
+     - stability row for the op-amps; loop margin in the model (not built).
+   * - m2
+     - A 50 mV pushing step leaves the supply range at 1.32 V.
+     - minor
+     - Step up from 1.08 V and down from 1.32 V.
+     - holdover bench.
+   * - m3
+     - With DIN static the operating point starts with LOS asserted.
+     - minor
+     - False assertions are counted only after the first transitions release LOS.
+     - los bench.
+   * - m4
+     - A fast part's MSB window can overflow a 12-bit count.
+     - minor
+     - 13-bit TARGET and a saturating counter.
+     - trim logic (not built).
+   * - m5
+     - UP and DN dump charges differ in a switched-source pump.
+     - minor
+     - Folded into R6.
+     - phase_offset row.
+   * - m6
+     - Pull-in was estimated for an error that lies inside the lock-in range.
+     - minor
+     - Lock budget rests on phase settling.
+     - lock_time row.
+   * - m7
+     - Chatter on a dark fibre and long runs in live traffic can hold LOS low or force the tap mid-run.
+     - minor
+     - Outside the present rows, to be checked with the limiting amplifier.
+     - none yet.
