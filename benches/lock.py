@@ -14,7 +14,7 @@ LOCK_BITS = 280
 JITTER_BITS = 250
 WINDOW = 1e-6
 RIPPLE = (0.030, 10e6)
-VECTORS = ["v(din)", "v(xdut.ck)", "v(rclk)", "v(rdata)", "v(xdut.vctl)", "v(vdd)", "i(vsup)"]
+VECTORS = ["v(din)", "v(xdut.ck)", "v(xdut.ckb)", "v(rclk)", "v(rdata)", "v(xdut.vctl)", "v(vdd)", "i(vsup)"]
 
 
 def macro_deck(corner, code, bits, start, rest, stop, ripple, vectors, name):
@@ -62,15 +62,23 @@ def main():
     spice.run(corner, "lock", macro_deck(corner, code, sent, start, rest, stop, ripple, VECTORS, "lock"), cpu=cpu)
     macro_rate = cpu[before] / (stop * 1e6)
     table = spice.waves(corner, "lock", VECTORS)
-    time = table["time"]
-    half = corner.vdd / 2
+    report(table, corner.vdd, sent, start, phase, code, held, args.ripple)
+    print(f"trim_cpu_s = {trim_cpu:.1f}")
+    print(f"macro_cpu_s_per_us = {macro_rate:.1f}")
 
-    transitions = [t for t in measure.crossings(time, table["v(din)"], half, "both", 0.1 * corner.vdd) if t >= start - UI]
+
+def report(table, vdd, sent, start, phase, code, held, ripple):
+    """Figures of one lock run from its waveforms."""
+    time = table["time"]
+    stop = time[-1]
+    half = vdd / 2
+
+    transitions = [t for t in measure.crossings(time, table["v(din)"], half, "both", 0.1 * vdd) if t >= start - UI]
     if not transitions or transitions[0] > start + UI:
         raise MeasureError("no data transition at the start")
-    clocks = measure.crossings(time, table["v(xdut.ck)"], half, "rise", 0.1 * corner.vdd)
+    clocks = measure.crossings(time, table["v(xdut.ck)"], half, "rise", 0.1 * vdd)
     phases = measure.sampling_phases(transitions, clocks)
-    rclk = [t for t in measure.crossings(time, table["v(rclk)"], half, "rise", 0.1 * corner.vdd) if t > start]
+    rclk = [t for t in measure.crossings(time, table["v(rclk)"], half, "rise", 0.1 * vdd) if t > start]
     samples = measure.retimed_bits(rclk, time, table["v(rdata)"], half)
     latency, flags = measure.bit_errors(rclk, samples, sent, start)
 
@@ -82,7 +90,10 @@ def main():
     print(f"retiming_latency_bits = {latency}")
 
     late = [p for t, p in phases if t > stop - WINDOW]
-    if args.ripple:
+    inverted = measure.crossings(time, table["v(xdut.ckb)"], half, "rise", 0.1 * vdd)
+    skew = measure.clock_skew([t for t in clocks if t > stop - WINDOW], inverted)
+    print(f"clock_skew_ps = {skew * 1e12:.1f}")
+    if ripple:
         edges = [t for t in rclk if t > stop - WINDOW]
         print(f"jitter_pp_ui = {measure.jitter_pp(edges):.4f}")
         print(f"phase_pp_ui = {max(late) - min(late):.4f}")
@@ -98,8 +109,6 @@ def main():
         drawn = [-v * i for v, i in zip(table["v(vdd)"], table["i(vsup)"])]
         print(f"power_mw = {measure.average(time, drawn, stop - WINDOW, stop) * 1e3:.4f}")
     print(f"vctl_final_v = {table['v(xdut.vctl)'][-1]:.4f}")
-    print(f"trim_cpu_s = {trim_cpu:.1f}")
-    print(f"macro_cpu_s_per_us = {macro_rate:.1f}")
 
 
 if __name__ == "__main__":

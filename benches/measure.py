@@ -155,6 +155,19 @@ def lock_time(phases, errors, start, window=0.15, settled=127):
     return last_bad - start
 
 
+def clock_skew(rises, inverted_rises):
+    """Mean delay from each rise of a clock to the next rise of its inverse, less half the local period."""
+    offsets = []
+    index = 0
+    for rise, following in zip(rises, rises[1:]):
+        while index < len(inverted_rises) and inverted_rises[index] <= rise:
+            index += 1
+        if index == len(inverted_rises) or inverted_rises[index] >= following:
+            raise MeasureError("the inverse clock has no rise in a period")
+        offsets.append(inverted_rises[index] - rise - 0.5 * (following - rise))
+    return mean(offsets)
+
+
 def jitter_pp(rises, ui=UI):
     """Peak-to-peak deviation of clock edges from an ideal clock at the bit rate, in UI."""
     if len(rises) < 3:

@@ -44,7 +44,7 @@ xn3 VDD out nm VSS sg13_lv_nmos w=0.5u l=0.13u
 .subckt los VDD VSS din los_force vth ib hold los vpor
 
 * bias
-xpib ib ib VDD VDD sg13_lv_pmos w=8u l=4u
+xpib ib ib VDD VDD sg13_lv_pmos w=8u l=4u ; pin 0.54 to 0.62 V below VDD
 xpchg clos ib VDD VDD sg13_lv_pmos w=4u l=4u ; half of ib, with vth sets 20 bits
 xpcmp ctail ib VDD VDD sg13_lv_pmos w=4u l=4u
 xpdet dtail ib VDD VDD sg13_lv_pmos w=4u l=4u
@@ -54,7 +54,7 @@ xpt2 por ib pt VDD sg13_lv_pmos w=0.5u l=4u ; stacked pair for about ib/32
 * transition pulse
 xb1 din dinb VDD VSS los_inv
 xb2 dinb data VDD VSS los_inv
-xd1 data d1 VDD VSS los_inv wp=0.3u wn=0.15u l=0.9u
+xd1 data d1 VDD VSS los_inv wp=0.3u wn=0.15u l=0.9u ; four stages for 1.5 ns
 xd2 d1 d2 VDD VSS los_inv wp=0.3u wn=0.15u l=0.9u
 xd3 d2 d3 VDD VSS los_inv wp=0.3u wn=0.15u l=0.9u
 xd4 d3 delayed VDD VSS los_inv wp=0.3u wn=0.15u l=0.9u
@@ -64,8 +64,8 @@ xe1 edge edgeb VDD VSS los_inv
 xe2 edgeb pulse VDD VSS los_inv wp=1.5u wn=0.75u
 
 * integrator
-xcl clos VSS cap_cmim w=25.8u l=25.8u
-xnd clos pulse VSS VSS sg13_lv_nmos w=4u l=0.13u
+xcl clos VSS cap_cmim w=25.8u l=25.8u ; 1 pF
+xnd clos pulse VSS VSS sg13_lv_nmos w=4u l=0.13u ; empties a full clos within the pulse
 
 * comparator, hysteresis by widening the vth side while los is high
 xca cd clos ctail VDD sg13_lv_pmos w=4u l=1u
@@ -79,12 +79,12 @@ xpc losb ib VDD VDD sg13_lv_pmos w=4u l=4u ; drawn only while los is high
 xo1 losb los VDD VSS los_inv wp=2u wn=1u
 
 * supply detector
-xrd1 VDD vdiv VSS rppd w=0.5u l=604.7u
+xrd1 VDD vdiv VSS rppd w=0.5u l=604.7u ; 400 kOhm total, valid above about 0.97 V
 xrd2 vdiv VSS VSS rppd w=0.5u l=182.5u
 xcd vdiv VSS cap_cmim w=25.8u l=25.8u
 xda dd vdiv dtail VDD sg13_lv_pmos w=4u l=1u
 xdb dco vpor dtail VDD sg13_lv_pmos w=4u l=1u
-xdh dh vpor dtail VDD sg13_lv_pmos w=0.6u l=1u
+xdh dh vpor dtail VDD sg13_lv_pmos w=0.3u l=1u ; 8% wider, about 25 mV of VDD
 xds dco validb dh VDD sg13_lv_pmos w=0.5u l=0.13u
 xdna dd dd VSS VSS sg13_lv_nmos w=1u l=1u
 xdnb dco dd VSS VSS sg13_lv_nmos w=1u l=1u
@@ -96,10 +96,9 @@ xv1 dlow supply VDD VSS los_inv
 xpbk bias ib VDD VDD sg13_lv_pmos w=4u l=4u
 xnbk bias VDD VSS VSS sg13_lv_nmos w=0.15u l=20u ; about 1 uA, 40% of the mirror
 xva supply bias validb VDD VSS los_nand2
-xvb validb valid VDD VSS los_inv
 
 * power-on timer
-xcp por VSS cap_cmim w=39.5u l=39.5u
+xcp por VSS cap_cmim w=39.5u l=39.5u ; 2.3 pF, about 9 us at typical
 xnr por validb VSS VSS sg13_lv_nmos w=1u l=0.5u
 xst por starting VDD VSS los_schmitt
 

@@ -5,11 +5,11 @@ xmn out in VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * the pmos never conducts at tap levels (vsg below threshold), the nmos carries the tap
 .subckt ref_tgate a b en enb VDD VSS
-xmn a en b VSS sg13_lv_nmos w=4u l=0.13u
+xmn a en b VSS sg13_lv_nmos w=4u l=0.13u ; six in series stay near 1 kOhm each at ss
 xmp a enb b VDD sg13_lv_pmos w=0.5u l=0.13u
 .ends ref_tgate
 
-* width given the 260 ohm/sq body and 35 ohm um at each end
+* rppd length for a resistance r at width w (260 ohm/sq, 35 ohm um at each end)
 .func ref_rppd_length(r, w) {(r - 70e-6/w)*(w + 12n)/260}
 
 .subckt ref_trim VDD VSS vbg trim4 trim3 trim2 trim1 trim0 hold vctl
@@ -140,7 +140,7 @@ xg5_0 m4_0 tap trimb4 trim4 VDD VSS ref_tgate
 xg5_1 m4_1 tap trim4 trimb4 VDD VSS ref_tgate
 
 * selector
-xsn tap hold vctl VSS sg13_lv_nmos w=8u l=0.13u
+xsn tap hold vctl VSS sg13_lv_nmos w=8u l=0.13u ; forcing time constant 0.62 us at ss
 xsp tap holdb vctl VDD sg13_lv_pmos w=1u l=0.13u
 
 .ends ref_trim
@@ -157,25 +157,25 @@ xrr3 vsw vth VSS rppd w=1u l={ref_rppd_length((fsw-fth)*rrefs, 1u)}
 xrr2 vth vbias VSS rppd w=1u l={ref_rppd_length((fth-fbias)*rrefs, 1u)}
 xrr1 vbias vpor VSS rppd w=1u l={ref_rppd_length((fbias-fpor)*rrefs, 1u)}
 xrr0 vpor VSS VSS rppd w=1u l={ref_rppd_length(fpor*rrefs, 1u)}
-xcsw vsw VSS cap_cmim w=36.5u l=36.5u
+xcsw vsw VSS cap_cmim w=36.5u l=36.5u ; 2 pF against replica kickback
 xcth vth VSS cap_cmim w=25.8u l=25.8u
 xcbias vbias VSS cap_cmim w=25.8u l=25.8u
 xcpor vpor VSS cap_cmim w=25.8u l=25.8u
 
 * bias op-amp
-xrtail VDD tail VSS rppd w=0.5u l={ref_rppd_length(150k, 0.5u)}
+xrtail VDD tail VSS rppd w=0.5u l={ref_rppd_length(150k, 0.5u)} ; about 3 uA, no start-up state
 xma ampd vbias tail VDD sg13_lv_pmos w=8u l=2u
 xmb ampo x tail VDD sg13_lv_pmos w=8u l=2u
 xmna ampd ampd VSS VSS sg13_lv_nmos w=2u l=4u
 xmnb ampo ampd VSS VSS sg13_lv_nmos w=2u l=4u
-xcc ampo VSS cap_cmim w=25.8u l=25.8u
+xcc ampo VSS cap_cmim w=25.8u l=25.8u ; 1 pF dominant pole
 
 * bias current vbias/rbias
-xm0 pd ampo x VSS sg13_lv_nmos w=20u l=1u
+xm0 pd ampo x VSS sg13_lv_nmos w=20u l=1u ; weak inversion keeps ampo low enough for xmb
 xrb x VSS VSS rppd w=1u l={ref_rppd_length(rbias, 1u)}
 xmp0 pd pd VDD VDD sg13_lv_pmos w=8u l=4u
 xmp1 nd pd VDD VDD sg13_lv_pmos w=8u l=4u
-xmn1 nd nd VSS VSS sg13_lv_nmos w=4u l=8u
+xmn1 nd nd VSS VSS sg13_lv_nmos w=4u l=8u ; strong inversion, long nmos in weak inversion loses 3%/100 mV of drain
 
 * bias outputs
 xmvco ib_vco nd VSS VSS sg13_lv_nmos w=4u l=8u

@@ -146,3 +146,24 @@ def test_phase_margin_needs_a_crossing():
     import stability
     with pytest.raises(MeasureError):
         stability.phase_margin(*two_pole(0.5, 1e4, 1e8))
+
+
+# trim taps
+
+def test_taps_steps_and_order():
+    import taps
+    assert taps.steps_pct([0.25, 0.255, 0.26]) == pytest.approx([2.0, 100 * (0.26 / 0.255 - 1)])
+    swapped = taps.steps_pct([0.25, 0.26, 0.255])
+    assert min(swapped) < 0 < max(swapped)
+
+
+def test_read_taps_needs_every_code():
+    import taps
+    text = "\n".join(f"tap {code} {0.25 + code * 0.004}" for code in range(32))
+    assert taps.read_taps(text)[31] == pytest.approx(0.25 + 31 * 0.004)
+    with pytest.raises(MeasureError):
+        taps.read_taps("\n".join(text.splitlines()[:31]))
+    with pytest.raises(MeasureError):
+        taps.read_taps(text + "\ntap 3 0.2")
+    with pytest.raises(MeasureError):
+        taps.read_taps(text.replace("tap 5 ", "tap 5 x"))

@@ -222,3 +222,17 @@ def test_worst_in_both_orders():
     assert measure.worst([3.0, 1.0], key=lambda x: x) == 3.0
     with pytest.raises(MeasureError):
         measure.worst([])
+
+
+def test_clock_skew_sign_and_size():
+    rises = [index * UI for index in range(20)]
+    late = [t + 0.5 * UI + 20e-12 for t in rises]
+    early = [t + 0.5 * UI - 30e-12 for t in rises]
+    assert measure.clock_skew(rises, late) == pytest.approx(20e-12, abs=1e-15)
+    assert measure.clock_skew(rises, early) == pytest.approx(-30e-12, abs=1e-15)
+
+
+def test_clock_skew_missing_inverse_fails():
+    rises = [index * UI for index in range(20)]
+    with pytest.raises(MeasureError):
+        measure.clock_skew(rises, [0.5 * UI])

@@ -60,7 +60,7 @@ xcdin din 0 cap_cmim w=2.6u l=2.6u
 xchold hold 0 cap_cmim w=5.2u l=5.2u
 xclos los 0 cap_cmim w=2.6u l=2.6u
 
-.save v(VDD) v(hold) v(los) v(xlos.valid) v(xlos.por) i(vmib)
+.save v(VDD) v(hold) v(los) v(xlos.validb) v(xlos.por) i(vmib)
 
 .control
 tran 2n 16u
@@ -70,7 +70,7 @@ let half = v(VDD)/2
 let hh = v(hold) gt half
 let holdup = (hh[1,n-1] - hh[0,n-2]) gt 0.5
 let holddown = (hh[0,n-2] - hh[1,n-1]) gt 0.5
-let vl = v(xlos.valid) gt half
+let vl = v(xlos.validb) lt half
 let validup = (vl[1,n-1] - vl[0,n-2]) gt 0.5
 let validdown = (vl[0,n-2] - vl[1,n-1]) gt 0.5
 let tinvalid = vecmax(t*validdown)

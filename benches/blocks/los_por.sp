@@ -61,7 +61,7 @@ xcdin din 0 cap_cmim w=2.6u l=2.6u
 xchold hold 0 cap_cmim w=5.2u l=5.2u
 xclos los 0 cap_cmim w=2.6u l=2.6u
 
-.save v(VDD) v(hold) v(los) v(xlos.valid) v(xlos.por) i(vmib)
+.save v(VDD) v(hold) v(los) v(xlos.validb) v(xlos.por) i(vmib)
 
 .control
 tran 2n 22u
@@ -75,7 +75,7 @@ meas tran ib_end find i(vmib) at=21.9u
 let target = 0.5*ib_end
 meas tran tbias when i(vmib)=$&target rise=1
 meas tran t108 when v(VDD)=1.08 rise=1
-let vl = v(xlos.valid) gt half
+let vl = v(xlos.validb) lt half
 let validup = (vl[1,n-1] - vl[0,n-2]) gt 0.5
 let tvalid = vecmax(t*validup)
 let vvalid = vecmax(v(VDD)[1,n-1]*validup*(t ge tvalid))

@@ -1,4 +1,4 @@
-los ramp: slow supply ramp, 1.2 V/ms from 0.94 V, with prbs7 present
+los ramp: supply crossing the valid level at 1.2 V/ms with prbs7 present
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -9,7 +9,8 @@ los ramp: slow supply ramp, 1.2 V/ms from 0.94 V, with prbs7 present
 .include cells/ref.sp
 .include cells/los.sp
 
-vdd VDD 0 pwl(0 0.94 50u 1.0)
+* 0.90 V to 0.955 V in 5 us, then 1.2 mV/us through the detector threshold
+vdd VDD 0 pwl(0 0.90 5u 0.955 30u 0.985)
 
 vbgsrc bgsrc 0 {vbandgap}
 rbg bgsrc vbg 1k
@@ -60,16 +61,16 @@ xcdin din 0 cap_cmim w=2.6u l=2.6u
 xchold hold 0 cap_cmim w=5.2u l=5.2u
 xclos los 0 cap_cmim w=2.6u l=2.6u
 
-.save v(VDD) v(hold) v(los) v(xlos.valid) v(xlos.por) i(vmib)
+.save v(VDD) v(hold) v(los) v(xlos.validb) v(xlos.por) i(vmib)
 
 .control
-tran 2n 50u
+tran 2n 26u
 let n = length(time)
 let t = time[1,n-1]
 let half = v(VDD)/2
 let hh = v(hold) gt half
 let holddown = (hh[0,n-2] - hh[1,n-1]) gt 0.5
-let vl = v(xlos.valid) gt half
+let vl = v(xlos.validb) lt half
 let validup = (vl[1,n-1] - vl[0,n-2]) gt 0.5
 let tvalid = vecmax(t*validup)
 let vvalid = vecmax(v(VDD)[1,n-1]*validup)

@@ -1,0 +1,27 @@
+# sevlock datasheet
+
+sevlock recovers the clock of 155.52 Mb/s NRZ data and retimes the data. When the data stops, it holds a trimmed free-running clock within 3% of 155.52 MHz and restarts the loop from it when the data returns. Every figure below comes from a schematic simulation in ngspice of the named bench, with the kit's device models at the named corner and estimated wire loads. No figure comes from an extracted layout yet.
+
+## Operation
+
+In normal operation DIN carries data and the loop is locked. The detector's first flip-flop samples DIN on the rising edge of ck at the eye centre. RCLK is ck buffered, and RDATA is the retimed data, which changes on the falling edge of RCLK so that the framer samples it on the rising edge.
+
+LOS is asserted about 20 bit periods after the last data transition. It raises hold, which opens the pump switches and closes the selector, so the loop filter settles at the trim tap and the ring runs at the holdover frequency. The first returning transition releases hold within a few nanoseconds, and the loop pulls in from the holdover frequency by phase alone, because the trimmed error lies well inside its lock-in range.
+
+At power-up the supply detector keeps the power-on timer reset until VDD is valid, and the timer then holds hold high for at least 6 us whatever DIN does, so the selector charges the loop filter to the tap before the loop starts.
+
+## Trim procedure
+
+The trim is done once at test, at 27 C and 1.2 V, with LOS_FORCE high so that the ring runs at the tap that TRIM[4:0] selects. The frequency rises with the code.
+
+1. Drive LOS_FORCE high and wait 6 us for the string and the loop filter to settle.
+2. Set the code's MSB and, after a further 6 us, count RCLK/8 over the tester window. Keep the bit when the count is at or below TARGET, which is set 0.34% above 155.52 MHz so that the temperature drift is centred.
+3. Repeat step 2 for each lower bit.
+4. Count once more with the next code up and keep whichever of the two codes lies nearer TARGET.
+5. Blow the fuses with the code and release LOS_FORCE.
+
+The benches reproduce the same six decisions on RCLK periods measured at 27 C and 1.2 V of their own process corner and mismatch sample.
+
+## Characteristics
+
+CHARACTERISTICS
