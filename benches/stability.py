@@ -11,6 +11,7 @@ from measure import MeasureError
 # loop deck, loop name: (return node, opened input node, injection source)
 LOOPS = {
     "vco_core": {"vi": ("sense", "opn_vi", "vinj_vi"), "clamp": ("replica", "opn_clamp", "vinj_clamp")},
+    "cp": {"replica": ("y", "opn_rep", "vinj_rep")},
 }
 
 
@@ -44,7 +45,10 @@ def main():
         spice.run(corner, block, loop_deck(block, loops))
         for name in loops:
             table = spice.waves(corner, f"{block}_{name}", [f"mag_{name}", f"ph_{name}"], scale="frequency")
-            margin, unity = phase_margin(table["frequency"], table[f"mag_{name}"], table[f"ph_{name}"])
+            try:
+                margin, unity = phase_margin(table["frequency"], table[f"mag_{name}"], table[f"ph_{name}"])
+            except MeasureError as error:
+                raise MeasureError(f"{block} {name} loop: {error}, dc loop gain {table[f'mag_{name}'][0]:.3g}") from None
             print(f"{block}_{name}_margin_deg = {margin:.1f}")
             print(f"{block}_{name}_unity_mhz = {unity / 1e6:.2f}")
             margins.append(margin)

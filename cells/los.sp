@@ -98,7 +98,7 @@ xnbk bias VDD VSS VSS sg13_lv_nmos w=0.15u l=20u ; about 1 uA, 40% of the mirror
 xva supply bias validb VDD VSS los_nand2
 
 * power-on timer
-xcp por VSS cap_cmim w=39.5u l=39.5u ; 2.3 pF, about 9 us at typical
+xcp por VSS cap_cmim w=44.7u l=44.7u ; 3 pF, at least 6 us at 0.96 V in the fast corner
 xnr por validb VSS VSS sg13_lv_nmos w=1u l=0.5u
 xst por starting VDD VSS los_schmitt
 

@@ -148,7 +148,7 @@ xsp tap holdb vctl VDD sg13_lv_pmos w=1u l=0.13u
 .subckt ref_bias VDD VSS vbg vsw vth vpor ib_vco ib_cc1 ib_cc2 ib_los
 
 * reference string fractions of vbg
-.param rrefs=60k fsw=0.6125 fth=0.5145 fbias=0.4375 fpor=0.3940
+.param rrefs=60k fsw=0.7000 fth=0.5145 fbias=0.4375 fpor=0.3940
 .param rbias=50k
 
 * reference string

@@ -1,6 +1,6 @@
 * delay cell
 .subckt vco_stage VDD VSS inp inn outp outn vp vbn vcl side=6.85u
-xtail cs vp VDD VDD sg13_lv_pmos w=40u l=1u ng=10 $ twice the v-to-i device, 50 uA
+xtail cs vp VDD VDD sg13_lv_pmos w=40u l=1u ng=10 $ twice the v-to-i device, 60 uA
 xpair1 outn inp cs cs sg13_lv_pmos w=8u l=0.13u ng=2 $ steers fully within 0.2 V, small gate load on the previous stage
 xpair2 outp inn cs cs sg13_lv_pmos w=8u l=0.13u ng=2
 xsink1 outn vbn VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 $ half the tail, so both edges slew at I/2C
@@ -40,7 +40,7 @@ xs4 VDD VSS p3 n3 ringp ringn vp vbn vcl vco_stage side=5.85u $ smaller mim, the
 * work at about the drain voltage that the op-amp regulates.
 xvi csvi vp VDD VDD sg13_lv_pmos w=20u l=1u ng=5 $ half a stage tail
 xcross sense VSS csvi csvi sg13_lv_pmos w=2u l=0.13u
-xrvi sense VSS VSS rppd w=2u l=92u $ 12 kOhm, 25 uA at vctl = 0.3 V
+xrvi sense VSS VSS rppd w=2u l=77u $ 10 kOhm, 30 uA at vctl = 0.3 V, so that 155.52 MHz sits near mid-trim with vsw at 0.40 V
 xampvi VDD VSS sense vctl vp ib vco_amp
 
 * sink bias

@@ -14,7 +14,7 @@ vdd VDD 0 pwl(0 {vsupply} 1u {vsupply} 1.5u 0.85 2.5u 0.85 3u {vsupply})
 vbgsrc bgsrc 0 {vbandgap}
 rbg bgsrc vbg 1k
 
-* reference taps and bias; the trim string and its mux are replaced by their 30 kOhm load on vbg
+* reference taps and bias, with a 30 kOhm resistor standing for the trim string on vbg
 xref VDD 0 vbg vsw vth vpor ib_vco ib_cc1 ib_cc2 ibias ref_bias
 xrtrim vbg 0 0 rppd w=1u l=116.5u
 vmib ib_los ibias 0
@@ -63,7 +63,7 @@ xclos los 0 cap_cmim w=2.6u l=2.6u
 .save v(VDD) v(hold) v(los) v(xlos.validb) v(xlos.por) i(vmib)
 
 .control
-tran 2n 16u
+tran 2n 18u
 let n = length(time)
 let t = time[1,n-1]
 let half = v(VDD)/2

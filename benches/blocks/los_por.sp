@@ -15,7 +15,7 @@ vdd VDD 0 pwl(0 0 10u {vsupply})
 bbg bgsrc 0 v = min({vbandgap}, 0.75*v(VDD))
 rbg bgsrc vbg 1k
 
-* reference taps and bias; the trim string and its mux are replaced by their 30 kOhm load on vbg
+* reference taps and bias, with a 30 kOhm resistor standing for the trim string on vbg
 xref VDD 0 vbg vsw vth vpor ib_vco ib_cc1 ib_cc2 ibias ref_bias
 xrtrim vbg 0 0 rppd w=1u l=116.5u
 vmib ib_los ibias 0
@@ -64,14 +64,14 @@ xclos los 0 cap_cmim w=2.6u l=2.6u
 .save v(VDD) v(hold) v(los) v(xlos.validb) v(xlos.por) i(vmib)
 
 .control
-tran 2n 22u
+tran 2n 24u
 let n = length(time)
 let t = time[1,n-1]
 let half = v(VDD)/2
 let hh = v(hold) gt half
 let holdup = (hh[1,n-1] - hh[0,n-2]) gt 0.5
 let holddown = (hh[0,n-2] - hh[1,n-1]) gt 0.5
-meas tran ib_end find i(vmib) at=21.9u
+meas tran ib_end find i(vmib) at=23.9u
 let target = 0.5*ib_end
 meas tran tbias when i(vmib)=$&target rise=1
 meas tran t108 when v(VDD)=1.08 rise=1

@@ -15,7 +15,7 @@ vdd VDD 0 pwl(0 0.90 5u 0.955 30u 0.985)
 vbgsrc bgsrc 0 {vbandgap}
 rbg bgsrc vbg 1k
 
-* reference taps and bias; the trim string and its mux are replaced by their 30 kOhm load on vbg
+* reference taps and bias, with a 30 kOhm resistor standing for the trim string on vbg
 xref VDD 0 vbg vsw vth vpor ib_vco ib_cc1 ib_cc2 ibias ref_bias
 xrtrim vbg 0 0 rppd w=1u l=116.5u
 vmib ib_los ibias 0

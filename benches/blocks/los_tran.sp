@@ -13,7 +13,7 @@ vdd VDD 0 {vsupply}
 vbgsrc bgsrc 0 {vbandgap}
 rbg bgsrc vbg 1k
 
-* reference taps and bias; the trim string and its mux are replaced by their 30 kOhm load on vbg
+* reference taps and bias, with a 30 kOhm resistor standing for the trim string on vbg
 xref VDD 0 vbg vsw vth vpor ib_vco ib_cc1 ib_cc2 ib_los ref_bias
 xrtrim vbg 0 0 rppd w=1u l=116.5u
 xpvco ib_vco ib_vco VDD VDD sg13_lv_pmos w=4u l=2u
@@ -93,7 +93,8 @@ vdin dsrc 0 pwl(
 + 3588.0630n {vsupply} 3594.3930n {vsupply} 3594.4930n 0
 + )
 rdin dsrc din 1k
-vforce fsrc 0 0
+* los_force pulse during the last prbs segment
+vforce fsrc 0 pwl(0 0 3400n 0 3400.1n {vsupply} 3450n {vsupply} 3450.1n 0)
 rforce fsrc force 1k
 
 * pin loads: phase detector input, pump, gating and selector on hold, los pad driver
@@ -101,7 +102,7 @@ xcdin din 0 cap_cmim w=2.6u l=2.6u
 xchold hold 0 cap_cmim w=5.2u l=5.2u
 xclos los 0 cap_cmim w=2.6u l=2.6u
 
-.save v(VDD) v(din) v(los) v(hold) v(xlos.clos) i(vddlos) v(vth)
+.save v(VDD) v(din) v(los) v(hold) v(force) v(xlos.clos) i(vddlos) v(vth)
 
 .control
 tran 1n 3600n
@@ -142,14 +143,18 @@ let hold2 = vecmin(t + 1*((holddown*(t gt return2)) lt 0.5))
 let release2 = hold2 - return2
 let false2 = mean(losup*(t gt hold2))*length(t)
 
+* los_force
+meas tran force_on trig v(force) val=$&thr rise=1 targ v(hold) val=$&thr rise=1 td=3300n
+meas tran force_off trig v(force) val=$&thr fall=1 targ v(hold) val=$&thr fall=1 td=3300n
+
 meas tran clos_prbs max v(xlos.clos) from=100n to=1490n
 meas tran idd_los avg i(vddlos) from=100n to=1490n
 meas tran idd_los_stuck avg i(vddlos) from=1800n to=2090n
 meas tran vth_prbs avg v(vth) from=100n to=1490n
 echo "initial release $&release0 false $&false0"
 echo "stuck high last_edge $&last1 assert $&assert1 bits $&bits1 assertions $&count1"
-echo "return high release_ns $&release1 false $&false1"
+echo "return high release $&release1 false $&false1"
 echo "stuck low last_edge $&last2 assert $&assert2 bits $&bits2 assertions $&count2"
-echo "return low release_ns $&release2 false $&false2"
+echo "return low release $&release2 false $&false2"
 .endc
 .end

@@ -1,7 +1,7 @@
 * the body of vco_core, repeated here so that both feedback inputs can be opened
 vdd VDD 0 {vdd}
 vctl vctl 0 0.3
-vsw vsw 0 0.35
+vsw vsw 0 0.40
 iref VDD biasref 5u
 xref biasref biasref 0 0 sg13_lv_nmos w=4u l=2u ng=2
 xsink ib biasref 0 0 sg13_lv_nmos w=4u l=2u ng=2
@@ -13,7 +13,7 @@ xs3 VDD 0 p2 n2 p3 n3 vp vbn vcl vco_stage
 xs4 VDD 0 p3 n3 ringp ringn vp vbn vcl vco_stage side=5.85u
 xvi csvi vp VDD VDD sg13_lv_pmos w=20u l=1u ng=5
 xcross sense 0 csvi csvi sg13_lv_pmos w=2u l=0.13u
-xrvi sense 0 0 rppd w=2u l=92u
+xrvi sense 0 0 rppd w=2u l=77u
 xampvi VDD 0 opn_vi vctl vp ib vco_amp
 xbnt bnt vp VDD VDD sg13_lv_pmos w=10u l=1u ng=2
 xbnc vbn 0 bnt bnt sg13_lv_pmos w=2u l=0.13u
