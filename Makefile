@@ -1,12 +1,14 @@
 CONFIG := signoff/sevlock.toml
 TYPICAL := tt_1p20V_27C
 CORNERS := tt_1p20V_27C ss_1p08V_0C ff_1p32V_85C
-RECORDS := doc/records
+BENCHES := holdover lock jitter los startup stability taps por
+RECORDS := build/records
 
-.PHONY: all lock test unit signoff pending $(addprefix bench-,holdover lock jitter los startup stability) powerup-prbs ring-temperature crossings
+.PHONY: all lock test unit signoff pending records $(addprefix bench-,$(BENCHES)) ring-temperature powerup plots
 
 all: test
 
+# the main job: the whole macro locking from holdover at the typical corner
 lock: bench-lock
 
 test: unit signoff
@@ -18,16 +20,25 @@ signoff:
 	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 pending:
-	@echo "signoff/pending:"; cat signoff/pending
+	@echo "signoff/pending:"
+	@cat signoff/pending
 
 bench-%:
-	signoff sim $(CONFIG) $* --corner $(TYPICAL)
+	signoff sim $(CONFIG) $* --corner $(TYPICAL) --samples 0
 
-# recorded runs, too long for CI
-powerup-prbs:
-	mkdir -p $(RECORDS)
-	signoff sim $(CONFIG) powerup --corner $(TYPICAL) | tee $(RECORDS)/powerup_prbs.txt
+# recorded runs, too long for CI; their figures are kept in doc/records.md
+records: ring-temperature powerup
 
 ring-temperature:
 	mkdir -p $(RECORDS)
-	for corner in $(CORNERS); do signoff sim $(CONFIG) stability --corner $$corner; done
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) ring_temperature --corner $$corner --samples 0 | tee -a $(RECORDS)/ring_temperature.txt; \
+	done
+
+powerup:
+	mkdir -p $(RECORDS)
+	signoff sim $(CONFIG) powerup --corner $(TYPICAL) --samples 0 | tee $(RECORDS)/powerup.txt
+
+plots:
+	python3 scripts/plot_lock.py build/signoff/sevlock.sim.lock/spec/lock/$(TYPICAL) doc/lock_typical.png \
+	  --title "lock from holdover to PRBS7, schematic, $(TYPICAL) (make lock)"

@@ -87,3 +87,28 @@ The plan was reviewed before design work by hand calculation and small loop mode
      - minor
      - Outside the present rows, to be checked with the limiting amplifier.
      - none yet.
+   * - S1
+     - On a supply ramp of 1.2 V in 1 ms with PRBS7 present, a timer that starts with the bias expires while VDD is still near 0.75 V, so the ring is stopped or slow when hold releases, DN drives vctl to zero and nothing forces it again.
+     - serious
+     - The power-on timer is held in reset by a supply detector (VDD divided by rppd against the vpor tap of the reference string, with hysteresis, and a bias check that reads 'not valid' while ib is too small), and restarts after a dip below the valid level.
+     - por_hold row at every corner; the slow-ramp and dip decks of los (benches/blocks).
+   * - S2
+     - Holdover and pushing are signed off on the schematic VCO, so unequal wiring or extra node capacitance in the drawn ring, or an LVS error, would pass.
+     - serious
+     - vco_core is to be drawn with a configuration of kind analog (DRC, LVS, extraction) that reruns holdover, pushing and start-up on the extracted netlist.
+     - not built; vco_layout in signoff/pending.
+   * - S3
+     - No bench exercised the power-on hold, so an inverted timer output passed every row while power-up with data never started the loop.
+     - serious
+     - A power-up bench of los and ref with PRBS7 on DIN from the start of the ramp, and a whole-macro power-up record.
+     - por_hold row at every corner; startup bench with PRBS7 on DIN; powerup record at typical.
+   * - S4
+     - The triwave detector triples any ck-to-ckb skew into sampling phase, and the budget left out the ring's share.
+     - serious
+     - Converter rebuilt for matching (resistor-loaded input pair, feedback-biased gain stage). The ring's own crossing mismatch (66 ps sigma in a 10-seed run) remains the largest share.
+     - phase_offset row over five mismatch samples, with clock_skew_ps printed by the lock bench.
+   * - S5
+     - Only about six of the 32 codes are simulated at each corner, so swapped taps on an unvisited branch would pass.
+     - serious
+     - A bench measures all 32 taps through the mux at every corner, with rows for a rising map and the largest step. The model's per-code parameters wait for the model.
+     - trim_monotonic and trim_step rows; model in signoff/pending.

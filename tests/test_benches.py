@@ -167,3 +167,26 @@ def test_read_taps_needs_every_code():
         taps.read_taps(text + "\ntap 3 0.2")
     with pytest.raises(MeasureError):
         taps.read_taps(text.replace("tap 5 ", "tap 5 x"))
+
+
+# power-on hold
+
+def test_hold_after_valid_counts_from_valid_supply():
+    import por
+    time = [index * 0.1e-6 for index in range(200)]
+    supply = [min(1.2, 1.2 * t / 2e-6) for t in time]
+    hold = [1.2 if t < 9e-6 else 0.0 for t in time]
+    after = por.hold_after_valid(time, supply, hold, 1.2)
+    assert after == pytest.approx(9e-6 - 0.95 * 2e-6, abs=0.11e-6)
+
+
+def test_hold_after_valid_fails_without_release():
+    import por
+    time = [index * 0.1e-6 for index in range(200)]
+    supply = [1.2 for _ in time]
+    supply[0] = 0.0
+    with pytest.raises(MeasureError):
+        por.hold_after_valid(time, supply, [1.2 for _ in time], 1.2)
+    rising_again = [1.2 if t < 5e-6 or t > 15e-6 else 0.0 for t in time]
+    with pytest.raises(MeasureError):
+        por.hold_after_valid(time, supply, rising_again, 1.2)

@@ -1,0 +1,52 @@
+"""Power-on hold of los and ref with PRBS7 on DIN from the start of the supply ramp."""
+
+import sys
+
+import los
+import measure
+import rig
+import spice
+from measure import UI, MeasureError
+
+RAMP = 1e-6
+STOP = 16e-6
+VALID = 0.95
+VECTORS = ["v(vdd)", "v(hold)"]
+
+
+def hold_after_valid(time, supply, hold, vdd, valid=VALID):
+    """From the supply's first rise through valid x vdd to the last release of hold, which must stay released."""
+    powered = measure.crossings(time, supply, valid * vdd, "rise")
+    released = measure.crossings(time, hold, vdd / 2, "fall", 0.1 * vdd)
+    if not powered:
+        raise MeasureError("the supply never became valid")
+    if not released or hold[-1] > vdd / 2:
+        raise MeasureError("hold never released")
+    return released[-1] - powered[0]
+
+
+def main():
+    corner = spice.Corner()
+    sent = measure.prbs7(int(STOP / UI))
+    driver = f"vdin dsrc 0 pwl({rig.data_pwl(sent, 0.0, corner.vdd, first=0, ramp=RAMP)})\nrdin dsrc din 500\n"
+    body = (rig.OPTIONS + "\n" + f"vsup vsrc 0 pwl(0 0 {RAMP} {corner.vdd})\nrsup vsrc vdd 1\n"
+            + rig.bandgap(corner.vbg, corner.rbg) + rig.pins(16, corner.vdd, 0, ramp=RAMP) + driver
+            + "xref vdd 0 vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor ref\n"
+            + "xlf vctl 0 lf\n" + los.LOADS
+            + "xlos vdd 0 din los_force vth ib_los hold los vpor los\nclos los 0 20f\n"
+            + ".control\nsave " + " ".join(VECTORS) + "\n"
+            + f"tran 1n {STOP} 0 200p\n"
+            + "wrdata por.txt " + " ".join(VECTORS) + "\n.endc\n")
+    cpu = []
+    spice.run(corner, "por", body, cpu=cpu)
+    table = spice.waves(corner, "por", VECTORS)
+    after = hold_after_valid(table["time"], table["v(vdd)"], table["v(hold)"], corner.vdd)
+    print(f"hold_us = {after * 1e6:.3f}")
+    print(f"cpu_s_per_us = {sum(cpu) / (STOP * 1e6):.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"por: {error}")
