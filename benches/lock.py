@@ -67,20 +67,28 @@ def main():
     print(f"macro_cpu_s_per_us = {macro_rate:.1f}")
 
 
+def retiming(table, vdd, sent, start, after):
+    """Data transitions and clock edges after a time, sampling phases, and the retimed bits' error flags."""
+    time = table["time"]
+    half = vdd / 2
+    transitions = [t for t in measure.crossings(time, table["v(din)"], half, "both", 0.1 * vdd) if t >= after]
+    clocks = measure.crossings(time, table["v(xdut.ck)"], half, "rise", 0.1 * vdd)
+    phases = measure.sampling_phases(transitions, clocks)
+    rclk = [t for t in measure.crossings(time, table["v(rclk)"], half, "rise", 0.1 * vdd) if t > after]
+    samples = measure.retimed_bits(rclk, time, table["v(rdata)"], half)
+    latency, flags = measure.bit_errors(rclk, samples, sent, start)
+    return transitions, clocks, rclk, phases, latency, flags
+
+
 def report(table, vdd, sent, start, phase, code, held, ripple):
     """Figures of one lock run from its waveforms."""
     time = table["time"]
     stop = time[-1]
     half = vdd / 2
 
-    transitions = [t for t in measure.crossings(time, table["v(din)"], half, "both", 0.1 * vdd) if t >= start - UI]
+    transitions, clocks, rclk, phases, latency, flags = retiming(table, vdd, sent, start, start - UI)
     if not transitions or transitions[0] > start + UI:
         raise MeasureError("no data transition at the start")
-    clocks = measure.crossings(time, table["v(xdut.ck)"], half, "rise", 0.1 * vdd)
-    phases = measure.sampling_phases(transitions, clocks)
-    rclk = [t for t in measure.crossings(time, table["v(rclk)"], half, "rise", 0.1 * vdd) if t > start]
-    samples = measure.retimed_bits(rclk, time, table["v(rdata)"], half)
-    latency, flags = measure.bit_errors(rclk, samples, sent, start)
 
     first = transitions[0]
     print(f"trim_code = {code}")

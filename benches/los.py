@@ -11,9 +11,6 @@ START = 20e-9
 LIVE = (156, 62)
 STUCK = 78
 VECTORS = ["v(din)", "v(los)"]
-LOADS = ("xpvco ib_vco ib_vco vdd vdd sg13_lv_pmos w=4u l=2u\n"
-         "xpcc1 ib_cc1 ib_cc1 vdd vdd sg13_lv_pmos w=4u l=2u\n"
-         "xpcc2 ib_cc2 ib_cc2 vdd vdd sg13_lv_pmos w=4u l=2u\n")
 
 
 def pattern():
@@ -44,9 +41,7 @@ def main():
     stop = START + len(bits) * UI
     body = (rig.OPTIONS + "\n" + rig.supply(corner.vdd) + rig.bandgap(corner.vbg, corner.rbg)
             + rig.pins(16, corner.vdd, 0) + rig.data(bits, START, corner.vdd, 1 - bits[0])
-            + "xref vdd 0 vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor ref\n"
-            + "xlf vctl 0 lf\n" + LOADS
-            + "xlos vdd 0 din los_force vth ib_los hold los vpor los\nclos los 0 20f\n"
+            + rig.LOS_WITH_REF
             + ".control\nsave " + " ".join(VECTORS) + "\n"
             + f"tran 20p {stop:.6e} 0 100p\n"
             + "wrdata los.txt " + " ".join(VECTORS) + "\n.endc\n")

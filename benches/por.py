@@ -2,7 +2,6 @@
 
 import sys
 
-import los
 import measure
 import rig
 import spice
@@ -31,9 +30,7 @@ def main():
     driver = f"vdin dsrc 0 pwl({rig.data_pwl(sent, 0.0, corner.vdd, first=0, ramp=RAMP)})\nrdin dsrc din 500\n"
     body = (rig.OPTIONS + "\n" + f"vsup vsrc 0 pwl(0 0 {RAMP} {corner.vdd})\nrsup vsrc vdd 1\n"
             + rig.bandgap(corner.vbg, corner.rbg) + rig.pins(16, corner.vdd, 0, ramp=RAMP) + driver
-            + "xref vdd 0 vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor ref\n"
-            + "xlf vctl 0 lf\n" + los.LOADS
-            + "xlos vdd 0 din los_force vth ib_los hold los vpor los\nclos los 0 20f\n"
+            + rig.LOS_WITH_REF
             + ".control\nsave " + " ".join(VECTORS) + "\n"
             + f"tran 1n {STOP} 0 200p\n"
             + "wrdata por.txt " + " ".join(VECTORS) + "\n.endc\n")

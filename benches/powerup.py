@@ -2,6 +2,7 @@
 
 import sys
 
+import lock
 import measure
 import rig
 import spice
@@ -34,12 +35,7 @@ def main():
         raise MeasureError("the supply never became valid or hold never released")
     release = released[-1]
 
-    transitions = [t for t in measure.crossings(time, table["v(din)"], half, "both", 0.1 * corner.vdd) if t > release]
-    clocks = measure.crossings(time, table["v(xdut.ck)"], half, "rise", 0.1 * corner.vdd)
-    rclk = [t for t in measure.crossings(time, table["v(rclk)"], half, "rise", 0.1 * corner.vdd) if t > release]
-    phases = measure.sampling_phases(transitions, clocks)
-    samples = measure.retimed_bits(rclk, time, table["v(rdata)"], half)
-    _, flags = measure.bit_errors(rclk, samples, sent, 0.0)
+    _, _, _, phases, _, flags = lock.retiming(table, corner.vdd, sent, 0.0, release)
     locked = measure.lock_time(phases, flags, release)
 
     print(f"hold_after_valid_us = {(release - valid[0]) * 1e6:.3f}")

@@ -12,6 +12,7 @@ from measure import MeasureError
 LOOPS = {
     "vco_core": {"vi": ("sense", "opn_vi", "vinj_vi"), "clamp": ("replica", "opn_clamp", "vinj_clamp")},
     "cp": {"replica": ("y", "opn_rep", "vinj_rep")},
+    "ref": {"bias": ("x", "opn_bias", "vinj_bias")},
 }
 
 

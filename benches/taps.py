@@ -7,10 +7,7 @@ import rig
 import spice
 from measure import MeasureError
 
-LOADS = ("xpvco ib_vco ib_vco vdd vdd sg13_lv_pmos w=4u l=2u\n"
-         "xpcc1 ib_cc1 ib_cc1 vdd vdd sg13_lv_pmos w=4u l=2u\n"
-         "xpcc2 ib_cc2 ib_cc2 vdd vdd sg13_lv_pmos w=4u l=2u\n"
-         "xplos ib_los ib_los vdd vdd sg13_lv_pmos w=4u l=2u\n")
+LOADS = rig.BIAS_LOADS + "xplos ib_los ib_los vdd vdd sg13_lv_pmos w=4u l=2u\n"
 
 
 def steps_pct(taps):
