@@ -8,7 +8,7 @@ import spice
 from measure import MeasureError
 
 VCTL = 0.30
-VSW = 0.35
+VSW = 0.40
 TEMPERATURES = (0, 27, 85)
 STOP = 110e-9
 SETTLE = 40e-9

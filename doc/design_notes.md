@@ -14,7 +14,25 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 
 **Start-up noise was missing.** The first .noise run returned nothing because of an early .save, so the ring had started from numerical noise. The noise density at a ring node is 7.6 pA per root hertz, and the benches inject it as a seeded gaussian PWL current over the first 15 ns. trrandom was dropped because its 50 ps breakpoints held the timestep down for the whole run and cost a factor of about ten in CPU time.
 
-**Clock converter too slow and badly matched.** The first converter (PMOS pair into 1 um mirrors on a 10 uA tail) had 2.7 ns of delay. In a five-seed mismatch run the ck-to-ckb skew was -46, -257, -70, -363 and +348 ps, which the triwave detector triples into sampling phase.
+**Clock converter too slow and badly matched.** The first converter (PMOS pair into 1 um mirrors on a 10 uA tail) had 2.7 ns of delay. In a five-seed mismatch run the ck-to-ckb skew was -46, -257, -70, -363 and +348 ps, which the triwave detector triples into sampling phase. The converter was rebuilt with a resistor-loaded 6 um2 input pair, a five-transistor gain stage, an inverter held at its threshold by a 30 kOhm feedback resistor, and a two-inverter buffer. The two converters alone now give -9.3 ps mean and 10.3 ps sigma of skew over ten seeds (benches/blocks/clkconv_mismatch.sp), at 1.15 ns delay and 103 uA each. NMOS mirrors on the input pair had been adding several millivolts of offset near threshold, and slewing stages had turned the 2 to 3% bias mismatch into 10 to 13 ps each.
+
+**Ring crossing mismatch dominates the clock skew.** With the ring included, ten seeds give 72 ps sigma of ck-to-ckb skew, and 66 ps of it is already at ringp and ringn (benches/blocks/vco_mismatch.sp). Larger stage-4 sinks (8/1 um) cut the ring's share to 45 ps but slowed the ring to 137 MHz. It remains open, and the phase_offset row carries it.
+
+**Clamp loop railed at ss.** At ss, 1.08 V and 0 C the clamp needs about 0.35 V of gate-source voltage at 25 uA, so with vsw at 0.35 V the op-amp drove vcl to 0.01 V and the loop gain fell to 0.3 (stability bench). Vsw was raised to 0.40 V (fsw = 0.700 in ref), which leaves vcl at 0.046 V at ss, and Rvi was cut from 12 to 10 kOhm to keep 155.52 MHz near mid-trim with the larger swing. The clamp loop now has 111 degrees at ss.
+
+**V-to-I bandwidth under 30 MHz.** Its loop crosses at 24.5 to 28.5 MHz over the corners, a little under ten times the PLL crossover. It is left as it is, because the lock and jitter rows are met with it.
+
+## LOS and reference
+
+**Bias 8% high.** NMOS mirrors in weak inversion lost 3% per 100 mV of drain voltage. The mirror devices are now 4/8 um in strong inversion.
+
+**Supply detector read 'not valid' at 1.2 V.** A 1 uA default pull-down fought the comparator. It was replaced by a separate bias check gated into the valid signal.
+
+**Comparator outputs stopped at the pair's source voltage.** At ff the following gate drew 70 uA of crowbar current and the hysteresis was lost. An NMOS gain stage follows each comparator.
+
+**Power-on hold too short on a slow supply crossing.** With a 2.3 pF timer the slow crossing at ff gave about 5.5 us. The timer capacitor is now 3 pF, which gives 6.9 us in the slowest crossing (benches/blocks/los_ramp.sp) and 9.5 to 12.8 us on a 10 us ramp.
+
+**Operating point inside the detector's hysteresis.** An operating point at 0.94 V started in the valid state. The slow-crossing deck starts at 0.90 V.
 
 ## Charge pump
 
@@ -24,6 +42,8 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 
 **Short UP cascode.** A 0.13 um cascode raised the DC mismatch to 2.4% at ss. A 4/0.5 um cascode brought it to 0.37%.
 
-## Simulation time
+## Simulation
+
+**Mismatch draws of the holdover subset.** The trim search runs on cells/vco_subset.sp and the lock bench on the whole macro. Both instantiate vco_core, the two converters, ref and lf first and in the same order, so that a mismatch sample draws the same values for them. An operating point of both netlists with mos_tt_mismatch and seed 3 gave the same vp, vcl, vctl, vsw and ring outputs within 2 uV, with 6 mV of ring offset showing that the draws were active.
 
 **Whole macro at 610 to 670 CPU seconds per simulated microsecond.** The plan assumed 200. The PSP model costs about 30 us per device and time point, and the clock edges hold the step near 30 ps. KLU cut the time by a quarter, and the holdover subset leaves out the detector and the pump (their clock-input capacitance stands in), which brings it to about 150 seconds per microsecond. The lock bench runs 1.8 us of PRBS7 instead of 2.9 us.

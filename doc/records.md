@@ -1,0 +1,19 @@
+# Recorded runs
+
+These runs are too long for CI or gate nothing, so they are make targets whose results are kept here, failures too. Every figure is from a schematic simulation in ngspice with estimated wire loads.
+
+## Ring frequency at fixed vctl
+
+`make ring-temperature` runs vco_core and both converters with vctl held at 0.30 V and vsw at 0.40 V through their string impedances, and measures the ck frequency at 0, 27 and 85 C at each process corner and its supply. The drift includes the rppd temperature coefficient of Rvi, about +0.46% at 0 C and -1.1% at 85 C, which the holdover budget carries separately. The rest is the ring's own share.
+
+| Corner | 0 C (MHz) | 27 C (MHz) | 85 C (MHz) | Drift at 0 C | Drift at 85 C |
+|---|---|---|---|---|---|
+| tt, 1.20 V | 156.12 | 155.32 | 153.30 | +0.51% | -1.30% |
+| ss, 1.08 V | 134.82 | 134.57 | 133.36 | +0.19% | -0.90% |
+| ff, 1.32 V | 181.81 | 181.17 | 179.16 | +0.36% | -1.11% |
+
+## Power-up with PRBS7 present
+
+`make powerup` ramps the supply of the whole macro from 0 to 1.2 V in 2 us with PRBS7 on DIN from the start of the ramp, at tt and 27 C, and runs 9.6 us. It reports the power-on hold after the supply passes 90% of its final value, the time at which ck first runs continuously, the lock time after hold releases, and the retimed bit errors over the last PRBS7 period.
+
+POWERUP
