@@ -24,4 +24,6 @@ The benches reproduce the same six decisions on RCLK periods measured at 27 C an
 
 ## Characteristics
 
-CHARACTERISTICS
+The measured characteristics at each corner, with the bench that made each figure, are in the results table of the project overview. The plot below is the lock bench at the typical corner (`make lock`, then `make plots`): the sampling phase of every data transition and the loop-filter voltage, from the first returning transition after holdover.
+
+![Lock from holdover to PRBS7 at tt, 1.2 V, 27 C, schematic](lock_typical.png)
