@@ -44,6 +44,8 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 
 ## Simulation
 
+**Junction areas.** Every MOS instance leaves as, ad, ps and pd at zero, so that the kit's pre-layout subcircuits compute them from w and ng. A `show` of a 40/1 um, ten-finger PMOS in ngspice gave as = 8.8 pm2, ad = 7.6 pm2, ps = 52.4 um and pd = 43.8 um, which are the kit's values for that device. No instance shares a diffusion in the schematic, so no value was given by hand.
+
 **Mismatch draws of the holdover subset.** The trim search runs on cells/vco_subset.sp and the lock bench on the whole macro. Both instantiate vco_core, the two converters, ref and lf first and in the same order, so that a mismatch sample draws the same values for them. An operating point of both netlists with mos_tt_mismatch and seed 3 gave the same vp, vcl, vctl, vsw and ring outputs within 2 uV, with 6 mV of ring offset showing that the draws were active.
 
 **Whole macro at 510 to 670 CPU seconds per simulated microsecond.** The plan assumed 200. The first whole-macro transient (100 ns in holdover at tt) ran at 610, and the lock runs of the sign-off run at 510 to 565. The PSP model costs about 30 us per device and time point, and the clock edges hold the step near 30 ps. KLU cut the time by a quarter, and the holdover subset leaves out the detector and the pump (their clock-input capacitance stands in), which brings it to about 150 seconds per microsecond. The lock bench runs 1.8 us of PRBS7 instead of 2.9 us.
