@@ -1,4 +1,6 @@
-"""Power-up of the whole macro with PRBS7 on DIN from the start of a slow supply ramp, through the power-on hold to lock."""
+"""Power-up of the whole macro with PRBS7 on DIN from the start of a slow supply ramp, through the power-on hold to lock.
+
+The power-on hold lasts 9 to 13 us after the supply is valid, so the run is 14 us long."""
 
 import sys
 
@@ -10,7 +12,7 @@ import startup
 from measure import UI, MeasureError
 
 RAMP = 2e-6
-STOP = 9.6e-6
+STOP = 14e-6
 VECTORS = ["v(vdd)", "v(din)", "v(xdut.ck)", "v(rclk)", "v(rdata)", "v(xdut.hold)", "v(xdut.vctl)"]
 
 
@@ -20,7 +22,7 @@ def main():
     sent = measure.prbs7(int(STOP / UI))
     driver = f"vdin dsrc 0 pwl({rig.data_pwl(sent, 0.0, corner.vdd, first=0, ramp=RAMP)})\nrdin dsrc din 500\n"
     body = (rig.OPTIONS + "\n" + f"vsup vsrc 0 pwl(0 0 {RAMP} {corner.vdd})\nrsup vsrc vdd 1\n"
-            + rig.bandgap(corner.vbg, corner.rbg) + rig.pins(16, corner.vdd, 0, ramp=RAMP) + driver
+            + rig.bandgap(corner.vbg, corner.rbg, ramp=RAMP) + rig.pins(16, corner.vdd, 0, ramp=RAMP) + driver
             + rig.MACRO + rig.kick("xdut.ringp", corner.seed)
             + ".control\nsave " + " ".join(VECTORS) + "\n"
             + f"tran 0.5n {STOP} 0 100p\n"

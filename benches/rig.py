@@ -39,8 +39,9 @@ def supply(vdd, ripple=None):
     return f"{source}\nrsup vsrc vdd 1\n"
 
 
-def bandgap(vbg, rbg):
-    return f"vbgsrc vbgsrc 0 dc {vbg}\nrbg vbgsrc vbg {rbg}\n"
+def bandgap(vbg, rbg, ramp=None):
+    """The chip bandgap through its output resistance, rising with the supply when it ramps."""
+    return f"vbgsrc vbgsrc 0 {held(vbg, ramp)}\nrbg vbgsrc vbg {rbg}\n"
 
 
 def held(value, ramp):
