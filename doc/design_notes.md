@@ -20,6 +20,8 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 
 **Clamp loop railed at ss.** At ss, 1.08 V and 0 C the clamp needs about 0.35 V of gate-source voltage at 25 uA, so with vsw at 0.35 V the op-amp drove vcl to 0.01 V and the loop gain fell to 0.3 (stability bench). Vsw was raised to 0.40 V (fsw = 0.700 in ref), which leaves vcl at 0.046 V at ss, and Rvi was cut from 12 to 10 kOhm to keep 155.52 MHz near mid-trim with the larger swing. The clamp loop now has 111 degrees at ss.
 
+**Converter stage biased by its own feedback.** The transimpedance inverter in clkconv is held at its threshold by a 30 kOhm feedback resistor, so it takes no bias line. It has a single operating point and needs no start-up circuit, so it is kept, although the plan allows only the ring to be self-biased.
+
 **V-to-I bandwidth under 30 MHz.** Its loop crosses at 24.5 to 28.5 MHz over the corners, a little under ten times the PLL crossover. It is left as it is, because the lock and jitter rows are met with it.
 
 ## LOS and reference
@@ -43,6 +45,8 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 **Short UP cascode.** A 0.13 um cascode raised the DC mismatch to 2.4% at ss. A 4/0.5 um cascode brought it to 0.37%.
 
 ## Simulation
+
+**Power-up benches started with a charged filter.** The first startup bench held the bandgap source at its final value while VDD ramped from zero, so the operating point at t = 0 already put vctl at the trim tap through the selector's leakage path, and the start-up time read short. The bandgap now rises with the supply in the startup and powerup benches, so the filter starts empty. The first whole-macro power-up run was also 9.6 us long, shorter than the 9 to 13 us power-on hold, so it could never have shown the release. It is now 14 us.
 
 **Junction areas.** Every MOS instance leaves as, ad, ps and pd at zero, so that the kit's pre-layout subcircuits compute them from w and ng. A `show` of a 40/1 um, ten-finger PMOS in ngspice gave as = 8.8 pm2, ad = 7.6 pm2, ps = 52.4 um and pd = 43.8 um, which are the kit's values for that device. No instance shares a diffusion in the schematic, so no value was given by hand.
 
