@@ -23,7 +23,7 @@ def main():
     driver = f"vdin dsrc 0 pwl({rig.data_pwl(sent, 0.0, corner.vdd, first=0, ramp=RAMP)})\nrdin dsrc din 500\n"
     body = (rig.OPTIONS + "\n" + f"vsup vsrc 0 pwl(0 0 {RAMP} {corner.vdd})\nrsup vsrc vdd 1\n"
             + rig.bandgap(corner.vbg, corner.rbg, ramp=RAMP) + rig.pins(16, corner.vdd, 0, ramp=RAMP) + driver
-            + rig.MACRO + rig.kick("xdut.ringp", corner.seed)
+            + rig.MACRO + rig.kick("xdut.ringp", corner.seed, start=RAMP)
             + ".control\nsave " + " ".join(VECTORS) + "\n"
             + f"tran 0.5n {STOP} 0 100p\n"
             + "wrdata powerup.txt " + " ".join(VECTORS) + "\n.endc\n")

@@ -84,13 +84,14 @@ def data(bits, start, vdd, first=0):
     return f"{source}\nrdin dsrc din 500\n"
 
 
-def kick(node, seed):
-    """Seeded noise current into one ring node, in place of the device noise that starts the ring on silicon."""
+def kick(node, seed, start=0.0):
+    """Seeded noise current into one ring node from start, in place of the device noise that starts the ring on silicon.
+    It is zero at the operating point, which a current into an unpowered node would otherwise set."""
     draw = random.Random(seed)
     sigma = KICK_DENSITY * math.sqrt(1 / (2 * KICK_STEP))
     steps = int(KICK_SPAN / KICK_STEP)
-    points = [(index * KICK_STEP, draw.gauss(0.0, sigma)) for index in range(steps)]
-    points.append((KICK_SPAN + KICK_STEP, 0.0))
+    points = [(0.0, 0.0)] + [(start + index * KICK_STEP, draw.gauss(0.0, sigma)) for index in range(1, steps)]
+    points.append((start + KICK_SPAN + KICK_STEP, 0.0))
     text = " ".join(f"{t:.4e} {i:.4e}" for t, i in points)
     return f"ikick 0 {node} pwl({text})\n"
 

@@ -37,7 +37,7 @@ def main():
     bits = measure.prbs7(int(STOP / UI))
     driver = (f"vdin dsrc 0 pwl({rig.data_pwl(bits, RAMP, corner.vdd)})\nrdin dsrc din 500\n")
     body = (rig.OPTIONS + "\n" + ramp(corner.vdd) + rig.bandgap(corner.vbg, corner.rbg, ramp=RAMP)
-            + rig.pins(16, corner.vdd, 0, ramp=RAMP) + driver + rig.MACRO + rig.kick("xdut.ringp", corner.seed)
+            + rig.pins(16, corner.vdd, 0, ramp=RAMP) + driver + rig.MACRO + rig.kick("xdut.ringp", corner.seed, start=RAMP)
             + ".control\nsave " + " ".join(VECTORS) + "\n"
             + f"tran 20p {STOP} 0 50p\n"
             + "wrdata startup.txt " + " ".join(VECTORS) + "\n.endc\n")

@@ -190,3 +190,16 @@ def test_hold_after_valid_fails_without_release():
     rising_again = [1.2 if t < 5e-6 or t > 15e-6 else 0.0 for t in time]
     with pytest.raises(MeasureError):
         por.hold_after_valid(time, supply, rising_again, 1.2)
+
+
+def test_kick_is_zero_at_the_operating_point_and_seeded():
+    text = rig.kick("ringp", 3, start=200e-9)
+    values = [float(x) for x in text.split("pwl(")[1].rstrip(")\n").split()]
+    times, currents = values[0::2], values[1::2]
+    assert currents[0] == 0.0 and currents[-1] == 0.0
+    assert times[1] == pytest.approx(200e-9 + rig.KICK_STEP)
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert rig.kick("ringp", 3) == rig.kick("ringp", 3)
+    assert rig.kick("ringp", 3) != rig.kick("ringp", 4)
+    sigma = (sum(i * i for i in currents[1:-1]) / len(currents[1:-1])) ** 0.5
+    assert sigma == pytest.approx(rig.KICK_DENSITY * (1 / (2 * rig.KICK_STEP)) ** 0.5, rel=0.25)
