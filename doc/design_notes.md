@@ -46,7 +46,7 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 
 ## Simulation
 
-**Power-up benches started with a charged filter.** The first startup bench held the bandgap source at its final value while VDD ramped from zero, so the operating point at t = 0 already put vctl at the trim tap through the selector's leakage path, and the start-up time read short. The bandgap now rises with the supply in the startup and powerup benches, so the filter starts empty. The first whole-macro power-up run was also 9.6 us long, shorter than the 9 to 13 us power-on hold, so it could never have shown the release. It is now 14 us.
+**Power-up benches started with a charged filter.** The first startup bench held the bandgap source at its final value while VDD ramped from zero, so the operating point at t = 0 already put vctl at the trim tap through the selector's leakage path, and the start-up time read short. The bandgap now rises with the supply in the startup and powerup benches, so the filter starts empty. The start-up noise current also had a non-zero value at t = 0, so the operating point of the unpowered ring put 0.75 V on ringp through its junctions. The noise now starts at zero, and in the power-up benches it begins at the end of the ramp. The first whole-macro power-up run was also 9.6 us long, shorter than the 9 to 13 us power-on hold, so it could never have shown the release. It is now 14 us.
 
 **Junction areas.** Every MOS instance leaves as, ad, ps and pd at zero, so that the kit's pre-layout subcircuits compute them from w and ng. A `show` of a 40/1 um, ten-finger PMOS in ngspice gave as = 8.8 pm2, ad = 7.6 pm2, ps = 52.4 um and pd = 43.8 um, which are the kit's values for that device. No instance shares a diffusion in the schematic, so no value was given by hand.
 
