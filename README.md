@@ -58,16 +58,16 @@ Every figure is from a schematic simulation in ngspice of the named bench, run b
 
 | Row | Limit | tt | ss | ff | Mismatch samples | Bench |
 |---|---|---|---|---|---|---|
-| Holdover error, 1.08 and 1.32 V, 0 and 85 C | 3% | 0.01 to 1.72% | 0.23 to 1.13% | 0.48 to 1.14% | | holdover |
-| Holdover supply pushing | 10 %/V | 2.70 to 4.48 | 2.69 to 3.95 | 1.82 to 5.70 | 2.74 to 3.97 (10) | holdover |
-| Lock time from holdover, first transition 0.45 UI off | 2 us | 0.077 us | 0.225 us | 0.244 us | 0.077 to 0.257 us (5) | lock |
+| Holdover error, 1.08 and 1.32 V, 0 and 85 C | 3% | 0.01 to 1.68% | 0.19 to 1.14% | 0.22 to 2.47% | | holdover |
+| Holdover supply pushing | 10 %/V | 2.63 to 4.44 | 2.67 to 4.07 | 1.87 to 5.29 | 2.75 to 3.98 (10) | holdover |
+| Lock time from holdover, first transition 0.45 UI off | 2 us | 0.077 us | 0.225 us | 0.257 us | 0.077 to 0.257 us (5) | lock |
 | Retimed bit errors, last PRBS7 period | 0 | 0 | 0 | 0 | 0 (5) | lock |
 | Static sampling-phase offset | 0.1 UI | +0.029 | +0.054 | -0.012 | +0.021 to +0.049 (5) | lock |
 | Power while locked | 2 mW | 0.83 mW | | | | lock |
-| Recovered-clock jitter, 30 mVpp 10 MHz supply ripple | 0.1 UI | 0.084 UI | | | | jitter |
+| Recovered-clock jitter, 30 mVpp 10 MHz supply ripple | 0.1 UI | 0.083 UI | | | | jitter |
 | LOS assertion after data stops | 50 bits | 19.8 | 24.6 | 16.0 | | los |
 | LOS assertions during PRBS7 | 0 | 0 | 0 | 0 | | los |
-| VCO at full swing after power-up | 1000 ns | 216 ns | 307 ns | 161 ns | | startup |
+| VCO at full swing after power-up, filter empty at the start | 1000 ns | 222 ns | 329 ns | 311 ns | | startup |
 | Least op-amp phase margin | 45 deg | 69.2 | 68.8 | 70.9 | | stability |
 | Power-on hold after a valid supply (own row) | at least 6 us | 10.8 us | 12.9 us | 9.3 us | | por |
 | Least step between trim codes (own row) | at least 0.2% | 1.585% | 1.582% | 1.586% | | taps |
@@ -79,8 +79,8 @@ Other figures that the benches print, at tt unless named:
 
 | Figure | Value | Bench |
 |---|---|---|
-| Trim code | 17 (ss 26, ff 8) | lock |
-| Sampling phase peak-to-peak while locked, no ripple | 0.043 UI (ss 0.030, ff 0.179) | lock |
+| Trim code | 17 (ss 26, ff 7) | lock |
+| Sampling phase peak-to-peak while locked, no ripple | 0.041 UI (ss 0.029, ff 0.181) | lock |
 | ck-to-ckb skew | +2.7 ps, -36 to +39 ps over 5 samples | lock |
 | Ring tail margin at the crossing (vds less vdsat, least over the run) | 0.042 V at ss, 1.08 V, 0 C | holdover |
 | Hold release after the first returning transition | 4.3 ns (ss 5.2, ff 3.9) | los |
@@ -89,7 +89,7 @@ CPU time per run on one thread, measured in the same signoff run:
 
 | Bench | Runs | Simulated per run | CPU per run |
 |---|---|---|---|
-| holdover | 22 | 0.8 to 1.0 us of the VCO subset (trim search and two points) | 150 to 205 s |
+| holdover | 22 | 0.8 to 1.0 us of the VCO subset (trim search and two points) | 200 to 220 s |
 | lock | 8 | 0.6 to 0.8 us of the VCO subset, then 0.16 and 1.96 us of the whole macro | 17 to 20 min |
 | jitter | 1 | 0.6 to 0.8 us of the VCO subset, then 0.16 and 1.77 us of the whole macro | 18 min |
 | los | 3 | 2.7 us of los with ref | 3 min |
@@ -97,7 +97,7 @@ CPU time per run on one thread, measured in the same signoff run:
 | por | 3 | 16 us of los with ref | 16 to 18 min |
 | stability, taps | 3 each | ac and 32 operating points | under 1 min |
 
-The whole macro runs at 510 to 565 CPU seconds per simulated microsecond (lock bench), which is more than twice the planned 200, so the lock run is 1.8 us of PRBS7 after the start phase is fixed. A whole `signoff run` took 57 minutes on 8 cores, most of it in the eight lock runs.
+The whole macro runs at 510 to 565 CPU seconds per simulated microsecond (lock bench), which is more than twice the planned 200, so the lock run is 1.8 us of PRBS7 after the start phase is fixed. A whole `signoff run` took 52 minutes on 8 cores in the last CI run, most of it in the eight lock runs.
 
 ## Usage
 
