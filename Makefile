@@ -4,7 +4,7 @@ CORNERS := tt_1p20V_27C ss_1p08V_0C ff_1p32V_85C
 BENCHES := holdover lock jitter los startup stability taps por
 RECORDS := build/records
 
-.PHONY: all lock test unit signoff pending records $(addprefix bench-,$(BENCHES)) ring-temperature powerup plots
+.PHONY: all lock test unit signoff pending records $(addprefix bench-,$(BENCHES)) ring-temperature powerup powerup-start plots
 
 all: test
 
@@ -27,7 +27,7 @@ bench-%:
 	signoff sim $(CONFIG) $* --corner $(TYPICAL) --samples 0
 
 # recorded runs, too long for CI; their figures are kept in doc/records.md
-records: ring-temperature powerup
+records: ring-temperature powerup-start powerup
 
 ring-temperature:
 	mkdir -p $(RECORDS)
@@ -38,6 +38,10 @@ ring-temperature:
 powerup:
 	mkdir -p $(RECORDS)
 	signoff sim $(CONFIG) powerup --corner $(TYPICAL) --samples 0 | tee $(RECORDS)/powerup.txt
+
+powerup-start:
+	mkdir -p $(RECORDS)
+	signoff sim $(CONFIG) powerup_start --corner $(TYPICAL) --samples 0 | tee $(RECORDS)/powerup_start.txt
 
 plots:
 	python3 scripts/plot_lock.py build/signoff/sevlock.sim.lock/spec/lock/$(TYPICAL) doc/lock_typical.png \

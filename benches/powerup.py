@@ -2,6 +2,7 @@
 
 The power-on hold lasts 9 to 13 us after the supply is valid, so the run is 14 us long."""
 
+import argparse
 import sys
 
 import lock
@@ -17,37 +18,43 @@ VECTORS = ["v(vdd)", "v(din)", "v(xdut.ck)", "v(rclk)", "v(rdata)", "v(xdut.hold
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--stop", type=float, default=STOP, help="run length in seconds")
+    stop = parser.parse_args().stop
     corner = spice.Corner()
     cpu = []
-    sent = measure.prbs7(int(STOP / UI))
+    sent = measure.prbs7(int(stop / UI))
     driver = f"vdin dsrc 0 pwl({rig.data_pwl(sent, 0.0, corner.vdd, first=0, ramp=RAMP)})\nrdin dsrc din 500\n"
     body = (rig.OPTIONS + "\n" + f"vsup vsrc 0 pwl(0 0 {RAMP} {corner.vdd})\nrsup vsrc vdd 1\n"
             + rig.bandgap(corner.vbg, corner.rbg, ramp=RAMP) + rig.pins(16, corner.vdd, 0, ramp=RAMP) + driver
             + rig.MACRO + rig.kick("xdut.ringp", corner.seed, start=RAMP)
             + ".control\nsave " + " ".join(VECTORS) + "\n"
-            + f"tran 0.5n {STOP} 0 100p\n"
+            + f"tran 0.5n {stop} 0 100p\n"
             + "wrdata powerup.txt " + " ".join(VECTORS) + "\n.endc\n")
     spice.run(corner, "powerup", body, cpu=cpu)
     table = spice.waves(corner, "powerup", VECTORS)
     time = table["time"]
     half = corner.vdd / 2
     valid = measure.crossings(time, table["v(vdd)"], 0.9 * corner.vdd, "rise")
-    released = measure.crossings(time, table["v(xdut.hold)"], half, "fall", 0.1 * corner.vdd)
-    if not valid or not released:
-        raise MeasureError("the supply never became valid or hold never released")
-    release = released[-1]
-
-    _, _, _, phases, _, flags = lock.retiming(table, corner.vdd, sent, 0.0, release)
-    locked = measure.lock_time(phases, flags, release)
-
-    print(f"hold_after_valid_us = {(release - valid[0]) * 1e6:.3f}")
+    if not valid:
+        raise MeasureError("the supply never became valid")
+    clocks = measure.crossings(time, table["v(xdut.ck)"], half, "rise", 0.1 * corner.vdd)
     print(f"ring_full_swing_us = {startup.full_swing_start(time, table['v(xdut.ck)'], corner.vdd) * 1e6:.3f}")
-    if locked is None:
-        print("powerup: the loop did not stay locked for a PRBS7 period before the end of the run")
+    print(f"end_frequency_mhz = {measure.frequency([t for t in clocks if t > stop - 200e-9]) / 1e6:.3f}")
+    print(f"vctl_end_v = {table['v(xdut.vctl)'][-1]:.4f}")
+    if table["v(xdut.hold)"][-1] > half:
+        print(f"powerup: hold still high {(time[-1] - valid[0]) * 1e6:.3f} us after the supply became valid")
     else:
-        print(f"lock_after_release_us = {locked * 1e6:.3f}")
-    print(f"errors_last_period = {sum(flag for _, flag in flags[-127:])}")
-    print(f"cpu_s_per_us = {sum(cpu) / (STOP * 1e6):.1f}")
+        release = measure.crossings(time, table["v(xdut.hold)"], half, "fall", 0.1 * corner.vdd)[-1]
+        _, _, _, phases, _, flags = lock.retiming(table, corner.vdd, sent, 0.0, release)
+        locked = measure.lock_time(phases, flags, release)
+        print(f"hold_after_valid_us = {(release - valid[0]) * 1e6:.3f}")
+        if locked is None:
+            print("powerup: the loop did not stay locked for a PRBS7 period before the end of the run")
+        else:
+            print(f"lock_after_release_us = {locked * 1e6:.3f}")
+        print(f"errors_last_period = {sum(flag for _, flag in flags[-127:])}")
+    print(f"cpu_s_per_us = {sum(cpu) / (stop * 1e6):.1f}")
 
 
 if __name__ == "__main__":
