@@ -16,4 +16,14 @@ These runs are too long for CI or gate nothing, so they are make targets whose r
 
 `make powerup` ramps the supply and the bandgap of the whole macro from 0 in 2 us with PRBS7 on DIN from the start of the ramp, at tt and 27 C, and runs 14 us. It reports the power-on hold after the supply passes 90% of its final value, the time at which ck first runs continuously, the lock time after hold releases, and the retimed bit errors over the last PRBS7 period.
 
-It has not been run to the end. At the whole macro's 510 to 565 CPU seconds per simulated microsecond it takes about two CPU hours. A first attempt, 9.6 us long and with the bandgap present before the supply, was stopped after an hour of CPU, and its length could not have reached the release of hold. The power-on hold with PRBS7 present is shown at every corner by the por bench (los with ref), and the start of the ring from an empty filter by the startup bench.
+`make powerup-start` runs the same bench for the first 3 us only. At tt it gave the following, with hold still high 1.2 us after the supply became valid, as it must be.
+
+| Figure | Value |
+|---|---|
+| hold rises | at about 0.6 us, with VDD near 0.4 V, and stays high to the end |
+| ck running continuously from | 1.59 us |
+| vctl at 3 us, charging from zero toward the tap | 0.291 V |
+| ck frequency over the last 200 ns | 149.1 MHz |
+| CPU | 221 s per simulated microsecond |
+
+The full 14 us run has not been run to the end. At the whole macro's 510 to 565 CPU seconds per simulated microsecond it takes about two CPU hours. A first attempt, 9.6 us long and with the bandgap present before the supply, was stopped after an hour of CPU, and its length could not have reached the release of hold. The power-on hold with PRBS7 present is shown at every corner by the por bench (los with ref), and the start of the ring from an empty filter by the startup bench.
