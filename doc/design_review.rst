@@ -36,7 +36,7 @@ The plan was reviewed before design work by hand calculation and small loop mode
      - At power-up with data present, vctl, the V-to-I current and the pump current all start at zero and LOS never asserts, so the loop never starts.
      - serious
      - Power-on timer holds hold high for at least 6 us whatever DIN does.
-     - startup bench with PRBS7 on DIN; recorded power-up run at typical.
+     - startup bench; por_hold row; the first 3 us of a whole-macro power-up with PRBS7 recorded at typical (the 14 us record to the hold release is not run yet).
    * - R6
      - Small pump devices give sigma(dI/I) near 6% and an uncascoded UP source adds 0.04 UI, against a 0.1 UI offset limit that the triwave makes twice as sensitive.
      - serious
@@ -101,7 +101,7 @@ The plan was reviewed before design work by hand calculation and small loop mode
      - No bench exercised the power-on hold, so an inverted timer output passed every row while power-up with data never started the loop.
      - serious
      - A power-up bench of los and ref with PRBS7 on DIN from the start of the ramp, and a whole-macro power-up record.
-     - por_hold row at every corner; startup bench with PRBS7 on DIN; powerup record at typical.
+     - por_hold row at every corner; startup bench; power-up start record at typical.
    * - S4
      - The triwave detector triples any ck-to-ckb skew into sampling phase, and the budget left out the ring's share.
      - serious
