@@ -46,9 +46,9 @@ xn3 VDD out nm VSS sg13_lv_nmos w=0.5u l=0.13u
 * bias
 xpib ib ib VDD VDD sg13_lv_pmos w=8u l=4u ; pin 0.54 to 0.62 V below VDD
 xpchg clos ib VDD VDD sg13_lv_pmos w=4u l=4u ; half of ib, with vth sets 20 bits
-xpcmp ctail ib VDD VDD sg13_lv_pmos w=4u l=4u
-xpdet dtail ib VDD VDD sg13_lv_pmos w=4u l=4u
-xpt1 pt ib VDD VDD sg13_lv_pmos w=0.5u l=4u
+xpcmp ctail ib VDD VDD sg13_lv_pmos w=4u l=4u ; half of ib for the comparator tail, long for matching
+xpdet dtail ib VDD VDD sg13_lv_pmos w=4u l=4u ; half of ib for the supply detector tail
+xpt1 pt ib VDD VDD sg13_lv_pmos w=0.5u l=4u ; narrow for the small timer current
 xpt2 por ib pt VDD sg13_lv_pmos w=0.5u l=4u ; stacked pair for about ib/32
 
 * transition pulse
@@ -68,7 +68,7 @@ xcl clos VSS cap_cmim w=25.8u l=25.8u ; 1 pF
 xnd clos pulse VSS VSS sg13_lv_nmos w=4u l=0.13u ; empties a full clos within the pulse
 
 * comparator, hysteresis by widening the vth side while los is high
-xca cd clos ctail VDD sg13_lv_pmos w=4u l=1u
+xca cd clos ctail VDD sg13_lv_pmos w=4u l=1u ; pmos input, clos and vth sit near 0.3 V
 xcb co vth ctail VDD sg13_lv_pmos w=4u l=1u
 xch ch vth ctail VDD sg13_lv_pmos w=0.8u l=1u ; 20% wider, about 10 mV
 xcs co losb ch VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -80,9 +80,9 @@ xo1 losb los VDD VSS los_inv wp=2u wn=1u
 
 * supply detector
 xrd1 VDD vdiv VSS rppd w=0.5u l=604.7u ; 400 kOhm total, valid above about 0.97 V
-xrd2 vdiv VSS VSS rppd w=0.5u l=182.5u
-xcd vdiv VSS cap_cmim w=25.8u l=25.8u
-xda dd vdiv dtail VDD sg13_lv_pmos w=4u l=1u
+xrd2 vdiv VSS VSS rppd w=0.5u l=182.5u ; lower leg of the supply divider, ratio with xrd1 sets the valid level
+xcd vdiv VSS cap_cmim w=25.8u l=25.8u ; 1 pF filters supply ripple out of the detector
+xda dd vdiv dtail VDD sg13_lv_pmos w=4u l=1u ; pmos input, vdiv and vpor sit near 0.23 V
 xdb dco vpor dtail VDD sg13_lv_pmos w=4u l=1u
 xdh dh vpor dtail VDD sg13_lv_pmos w=0.3u l=1u ; 8% wider, about 25 mV of VDD
 xds dco validb dh VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -93,13 +93,13 @@ xps dlow ib VDD VDD sg13_lv_pmos w=1u l=4u
 xv1 dlow supply VDD VSS los_inv
 
 * bias check, low while ib carries less than the pull-down takes
-xpbk bias ib VDD VDD sg13_lv_pmos w=4u l=4u
+xpbk bias ib VDD VDD sg13_lv_pmos w=4u l=4u ; copy of ib against the 1 uA pull-down, high once the bias runs
 xnbk bias VDD VSS VSS sg13_lv_nmos w=0.15u l=20u ; about 1 uA, 40% of the mirror
 xva supply bias validb VDD VSS los_nand2
 
 * power-on timer
 xcp por VSS cap_cmim w=44.7u l=44.7u ; 3 pF, at least 6 us at 0.96 V in the fast corner
-xnr por validb VSS VSS sg13_lv_nmos w=1u l=0.5u
+xnr por validb VSS VSS sg13_lv_nmos w=1u l=0.5u ; empties the timer while the supply is not valid
 xst por starting VDD VSS los_schmitt
 
 * hold
