@@ -105,7 +105,7 @@ BIAS_LOADS = ("xpvco ib_vco ib_vco vdd vdd sg13_lv_pmos w=4u l=2u\n"
               "xpcc2 ib_cc2 ib_cc2 vdd vdd sg13_lv_pmos w=4u l=2u\n")
 
 # los with the ref and lf that it meets in the macro, the other bias lines loaded by their diodes
-LOS_WITH_REF = ("xref vdd 0 vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor ref\n"
+LOS_WITH_REF = ("xref vdd 0 vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor biasx biasx ref\n"
                 "xlf vctl 0 lf\n" + BIAS_LOADS
                 + "xlos vdd 0 din los_force vth ib_los hold los vpor los\nclos los 0 20f\n")
 

@@ -1,19 +1,53 @@
-"""Loop gain of every feedback amplifier in the macro, each opened at its feedback input."""
+"""Loop gain of every feedback amplifier in the macro, each opened at its feedback input port."""
 
 import math
 import sys
-from pathlib import Path
 
 import measure
+import rig
 import spice
 from measure import MeasureError
 
-# loop deck, loop name: (return node, opened input node, injection source)
+# loop name: (feedback node, amplifier input)
 LOOPS = {
-    "vco_core": {"vi": ("sense", "opn_vi", "vinj_vi"), "clamp": ("replica", "opn_clamp", "vinj_clamp")},
-    "cp": {"replica": ("y", "opn_rep", "vinj_rep")},
-    "ref": {"bias": ("x", "opn_bias", "vinj_bias")},
+    "vco_core_vi": ("visense", "vifb"),
+    "vco_core_clamp": ("clreplica", "clampfb"),
+    "cp_replica": ("cpy", "cpyfb"),
+    "ref_bias": ("biasx", "biasfb"),
 }
+
+# The ring's operating point is the crossing state, where no output is clamped. Half the
+# outputs are clamped while it runs, so four copies of the clamp replica, fed from vp like
+# a clamped output, load the clamp node.
+HELD = "".join(f"xheldp{index} held{index} xvco.vp vdd vdd sg13_lv_pmos w=20u l=1u ng=5\n"
+               f"xheldn{index} held{index} held{index} xvco.vcl 0 sg13_lv_nmos w=26u l=0.5u ng=4\n"
+               for index in range(4))
+
+
+def circuit(opened):
+    """The blocks around the loops as the macro joins them, in hold, with one loop opened."""
+    nodes = {}
+    for name, (feedback, amplifier) in LOOPS.items():
+        nodes[amplifier] = amplifier if name == opened else feedback
+    return ("xvco vdd 0 vctl vsw ib_vco ringp ringn icp visense {vifb} clreplica {clampfb} vco_core\n"
+            "xck vdd 0 ringp ringn ib_cc1 ck clkconv\n"
+            "xckb vdd 0 ringn ringp ib_cc2 ckb clkconv\n"
+            "xref vdd 0 vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor"
+            " biasx {biasfb} ref\n"
+            "xlf vctl 0 lf\n"
+            "xcp vdd 0 0 0 0 hold icp vctl cpy {cpyfb} cp\n"
+            "xlosbias ib_los ib_los vdd vdd sg13_lv_pmos w=2u l=2u\n").format(**nodes) + HELD
+
+
+def loop_deck(corner, name):
+    feedback, amplifier = LOOPS[name]
+    return (rig.supply(corner.vdd) + rig.bandgap(corner.vbg, corner.rbg) + rig.pins(16, corner.vdd, 1)
+            + rig.hold_on(corner.vdd) + circuit(name)
+            + "* opening: dc closed through the inductor, ac driven through the capacitor\n"
+            + f"lopen {feedback} {amplifier} 1\ncopen {amplifier} inject 1\nvinject inject 0 dc 0 ac 1\n"
+            + ".control\nop\nac dec 40 1k 3g\n"
+            + f"let t = -v({feedback})/v({amplifier})\nlet mag_t = mag(t)\nlet ph_t = cph(t)\n"
+            + f"wrdata {name}.txt mag_t ph_t\n.endc\n")
 
 
 def phase_margin(frequency, magnitude, phase):
@@ -27,32 +61,20 @@ def phase_margin(frequency, magnitude, phase):
     raise MeasureError("the loop gain never falls through one")
 
 
-def loop_deck(block, loops):
-    text = Path(spice.ROOT / "benches" / "loops" / f"{block}.sp").read_text()
-    control = [".control", "op"]
-    for name, (ret, opened, source) in loops.items():
-        others = [s for n, (_, _, s) in loops.items() if n != name]
-        control += [f"alter {source} ac = 1"] + [f"alter {s} ac = 0" for s in others]
-        control += ["ac dec 40 1k 3g", f"let t_{name} = -v({ret})/v({opened})",
-                    f"let mag_{name} = mag(t_{name})", f"let ph_{name} = cph(t_{name})",
-                    f"wrdata {block}_{name}.txt mag_{name} ph_{name}"]
-    return text + "\n".join(control) + "\n.endc\n"
-
-
 def main():
     corner = spice.Corner()
     margins = []
-    for block, loops in LOOPS.items():
-        spice.run(corner, block, loop_deck(block, loops))
-        for name in loops:
-            table = spice.waves(corner, f"{block}_{name}", [f"mag_{name}", f"ph_{name}"], scale="frequency")
-            try:
-                margin, unity = phase_margin(table["frequency"], table[f"mag_{name}"], table[f"ph_{name}"])
-            except MeasureError as error:
-                raise MeasureError(f"{block} {name} loop: {error}, dc loop gain {table[f'mag_{name}'][0]:.3g}") from None
-            print(f"{block}_{name}_margin_deg = {margin:.1f}")
-            print(f"{block}_{name}_unity_mhz = {unity / 1e6:.2f}")
-            margins.append(margin)
+    for name in LOOPS:
+        spice.run(corner, name, loop_deck(corner, name))
+        table = spice.waves(corner, name, ["mag_t", "ph_t"], scale="frequency")
+        try:
+            margin, unity = phase_margin(table["frequency"], table["mag_t"], table["ph_t"])
+        except MeasureError as error:
+            raise MeasureError(f"{name} loop: {error}, dc loop gain {table['mag_t'][0]:.3g}") from None
+        print(f"{name}_margin_deg = {margin:.1f}")
+        print(f"{name}_unity_mhz = {unity / 1e6:.2f}")
+        print(f"{name}_dc_gain_db = {20 * math.log10(table['mag_t'][0]):.1f}")
+        margins.append(margin)
     print(f"phase_margin_deg = {measure.worst(margins, key=lambda x: -x):.1f}")
 
 

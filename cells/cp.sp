@@ -19,7 +19,8 @@ xsource d pbias s VDD sg13_lv_pmos w=5u l=2u
 xcascode out pcas d VDD sg13_lv_pmos w=4u l=0.5u
 .ends cp_upsource
 
-.subckt cp VDD VSS up1 up2 dn hold icp vctl
+* y is the replica's feedback node and yfb its amplifier input, joined by the parent
+.subckt cp VDD VSS up1 up2 dn hold icp vctl y yfb
 * switch drivers
 xholdinv hold holdb VDD VSS cp_inv
 xup1gate up1 holdb up1sw_b VDD VSS cp_nand
@@ -57,8 +58,8 @@ xdnsrccap dnsrc VSS cap_cmim w=4.1u l=4.1u
 * replica amplifier, y follows vctl
 xptail tail pbias VDD VDD sg13_lv_pmos w=2.5u l=2u $ half an up source, about 5 uA
 xpin1 o1 vctl tail VDD sg13_lv_pmos w=10u l=2u $ 20 um2 for a replica error of a few mV, pmos input works at vctl down to 0.2 V
-xpin2 va y tail VDD sg13_lv_pmos w=10u l=2u
+xpin2 va yfb tail VDD sg13_lv_pmos w=10u l=2u
 xnload1 o1 o1 VSS VSS sg13_lv_nmos w=2u l=4u $ long mirror for output resistance and gain
 xnload2 va o1 VSS VSS sg13_lv_nmos w=2u l=4u
-xccomp va VSS cap_cmim w=18u l=18u $ 0.5 pF dominant pole, 79 degrees at 10.8 MHz
+xccomp va VSS cap_cmim w=18u l=18u $ 0.5 pF dominant pole, 78 degrees at 11.6 MHz at tt
 .ends cp

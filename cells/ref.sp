@@ -145,7 +145,7 @@ xsp tap holdb vctl VDD sg13_lv_pmos w=1u l=0.13u
 
 .ends ref_trim
 
-.subckt ref_bias VDD VSS vbg vsw vth vpor ib_vco ib_cc1 ib_cc2 ib_los
+.subckt ref_bias VDD VSS vbg vsw vth vpor ib_vco ib_cc1 ib_cc2 ib_los x xfb
 
 * reference string fractions of vbg
 .param rrefs=60k fsw=0.7000 fth=0.5145 fbias=0.4375 fpor=0.3940
@@ -165,7 +165,7 @@ xcpor vpor VSS cap_cmim w=25.8u l=25.8u
 * bias op-amp
 xrtail VDD tail VSS rppd w=0.5u l={ref_rppd_length(150k, 0.5u)} ; about 3 uA, no start-up state
 xma ampd vbias tail VDD sg13_lv_pmos w=8u l=2u
-xmb ampo x tail VDD sg13_lv_pmos w=8u l=2u
+xmb ampo xfb tail VDD sg13_lv_pmos w=8u l=2u
 xmna ampd ampd VSS VSS sg13_lv_nmos w=2u l=4u
 xmnb ampo ampd VSS VSS sg13_lv_nmos w=2u l=4u
 xcc ampo VSS cap_cmim w=25.8u l=25.8u ; 1 pF dominant pole
@@ -185,7 +185,8 @@ xmlos ib_los nd VSS VSS sg13_lv_nmos w=4u l=8u
 
 .ends ref_bias
 
-.subckt ref VDD VSS vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor
+* biasx is the bias loop's feedback node and biasfb its op-amp input, joined by the parent
+.subckt ref VDD VSS vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor biasx biasfb
 xtrim VDD VSS vbg trim4 trim3 trim2 trim1 trim0 hold vctl ref_trim
-xbias VDD VSS vbg vsw vth vpor ib_vco ib_cc1 ib_cc2 ib_los ref_bias
+xbias VDD VSS vbg vsw vth vpor ib_vco ib_cc1 ib_cc2 ib_los biasx biasfb ref_bias
 .ends ref

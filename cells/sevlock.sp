@@ -2,13 +2,13 @@
 .subckt sevlock VDD VSS VBG DIN LOS_FORCE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RCLK RDATA LOS
 
 * holdover path first, in the order of vco_subset, so that both draw the same mismatch
-xvco VDD VSS vctl vsw ib_vco ringp ringn icp vco_core
+xvco VDD VSS vctl vsw ib_vco ringp ringn icp visense visense clreplica clreplica vco_core
 xck VDD VSS ringp ringn ib_cc1 ck clkconv
 xckb VDD VSS ringn ringp ib_cc2 ckb clkconv
-xref VDD VSS VBG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor ref
+xref VDD VSS VBG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor biasx biasx ref
 xlf vctl VSS lf
 xpd VDD VSS DIN ck ckb hold up1 up2 dn RCLK RDATA pd
-xcp VDD VSS up1 up2 dn hold icp vctl cp
+xcp VDD VSS up1 up2 dn hold icp vctl cpy cpy cp
 xlos VDD VSS DIN LOS_FORCE vth ib_los hold LOS vpor los
 
 * wire loads, 0.1 fF/um over the estimated route lengths

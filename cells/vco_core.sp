@@ -1,5 +1,5 @@
 * delay cell
-.subckt vco_stage VDD VSS inp inn outp outn vp vbn vcl side=6.85u
+.subckt vco_stage VDD VSS inp inn outp outn vp vbn vcl cs side=6.85u
 xtail cs vp VDD VDD sg13_lv_pmos w=40u l=1u ng=10 $ twice the v-to-i device, 60 uA
 xpair1 outn inp cs cs sg13_lv_pmos w=8u l=0.13u ng=2 $ steers fully within 0.2 V, small gate load on the previous stage
 xpair2 outp inn cs cs sg13_lv_pmos w=8u l=0.13u ng=2
@@ -24,16 +24,18 @@ xdp fold fold VDD VDD sg13_lv_pmos w=8u l=1u ng=2
 xmp4 out fold VDD VDD sg13_lv_pmos w=8u l=1u ng=2
 .ends vco_amp
 
-.subckt vco_core VDD VSS vctl vsw ib ringp ringn icp
+* sense and replica are the loops' feedback nodes, vifb and clampfb their op-amp inputs,
+* joined by the parent so that a bench can open either loop
+.subckt vco_core VDD VSS vctl vsw ib ringp ringn icp sense vifb replica clampfb
 
 * bias
 xib ib ib VDD VDD sg13_lv_pmos w=8u l=1u ng=2
 
 * ring
-xs1 VDD VSS ringn ringp p1 n1 vp vbn vcl vco_stage
-xs2 VDD VSS p1 n1 p2 n2 vp vbn vcl vco_stage
-xs3 VDD VSS p2 n2 p3 n3 vp vbn vcl vco_stage
-xs4 VDD VSS p3 n3 ringp ringn vp vbn vcl vco_stage side=5.85u $ smaller mim, the converter gates make up the rest
+xs1 VDD VSS ringn ringp p1 n1 vp vbn vcl cs1 vco_stage
+xs2 VDD VSS p1 n1 p2 n2 vp vbn vcl cs2 vco_stage
+xs3 VDD VSS p2 n2 p3 n3 vp vbn vcl cs3 vco_stage
+xs4 VDD VSS p3 n3 ringp ringn vp vbn vcl cs4 vco_stage side=5.85u $ smaller mim, the converter gates make up the rest
 
 * v-to-i through a crossing replica
 * The sense device stands for one pair device with its gate at VSS, so the copies of xvi
@@ -41,7 +43,7 @@ xs4 VDD VSS p3 n3 ringp ringn vp vbn vcl vco_stage side=5.85u $ smaller mim, the
 xvi csvi vp VDD VDD sg13_lv_pmos w=20u l=1u ng=5 $ half a stage tail
 xcross sense VSS csvi csvi sg13_lv_pmos w=2u l=0.13u
 xrvi sense VSS VSS rppd w=2u l=77u $ 10 kOhm, 30 uA at vctl = 0.3 V, so that 155.52 MHz sits near mid-trim with vsw at 0.40 V
-xampvi VDD VSS sense vctl vp ib vco_amp
+xampvi VDD VSS vifb vctl vp ib vco_amp
 
 * sink bias
 xbnt bnt vp VDD VDD sg13_lv_pmos w=10u l=1u ng=2 $ a quarter tail
@@ -56,7 +58,7 @@ xcbn vbn VSS cap_cmim w=20u l=20u
 xrt csrep vp VDD VDD sg13_lv_pmos w=20u l=1u ng=5 $ half a tail, the clamp current
 xrc replica VSS csrep csrep sg13_lv_pmos w=2u l=0.13u
 xrd replica replica vcl VSS sg13_lv_nmos w=26u l=0.5u ng=4 $ same as a ring clamp
-xampsw VDD VSS replica vsw gcl ib vco_amp fingers=2
+xampsw VDD VSS clampfb vsw gcl ib vco_amp fingers=2
 xdrv vcl gcl VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 $ sinks the 100 uA of the four clamped outputs
 xccl vcl VSS cap_cmim w=30u l=30u $ 1.35 pF holds vcl while the clamps hand over
 xcgcl gcl VSS cap_cmim w=15u l=15u $ dominant pole of the clamp loop

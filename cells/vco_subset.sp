@@ -2,10 +2,10 @@
 .subckt vco_subset VDD VSS VBG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 hold ck ckb
 
 * same instances in the same order as sevlock, so that a mismatch sample draws alike
-xvco VDD VSS vctl vsw ib_vco ringp ringn icp vco_core
+xvco VDD VSS vctl vsw ib_vco ringp ringn icp visense visense clreplica clreplica vco_core
 xck VDD VSS ringp ringn ib_cc1 ck clkconv
 xckb VDD VSS ringn ringp ib_cc2 ckb clkconv
-xref VDD VSS VBG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor ref
+xref VDD VSS VBG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor biasx biasx ref
 xlf vctl VSS lf
 
 * pd clock inputs and the pump and los bias diodes stand in for the blocks left out
