@@ -1,10 +1,14 @@
 CONFIG := signoff/sevlock.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1p20V_27C
 CORNERS := tt_1p20V_27C ss_1p08V_0C ff_1p32V_85C
 BENCHES := holdover lock jitter los startup stability taps por
 RECORDS := build/records
 
-.PHONY: all lock test unit signoff pending records $(addprefix bench-,$(BENCHES)) ring-temperature powerup powerup-start plots
+CROSSINGS := ss_1p32V_0C ff_1p08V_85C ss_bcs_1p08V_0C ff_wcs_1p32V_85C
+CROSSING_BENCHES := stability taps los
+
+.PHONY: all lock test unit signoff pending records crossings $(addprefix bench-,$(BENCHES)) ring-temperature powerup powerup-start plots
 
 all: test
 
@@ -16,8 +20,10 @@ test: unit signoff
 unit:
 	python3 -m pytest -q tests
 
+# every configuration is signed off, even after one fails
 signoff:
-	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pending:
 	@echo "signoff/pending:"
@@ -27,7 +33,7 @@ bench-%:
 	signoff sim $(CONFIG) $* --corner $(TYPICAL) --samples 0
 
 # recorded runs, too long for CI; their figures are kept in doc/records.md
-records: ring-temperature powerup-start powerup
+records: ring-temperature powerup-start powerup crossings
 
 ring-temperature:
 	mkdir -p $(RECORDS)
@@ -46,3 +52,10 @@ powerup-start:
 plots:
 	python3 scripts/plot_lock.py build/signoff/sevlock.sim.lock/spec/lock/$(TYPICAL) doc/lock_typical.png \
 	  --title "lock from holdover to PRBS7, schematic, $(TYPICAL) (make lock)"
+
+# each block's shortest bench at the crossings of the supply and temperature ranges and of passives against devices
+crossings:
+	mkdir -p $(RECORDS)
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 | tee -a $(RECORDS)/crossings.txt; \
+	done; done

@@ -22,6 +22,8 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 
 **Converter stage biased by its own feedback.** The transimpedance inverter in clkconv is held at its threshold by a 30 kOhm feedback resistor, so it takes no bias line. It has a single operating point and needs no start-up circuit, so it is kept, although the plan allows only the ring to be self-biased.
 
+**Clamp loop lost its gain where the passives are fast and the devices slow.** With the stability bench reading the cell netlist and four clamp replicas fed from vp in place of the clamped outputs, the clamp loop had 49 degrees at ff, 37 degrees with ff devices against wcs passives, and a DC loop gain of 0.56 with ss devices against bcs passives (stability bench, crossings of the recorded runs). At ss the clamps need about 0.36 V of gate-source voltage, so vcl sat at 45 mV, the 8/0.5 um driver worked deep in triode and the op-amp's output ran into its rail. The driver is now 16/0.5 um, so it sinks the clamp current with its gate well below VDD, and the dominant-pole capacitor on gcl grew from 0.34 to 2 pF. The loop now has 62 degrees at ff, 52 degrees in the ff-wcs crossing and 12 dB of DC gain in the ss-bcs crossing. At ss the trimmed code moved from 26 to 27 and the pushing at 0 C and 1.08 V rose from 4.1 to 7.1 %/V, because the clamped level now sits on vsw and the tail keeps only 33 mV of margin there (holdover bench at ss).
+
 **V-to-I bandwidth under 30 MHz.** Its loop crosses at 24.5 to 28.5 MHz over the corners, a little under ten times the PLL crossover. It is left as it is, because the lock and jitter rows are met with it.
 
 ## LOS and reference
