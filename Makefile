@@ -4,7 +4,7 @@ CORNERS := tt_1p20V_27C ss_1p08V_0C ff_1p32V_85C
 BENCHES := holdover lock jitter los startup stability taps por
 RECORDS := build/records
 
-.PHONY: all lock test unit signoff pending records $(addprefix bench-,$(BENCHES)) ring-temperature powerup powerup-start plots
+.PHONY: all lock test unit signoff pending records $(addprefix bench-,$(BENCHES)) ring-temperature powerup powerup-start plots layout layout-plot
 
 all: test
 
@@ -46,3 +46,12 @@ powerup-start:
 plots:
 	python3 scripts/plot_lock.py build/signoff/sevlock.sim.lock/spec/lock/$(TYPICAL) doc/lock_typical.png \
 	  --title "lock from holdover to PRBS7, schematic, $(TYPICAL) (make lock)"
+
+# vco_core layout, drawn with the kit's pcells
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: build/gds/vco_core.gds
+
+build/gds/vco_core.gds: layout/vco_core.py
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/vco_core.py -rd output=$@
