@@ -55,3 +55,7 @@ layout: build/gds/vco_core.gds
 build/gds/vco_core.gds: layout/vco_core.py
 	mkdir -p build/gds
 	$(KLAYOUT) -r layout/vco_core.py -rd output=$@
+
+layout-plot: build/gds/vco_core.gds
+	$(KLAYOUT) -r scripts/layout_png.py -rd gds=$< -rd png=doc/vco_core_layout.png \
+	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd width=900 -rd height=700

@@ -115,7 +115,7 @@ class Row:
         rect("activ", x1, y - 0.25, x2, y + 0.25)
         if well == "p":
             rect("psd", x1 - 0.1, y - 0.35, x2 + 0.1, y + 0.35)
-        count = int((x2 - x1 - 0.3) / 0.5)
+        count = int((x2 - x1 - 0.41) / 0.5)
         for index in range(count + 1):
             square("cont", x1 + 0.15 + 0.08 + index * 0.5, y, 0.16)
         rect("m1", x1 + 0.05, y - 0.15, x2 - 0.05, y + 0.15)
@@ -130,7 +130,7 @@ class Row:
         end = self.x - SLOT_GAP
         self.tap(net, start, end, "n" if kind == "p" else "p")
         if kind == "p":
-            rect("nwell", start - 0.45, self.y - 2.0, end + 0.45, self.y + max(i[1] / i[2] for i in items) + 0.31)
+            rect("nwell", start - 0.45, self.y - 2.0, end + 0.45, self.y + max(item[1] / item[3] for item in items) + 0.31)
         self.x = end + (3.2 if kind == "p" else SLOT_GAP)
         return start, end
 
@@ -197,12 +197,13 @@ def channel(row, base):
     for net, _, _ in row.stubs:
         if net not in nets:
             nets.append(net)
-    tracks = {net: base + 0.5 + index * PITCH * (1 if row.channel == "up" else -1) for index, net in enumerate(nets)}
+    sign = 1 if row.channel == "up" else -1
+    tracks = {net: base + sign * (0.5 + index * PITCH) for index, net in enumerate(nets)}
     for net, x, y in row.stubs:
         rect("m3", x - WIRE / 2, min(y, tracks[net]), x + WIRE / 2, max(y, tracks[net]))
         via(3, x, tracks[net])
     spans = {net: [x for n, x, _ in row.stubs if n == net] for net in nets}
-    return tracks, spans, base + (0.5 + len(nets) * PITCH) * (1 if row.channel == "up" else -1)
+    return tracks, spans
 
 
 # nets of the delay cells, in ring order
@@ -349,7 +350,7 @@ close(upper)
 # tracks, then an m5 spine for every net that spans channels
 channels = []
 for row in rows:
-    tracks, spans, _ = channel(row, row.channel_base)
+    tracks, spans = channel(row, row.channel_base)
     channels.append((tracks, spans))
 
 nets = {}
