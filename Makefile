@@ -50,12 +50,10 @@ plots:
 # vco_core layout, drawn with the kit's pcells
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-layout: build/gds/vco_core.gds
-
-build/gds/vco_core.gds: layout/vco_core.py
+layout:
 	mkdir -p build/gds
-	$(KLAYOUT) -r layout/vco_core.py -rd output=$@
+	$(KLAYOUT) -r layout/vco_core.py -rd output=build/gds/vco_core.gds
 
-layout-plot: build/gds/vco_core.gds
-	$(KLAYOUT) -r scripts/layout_png.py -rd gds=$< -rd png=doc/vco_core_layout.png \
+layout-plot: layout
+	$(KLAYOUT) -r scripts/layout_png.py -rd gds=build/gds/vco_core.gds -rd png=doc/vco_core_layout.png \
 	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd width=900 -rd height=700

@@ -16,6 +16,7 @@ PINS = {"m4": (50, 2), "m5": (67, 2)}
 layer = {name: layout.layer(*number) for name, number in {**LAYERS, **{k + "pin": v for k, v in PINS.items()}}.items()}
 
 PITCH = 0.7
+TRACK = 1.0
 PAD = 0.4
 WIRE = 0.3
 SLOT_GAP = 0.8
@@ -198,7 +199,7 @@ def channel(row, base):
         if net not in nets:
             nets.append(net)
     sign = 1 if row.channel == "up" else -1
-    tracks = {net: base + sign * (0.5 + index * PITCH) for index, net in enumerate(nets)}
+    tracks = {net: base + sign * (0.5 + index * TRACK) for index, net in enumerate(nets)}
     for net, x, y in row.stubs:
         rect("m3", x - WIRE / 2, min(y, tracks[net]), x + WIRE / 2, max(y, tracks[net]))
         via(3, x, tracks[net])
@@ -210,7 +211,7 @@ def channel(row, base):
 STAGES = {1: ("ringn", "ringp", "p1", "n1"), 2: ("p1", "n1", "p2", "n2"),
           3: ("p2", "n2", "p3", "n3"), 4: ("p3", "n3", "ringp", "ringn")}
 ORDER = [1, 4, 2, 3]
-STAGE_PITCH = 30.0
+STAGE_PITCH = 27.5
 ROW_GAP = 2.6
 
 rows = []
@@ -232,7 +233,7 @@ def close(row, tracks=None):
         base = row.y + row.height + 0.6
         row.channel_base = base
         count = len({net for net, _, _ in row.stubs})
-        row.channel_top = base + 0.5 + count * PITCH + 0.3
+        row.channel_top = base + 0.5 + count * TRACK
 
 
 # bias mims
@@ -332,17 +333,16 @@ close(row)
 # ring loads, 2 by 4, each stage's pair on a diagonal
 LOADS = [[1, 2, 3, 4], [4, 3, 2, 1]]
 previous = rows[-1]
-lower = Row(previous.channel_top + 0.5 + 5 * PITCH + 1.0, "down")
-upper_y = None
+lower = Row(previous.channel_top + 0.5 + 5 * TRACK + 1.0, "down")
 for column, stage in enumerate(LOADS[0]):
-    lower.x = 40.0 + column * 10.0
+    lower.x = 35.0 + column * 10.0
     lower.mim(6.85 if stage != 4 else 5.85, STAGES[stage][3])
 lower.channel_base = lower.y
 lower.channel_top = lower.y + 3.0 + 6.85 + 1.2
 rows.append(lower)
 upper = Row(lower.channel_top + 1.0, "up")
 for column, stage in enumerate(LOADS[1]):
-    upper.x = 40.0 + column * 10.0
+    upper.x = 35.0 + column * 10.0
     upper.mim(6.85 if stage != 4 else 5.85, STAGES[stage][2])
 rows.append(upper)
 close(upper)
@@ -365,7 +365,7 @@ def free(x, y1, y2):
     for bx1, by1, bx2, by2 in blocked:
         if by1 - 1.0 < y2 and y1 < by2 + 1.0 and bx1 - 0.8 < x < bx2 + 0.8:
             return False
-    return all(abs(x - sx) >= 0.75 or sy2 < y1 - 0.5 or y2 < sy1 - 0.5 for sx, sy1, sy2 in spines)
+    return all(abs(x - sx) >= TRACK or sy2 < y1 - 0.5 or y2 < sy1 - 0.5 for sx, sy1, sy2 in spines)
 
 
 spine_x = {}
@@ -374,14 +374,12 @@ for net, places in nets.items():
         continue
     y1 = min(y for y, _ in places)
     y2 = max(y for y, _ in places)
-    xs = sorted(x for _, span in places for x in span)
-    centre = nm(xs[len(xs) // 2]) / 1000
-    for step in range(400):
-        x = centre + (step + 1) // 2 * 0.35 * (1 if step % 2 else -1)
-        if free(x, y1, y2):
-            break
-    else:
+    xs = [x for _, span in places for x in span]
+    candidates = [nm(min(xs) - 10 + step * 0.35) / 1000 for step in range(int((max(xs) - min(xs) + 20) / 0.35))]
+    candidates = [x for x in candidates if free(x, y1, y2)]
+    if not candidates:
         raise RuntimeError(f"no room for the spine of {net}")
+    x = min(candidates, key=lambda x: sum(max(span + [x]) - min(span + [x]) for _, span in places))
     spines.append((x, y1, y2))
     spine_x[net] = x
     rect("m5", x - WIRE / 2, y1, x + WIRE / 2, y2)

@@ -203,3 +203,31 @@ def test_kick_is_zero_at_the_operating_point_and_seeded():
     assert rig.kick("ringp", 3) != rig.kick("ringp", 4)
     sigma = (sum(i * i for i in currents[1:-1]) / len(currents[1:-1])) ** 0.5
     assert sigma == pytest.approx(rig.KICK_DENSITY * (1 / (2 * rig.KICK_STEP)) ** 0.5, rel=0.25)
+
+
+# ring start-up of the drawn vco_core
+
+def ramp(time, vdd, rise):
+    return [vdd * min(1.0, t / rise) for t in time]
+
+
+def test_ring_start_counts_from_supply_at_90_percent():
+    import ring as ring_bench
+    time, value = ring(6.4e-9, 0.35, 10e-9, 600e-9, full_from=400e-9)
+    start = ring_bench.start_ns(time, ramp(time, 1.2, 200e-9), value, 0.35, 1.2)
+    assert 220.0 <= start <= 220.0 + 2 * 6.4
+
+
+def test_ring_start_later_supply_shortens_the_figure():
+    import ring as ring_bench
+    time, value = ring(6.4e-9, 0.35, 10e-9, 600e-9, full_from=400e-9)
+    early = ring_bench.start_ns(time, ramp(time, 1.2, 100e-9), value, 0.35, 1.2)
+    late = ring_bench.start_ns(time, ramp(time, 1.2, 300e-9), value, 0.35, 1.2)
+    assert early - late == pytest.approx(180.0, abs=0.5)
+
+
+def test_ring_start_supply_never_up_fails():
+    import ring as ring_bench
+    time, value = ring(6.4e-9, 0.35, 10e-9, 600e-9, full_from=400e-9)
+    with pytest.raises(MeasureError):
+        ring_bench.start_ns(time, ramp(time, 1.0, 200e-9), value, 0.35, 1.2)
