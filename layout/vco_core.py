@@ -34,11 +34,12 @@ def square(name, x, y, side):
     rect(name, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
 
-def via(level, x, y):
+def via(level, x, y, skip=None):
     metals = ["m1", "m2", "m3", "m4", "m5"]
     square(f"via{level}", x, y, 0.19)
     for metal in metals[level - 1:level + 1]:
-        square(metal, x, y, 0.3 if metal == "m1" else PAD)
+        if metal != skip:
+            square(metal, x, y, 0.3 if metal == "m1" else PAD)
 
 
 def pcell(name, params):
@@ -202,7 +203,7 @@ def channel(row, base):
     tracks = {net: base + sign * (0.5 + index * TRACK) for index, net in enumerate(nets)}
     for net, x, y in row.stubs:
         rect("m3", x - WIRE / 2, min(y, tracks[net]), x + WIRE / 2, max(y, tracks[net]))
-        via(3, x, tracks[net])
+        via(3, x, tracks[net], skip="m4")
     spans = {net: [x for n, x, _ in row.stubs if n == net] for net in nets}
     return tracks, spans
 
@@ -211,7 +212,7 @@ def channel(row, base):
 STAGES = {1: ("ringn", "ringp", "p1", "n1"), 2: ("p1", "n1", "p2", "n2"),
           3: ("p2", "n2", "p3", "n3"), 4: ("p3", "n3", "ringp", "ringn")}
 ORDER = [1, 4, 2, 3]
-STAGE_PITCH = 27.5
+STAGE_PITCH = 28.0
 ROW_GAP = 2.6
 
 rows = []
@@ -308,14 +309,13 @@ row = new_row()
 for index, stage in enumerate(ORDER):
     inp, inn, outp, outn = STAGES[stage]
     row.x = 1.0 + index * STAGE_PITCH
-    start = row.x
     row.mos("nmos", 2, 0.5, 1, "VSS", "VSS", "VSS")
     for side in (outn, outp, outp, outn):
         row.mos("nmos", 2, 0.5, 1, side, "vbn", "VSS")
     for side in (outn, outp, outp, outn):
         row.mos("nmos", 13, 0.5, 2, side, side, "vcl")
     row.mos("nmos", 2, 0.5, 1, "VSS", "VSS", "VSS")
-    row.tap("VSS", start - 1.0, row.x - SLOT_GAP + 0.2, "p")
+row.tap("VSS", 0.0, row.x - SLOT_GAP + 0.2, "p")
 close(row)
 
 row = new_row()
@@ -384,12 +384,13 @@ for net, places in nets.items():
     spine_x[net] = x
     rect("m5", x - WIRE / 2, y1, x + WIRE / 2, y2)
     for y, _ in places:
-        via(4, x, y)
+        via(4, x, y, skip="m4")
 
 for net, places in nets.items():
     for y, span in places:
         xs = span + ([spine_x[net]] if net in spine_x else [])
-        rect("m4", min(xs) - PAD / 2, y - WIRE / 2, max(xs) + PAD / 2, y + WIRE / 2)
+        grow = max(PAD / 2, (1.0 - max(xs) + min(xs)) / 2)
+        rect("m4", min(xs) - grow, y - WIRE / 2, max(xs) + grow, y + WIRE / 2)
 
 # ports and probed nets
 LABELS = ["VDD", "VSS", "vctl", "vsw", "ib", "ringp", "ringn", "icp", "sense", "vifb", "replica", "clampfb",
