@@ -56,4 +56,4 @@ layout:
 
 layout-plot: layout
 	$(KLAYOUT) -r scripts/layout_png.py -rd gds=build/gds/vco_core.gds -rd png=doc/vco_core_layout.png \
-	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd width=900 -rd height=700
+	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd width=520 -rd height=900

@@ -24,6 +24,34 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 
 **V-to-I bandwidth under 30 MHz.** Its loop crosses at 24.5 to 28.5 MHz over the corners, a little under ten times the PLL crossover. It is left as it is, because the lock and jitter rows are met with it.
 
+## Layout of vco_core
+
+vco_core is drawn by layout/vco_core.py with the kit's nmos, pmos, rppd and cmim PCells. Devices stand in rows, and every terminal is brought up on a Metal3 stub to a Metal4 track of its net in a channel beside the row. A net that reaches more than one channel gets one Metal5 spine, which is placed where it adds the least track length and stays clear of the MIM plates. The rows are, from the bottom: the bias MIMs (vcl, vbn, gcl), the op-amp and bias NMOS, the op-amp and bias PMOS (each source-tied bulk in its own well), Rvi, the two rows of the unit PMOS array, the delay-cell NMOS, the delay-cell PMOS, and the 2 by 4 array of ring loads.
+
+| Group | As drawn |
+|---|---|
+| delay cells | stages in the order 1, 4, 2, 3 at a 28 um pitch; sinks, clamps and pair devices split into halves and interdigitated ABBA, with a dummy at each end of every group |
+| unit PMOS array | 54 units of 4 um by 1 um in two rows of 27 with a dummy at each end; each half of the array is the point reflection of the other, so every group shares the array's centre, except that the centre pair is one xvi and one xrt unit |
+| xbnt | beside the array, in the op-amp PMOS row, because its 5 um fingers are not array units |
+| ring loads | lower row stages 1, 2, 3, 4 and upper row 4, 3, 2, 1, so each stage's pair lies on a diagonal |
+| Rvi | seven 11 um segments of 2 um rppd in series, joined head to head, with a shorted dummy segment at each end |
+
+**LVS found extra devices at the origin.** The first script placed each MOS PCell twice, once where its geometry was read and once in its slot, so netgen saw two NMOS and three PMOS more than the schematic, shorted together at (0, 0). The PCell variant is now created without an instance and placed once.
+
+**Tap contacts outside the strip (Cnt.g, Cnt.h, M1.c).** The last contact of a tap strip was counted from the strip length without the Activ and Metal1 enclosures, so it hung 10 nm past the end. The count now leaves 0.41 um for the enclosures.
+
+**NWell notch under the unit array (NW.b).** The op-amp input-pair wells were sized from w/l instead of the finger width and ran 42 um high, up to 0.39 um below the array's well. They now end 0.31 um above the tallest finger.
+
+**Via3 on Via3 in the load array channel (V3.b).** The channel below the lower load row put its first track above the channel base, onto the landing vias of the MIMs. Tracks of a downward channel now count down from the base.
+
+**Activ and Metal1 of neighbouring tap strips (Act.b, M1.b).** At a stage pitch of 27.5 um the taps of adjacent delay cells came within 0.03 um. One tap strip now runs under the whole delay-cell NMOS row, and the pitch is 28 um.
+
+**Metal4 notches and small tracks (M4.b, M4.d).** A spine via placed 0.5 um from a stub via on the same track left a 0.1 um notch between their pads, and a net with one terminal in a channel had a 0.4 um track of 0.12 um2. Vias on tracks no longer get their own Metal4 pad, and every track is at least 1 um long.
+
+**The extracted ring runs 20% slower than the schematic.** At vctl from trim code 16 (ring bench at tt, 1.2 V, 27 C) the ring settles at 122.7 MHz on the extracted netlist and 153.0 MHz on the schematic. Each ring node carries 30 to 41 fF of wiring against its 70 fF load MIM (pex of `signoff run signoff/vco_core.toml`), about a third of it to VSS and the rest to neighbouring tracks, most of them quiet bias nets (vcl, vbn and the tail sources). The cause is the length of the ring wires. The two loads of stages 1 and 4 sit at opposite ends of the diagonal array, and the order 1, 4, 2, 3 in one line makes two of the four stage-to-stage wires two stage pitches long. A track pitch of 1 um in place of 0.7 um and spines placed for the least track length took 10% off the ring nodes. The rest needs a shorter delay cell (shared source and gate rails in place of one stub per terminal) and the load array placed between the stage rows, and it will move the trim code at ss beyond the 31 codes unless it is recovered, because the schematic needs code 26 there.
+
+**Rvi in segments reads 2% high.** Each rppd segment adds its two contact heads, about 35 Ohm um each, so seven segments of 11 um come to about 10.20 kOhm against 9.99 kOhm for one 77 um device. The segments keep the schematic's length, and the difference is left to the trim.
+
 ## LOS and reference
 
 **Bias 8% high.** NMOS mirrors in weak inversion lost 3% per 100 mV of drain voltage. The mirror devices are now 4/8 um in strong inversion.
