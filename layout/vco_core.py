@@ -13,7 +13,8 @@ LAYERS = {
     "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
 }
 PINS = {"m4": (50, 2), "m5": (67, 2)}
-layer = {name: layout.layer(*number) for name, number in {**LAYERS, **{k + "pin": v for k, v in PINS.items()}}.items()}
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+layer.update({name + "pin": layout.layer(*number) for name, number in PINS.items()})
 
 PITCH = 0.7
 TRACK = 1.0
@@ -75,7 +76,7 @@ class Row:
             via(2, x, y)
         self.stubs.append((net, x, y))
 
-    def mos(self, kind, w, l, ng, drain, gate, source, fingers_w=None):
+    def mos(self, kind, w, l, ng, drain, gate, source):
         cell = pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": ng})
         strips = [box for box in shapes(cell, "m1") if box[1] == 0.0]
         gates = shapes(cell, "poly")
@@ -140,7 +141,7 @@ class Row:
         # series segments joined head to head, one dummy segment at each end
         heads = []
         left = self.x
-        for index in range(count + 2):
+        for _ in range(count + 2):
             x = self.x
             device("rppd", {"w": f"{w}u", "l": f"{l}u"}, x, self.y)
             heads.append((x, self.y - 0.28, self.y + l + 0.28))
@@ -229,7 +230,7 @@ def new_row(channel="up"):
     return row
 
 
-def close(row, tracks=None):
+def close(row):
     if row.channel == "up":
         base = row.y + row.height + 0.6
         row.channel_base = base

@@ -48,7 +48,7 @@ vco_core is drawn by layout/vco_core.py with the kit's nmos, pmos, rppd and cmim
 
 **Metal4 notches and small tracks (M4.b, M4.d).** A spine via placed 0.5 um from a stub via on the same track left a 0.1 um notch between their pads, and a net with one terminal in a channel had a 0.4 um track of 0.12 um2. Vias on tracks no longer get their own Metal4 pad, and every track is at least 1 um long.
 
-**The extracted ring runs 20% slower than the schematic.** At vctl from trim code 16 (ring bench at tt, 1.2 V, 27 C) the ring settles at 122.7 MHz on the extracted netlist and 153.0 MHz on the schematic. Each ring node carries 30 to 41 fF of wiring against its 70 fF load MIM (pex of `signoff run signoff/vco_core.toml`), about a third of it to VSS and the rest to neighbouring tracks, most of them quiet bias nets (vcl, vbn and the tail sources). The cause is the length of the ring wires. The two loads of stages 1 and 4 sit at opposite ends of the diagonal array, and the order 1, 4, 2, 3 in one line makes two of the four stage-to-stage wires two stage pitches long. A track pitch of 1 um in place of 0.7 um and spines placed for the least track length took 10% off the ring nodes. The rest needs a shorter delay cell (shared source and gate rails in place of one stub per terminal) and the load array placed between the stage rows, and it will move the trim code at ss beyond the 31 codes unless it is recovered, because the schematic needs code 26 there.
+**The extracted ring runs 18% slower than the schematic.** At vctl from trim code 16 the ring settles at 125.2 MHz on the extracted netlist (ring bench at tt, 1.2 V, 27 C, in `signoff run signoff/vco_core.toml`) and at 153.0 MHz on the schematic (`signoff sim signoff/vco_core.toml ring --corner tt_1p20V_27C --schematic`). Each ring node carries 30 to 41 fF of wiring against its 70 fF load MIM (pex of the same run), about a third of it to VSS and the rest to neighbouring tracks, most of them quiet bias nets (vcl, vbn and the tail sources). The cause is the length of the ring wires. The two loads of stages 1 and 4 sit at opposite ends of the diagonal array, and the order 1, 4, 2, 3 in one line makes two of the four stage-to-stage wires two stage pitches long. A track pitch of 1 um in place of 0.7 um and spines placed for the least track length took 10% off the ring nodes. The rest needs a shorter delay cell (shared source and gate rails in place of one stub per terminal) and the load array placed between the stage rows, and it will move the trim code at ss beyond the 31 codes unless it is recovered, because the schematic needs code 26 there.
 
 **Rvi in segments reads 2% high.** Each rppd segment adds its two contact heads, about 35 Ohm um each, so seven segments of 11 um come to about 10.20 kOhm against 9.99 kOhm for one 77 um device. The segments keep the schematic's length, and the difference is left to the trim.
 
