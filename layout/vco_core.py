@@ -241,7 +241,7 @@ def close(row):
 # bias mims
 row = new_row()
 row.x = 4.0
-for side, net in ((30, "vcl"), (20, "vbn"), (15, "gcl")):
+for side, net in ((30, "vcl"), (20, "vbn"), (36.5, "gcl")):
     row.mim(side, net)
 close(row)
 
@@ -259,7 +259,7 @@ for name in ("vi", "sw"):
 row.mos("nmos", 4, 1, 1, "VSS", "VSS", "VSS")
 row.mos("nmos", 2, 0.5, 1, "vbn", "vbn", "VSS")
 row.mos("nmos", 26, 0.5, 4, "replica", "replica", "vcl")
-row.mos("nmos", 8, 0.5, 2, "vcl", "gcl", "VSS")
+row.mos("nmos", 16, 0.5, 4, "vcl", "gcl", "VSS")
 row.mos("nmos", 2, 0.5, 1, "VSS", "VSS", "VSS")
 row.tap("VSS", start - 1.0, row.x - SLOT_GAP + 0.2, "p")
 close(row)
