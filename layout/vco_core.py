@@ -193,6 +193,9 @@ class Row:
 
 blocked = []
 
+# ring nodes take the tracks nearest the devices, for the shortest stubs
+RING = ["ringn", "ringp", "p1", "n1", "p2", "n2", "p3", "n3"]
+
 
 def channel(row, base):
     # one m4 track a net, m3 stubs from every terminal to it
@@ -200,6 +203,7 @@ def channel(row, base):
     for net, _, _ in row.stubs:
         if net not in nets:
             nets.append(net)
+    nets.sort(key=lambda net: net not in RING)
     sign = 1 if row.channel == "up" else -1
     tracks = {net: base + sign * (0.5 + index * TRACK) for index, net in enumerate(nets)}
     for net, x, y in row.stubs:
@@ -212,8 +216,14 @@ def channel(row, base):
 # nets of the delay cells, in ring order
 STAGES = {1: ("ringn", "ringp", "p1", "n1"), 2: ("p1", "n1", "p2", "n2"),
           3: ("p2", "n2", "p3", "n3"), 4: ("p3", "n3", "ringp", "ringn")}
-ORDER = [1, 4, 2, 3]
-STAGE_PITCH = 28.0
+CENTRE = 34.0
+NMOS_WIDTH = 26.24
+PMOS_WIDTH = 15.8
+WELL_GAP = 3.2
+STAGE_GAP = 2.0
+LOAD_PITCH = 11.0
+LOAD_SIDE = 6.85
+RING_LOAD_SIDE = 5.85
 ROW_GAP = 2.6
 
 rows = []
@@ -305,48 +315,75 @@ for sequence in (first, second):
     row.island("VDD", units)
     close(row)
 
-# delay cells, nmos row then pmos row, stages in the order 1, 4, 2, 3
-row = new_row()
-for index, stage in enumerate(ORDER):
-    inp, inn, outp, outn = STAGES[stage]
-    row.x = 1.0 + index * STAGE_PITCH
+# delay cells around the load array
+# Stages 1 and 4 stand above the array and 2 and 3 below it, so every stage drives its
+# neighbour across one side of the array and no ring wire runs past a third stage.
+def sinks_and_clamps(row, stage):
+    outp, outn = STAGES[stage][2:]
     row.mos("nmos", 2, 0.5, 1, "VSS", "VSS", "VSS")
     for side in (outn, outp, outp, outn):
         row.mos("nmos", 2, 0.5, 1, side, "vbn", "VSS")
     for side in (outn, outp, outp, outn):
         row.mos("nmos", 13, 0.5, 2, side, side, "vcl")
     row.mos("nmos", 2, 0.5, 1, "VSS", "VSS", "VSS")
-row.tap("VSS", 0.0, row.x - SLOT_GAP + 0.2, "p")
-close(row)
 
-row = new_row()
-for index, stage in enumerate(ORDER):
+
+def pair(row, stage):
     inp, inn, outp, outn = STAGES[stage]
     cs = f"cs{stage}"
-    row.x = 5.0 + index * STAGE_PITCH
     gates = {outn: inp, outp: inn}
     units = [("pmos", 4, 0.13, 1, cs, cs, cs)]
     units += [("pmos", 4, 0.13, 1, side, gates[side], cs) for side in (outn, outp, outp, outn)]
     units += [("pmos", 4, 0.13, 1, cs, cs, cs)]
     row.island(cs, units)
-close(row)
 
-# ring loads, 2 by 4, each stage's pair on a diagonal
-LOADS = [[1, 2, 3, 4], [4, 3, 2, 1]]
+
+def nmos_row(left, right):
+    row = new_row()
+    row.x = CENTRE - NMOS_WIDTH - STAGE_GAP / 2
+    sinks_and_clamps(row, left)
+    row.x = CENTRE + STAGE_GAP / 2
+    sinks_and_clamps(row, right)
+    row.tap("VSS", CENTRE - NMOS_WIDTH - STAGE_GAP / 2 - 1.0, row.x - SLOT_GAP + 0.2, "p")
+    close(row)
+
+
+def pmos_row(left, right):
+    row = new_row()
+    row.x = CENTRE - PMOS_WIDTH - WELL_GAP / 2
+    pair(row, left)
+    row.x = CENTRE + WELL_GAP / 2
+    pair(row, right)
+    close(row)
+
+
+def load_row(row, nets):
+    for column, net in enumerate(nets):
+        row.x = CENTRE - (3 * LOAD_PITCH + LOAD_SIDE + 1.2) / 2 + column * LOAD_PITCH
+        row.mim(LOAD_SIDE if net not in ("ringp", "ringn") else RING_LOAD_SIDE, net)
+
+
+nmos_row(2, 3)
+pmos_row(2, 3)
+
+# ring loads, 2 by 4
+# Each pair sits on the side of the array where its wire runs: the ring nodes between the
+# upper stages in the upper row, p2 and n2 in the lower, p1, n1, p3 and n3 at the ends.
+UPPER = ["p1", "ringp", "ringn", "p3"]
+LOWER = ["n1", "p2", "n2", "n3"]
 previous = rows[-1]
 lower = Row(previous.channel_top + 0.5 + 5 * TRACK + 1.0, "down")
-for column, stage in enumerate(LOADS[0]):
-    lower.x = 35.0 + column * 10.0
-    lower.mim(6.85 if stage != 4 else 5.85, STAGES[stage][3])
+load_row(lower, LOWER)
 lower.channel_base = lower.y
-lower.channel_top = lower.y + 3.0 + 6.85 + 1.2
+lower.channel_top = lower.y + 3.0 + LOAD_SIDE + 1.2
 rows.append(lower)
 upper = Row(lower.channel_top + 1.0, "up")
-for column, stage in enumerate(LOADS[1]):
-    upper.x = 35.0 + column * 10.0
-    upper.mim(6.85 if stage != 4 else 5.85, STAGES[stage][2])
+load_row(upper, UPPER)
 rows.append(upper)
 close(upper)
+
+pmos_row(1, 4)
+nmos_row(1, 4)
 
 # tracks, then an m5 spine for every net that spans channels
 channels = []
