@@ -231,3 +231,27 @@ def test_ring_start_supply_never_up_fails():
     time, value = ring(6.4e-9, 0.35, 10e-9, 600e-9, full_from=400e-9)
     with pytest.raises(MeasureError):
         ring_bench.start_ns(time, ramp(time, 1.0, 200e-9), value, 0.35, 1.2)
+
+
+def test_ring_settled_frequency_of_known_clock():
+    import ring as ring_bench
+    time, value = ring(6.4e-9, 0.35, 10e-9, 600e-9)
+    assert ring_bench.settled_mhz(time, value, 0.35) == pytest.approx(156.25, rel=2e-3)
+    time, value = ring(12.8e-9, 0.35, 10e-9, 600e-9)
+    assert ring_bench.settled_mhz(time, value, 0.35) == pytest.approx(78.125, rel=2e-3)
+
+
+def test_ring_settled_frequency_reads_the_end_of_the_run():
+    import ring as ring_bench
+    time, value = ring(6.4e-9, 0.35, 10e-9, 600e-9)
+    _, slow_value = ring(12.8e-9, 0.35, 10e-9, 600e-9)
+    value = [v if t > 250e-9 else s for t, v, s in zip(time, value, slow_value)]
+    assert ring_bench.settled_mhz(time, value, 0.35) == pytest.approx(156.25, rel=2e-3)
+
+
+def test_ring_settled_frequency_stopped_ring_fails():
+    import ring as ring_bench
+    time, value = ring(6.4e-9, 0.35, 10e-9, 600e-9)
+    value = [v if t < 250e-9 else 0.0 for t, v in zip(time, value)]
+    with pytest.raises(MeasureError):
+        ring_bench.settled_mhz(time, value, 0.35)
