@@ -1,5 +1,5 @@
 * delay cell
-.subckt vco_stage VDD VSS inp inn outp outn vp vbn vcl cs side=6.85u
+.subckt vco_stage VDD VSS inp inn outp outn vp vbn vcl cs side=5.5u $ 45 fF, the drawn ring adds about 25 fF of wiring to every node
 xtail cs vp VDD VDD sg13_lv_pmos w=40u l=1u ng=10 $ twice the v-to-i device, 60 uA
 xpair1 outn inp cs cs sg13_lv_pmos w=8u l=0.13u ng=2 $ steers fully within 0.2 V, small gate load on the previous stage
 xpair2 outp inn cs cs sg13_lv_pmos w=8u l=0.13u ng=2
@@ -35,7 +35,7 @@ xib ib ib VDD VDD sg13_lv_pmos w=8u l=1u ng=2
 xs1 VDD VSS ringn ringp p1 n1 vp vbn vcl cs1 vco_stage
 xs2 VDD VSS p1 n1 p2 n2 vp vbn vcl cs2 vco_stage
 xs3 VDD VSS p2 n2 p3 n3 vp vbn vcl cs3 vco_stage
-xs4 VDD VSS p3 n3 ringp ringn vp vbn vcl cs4 vco_stage side=5.85u $ smaller mim, the converter gates make up the rest
+xs4 VDD VSS p3 n3 ringp ringn vp vbn vcl cs4 vco_stage side=4.2u $ smaller mim, the converter gates and the wiring make up the rest
 
 * v-to-i through a crossing replica
 * The sense device stands for one pair device with its gate at VSS, so the copies of xvi
