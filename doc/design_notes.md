@@ -28,14 +28,14 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 
 ## Layout of vco_core
 
-vco_core is drawn by layout/vco_core.py with the kit's nmos, pmos, rppd and cmim PCells. Devices stand in rows, and every terminal is brought up on a Metal3 stub to a Metal4 track of its net in a channel beside the row. A net that reaches more than one channel gets one Metal5 spine, which is placed where it adds the least track length and stays clear of the MIM plates. The rows are, from the bottom: the bias MIMs (vcl, vbn, gcl), the op-amp and bias NMOS, the op-amp and bias PMOS (each source-tied bulk in its own well), Rvi, the two rows of the unit PMOS array, the delay-cell NMOS, the delay-cell PMOS, and the 2 by 4 array of ring loads.
+vco_core is drawn by layout/vco_core.py with the kit's nmos, pmos, rppd and cmim PCells. Devices stand in rows, and every terminal is brought up on a Metal3 stub to a Metal4 track of its net in a channel beside the row. A net that reaches more than one channel gets one Metal5 spine, which is placed where it adds the least track length and stays clear of the MIM plates. The rows are, from the bottom: the bias MIMs (vcl, vbn, gcl), the op-amp and bias NMOS, the op-amp and bias PMOS (each source-tied bulk in its own well), Rvi, the two rows of the unit PMOS array, and the ring. The ring is drawn around its 2 by 4 array of loads: the NMOS and PMOS rows of stages 2 and 3 below it, and those of stages 1 and 4 above it in mirror order, so that reading the four stages row by row gives 1, 4, 2, 3. Every stage drives its neighbour across one side of the array, and no ring wire passes a third stage. In each channel the ring nodes take the tracks nearest the devices.
 
 | Group | As drawn |
 |---|---|
-| delay cells | stages in the order 1, 4, 2, 3 at a 28 um pitch; sinks, clamps and pair devices split into halves and interdigitated ABBA, with a dummy at each end of every group |
+| delay cells | stages 1 and 4 above the load array and 2 and 3 below it, two stages a row; sinks, clamps and pair devices split into halves and interdigitated ABBA, with a dummy at each end of every group |
 | unit PMOS array | 54 units of 4 um by 1 um in two rows of 27 with a dummy at each end; each half of the array is the point reflection of the other, so every group shares the array's centre, except that the centre pair is one xvi and one xrt unit |
 | xbnt | beside the array, in the op-amp PMOS row, because its 5 um fingers are not array units |
-| ring loads | lower row stages 1, 2, 3, 4 and upper row 4, 3, 2, 1, so each stage's pair lies on a diagonal |
+| ring loads | upper row p1, ringp, ringn, p3 and lower row n1, p2, n2, n3 at an 11 um column pitch, so each pair sits on the side of the array where its wire runs and Metal5 spines pass between the columns |
 | Rvi | seven 11 um segments of 2 um rppd in series, joined head to head, with a shorted dummy segment at each end |
 
 **LVS found extra devices at the origin.** The first script placed each MOS PCell twice, once where its geometry was read and once in its slot, so netgen saw two NMOS and three PMOS more than the schematic, shorted together at (0, 0). The PCell variant is now created without an instance and placed once.
@@ -50,7 +50,21 @@ vco_core is drawn by layout/vco_core.py with the kit's nmos, pmos, rppd and cmim
 
 **Metal4 notches and small tracks (M4.b, M4.d).** A spine via placed 0.5 um from a stub via on the same track left a 0.1 um notch between their pads, and a net with one terminal in a channel had a 0.4 um track of 0.12 um2. Vias on tracks no longer get their own Metal4 pad, and every track is at least 1 um long.
 
-**The extracted ring runs 18% slower than the schematic.** At vctl from trim code 16 the ring settles at 125.2 MHz on the extracted netlist (ring bench at tt, 1.2 V, 27 C, in `signoff run signoff/vco_core.toml`) and at 153.0 MHz on the schematic (`signoff sim signoff/vco_core.toml ring --corner tt_1p20V_27C --schematic`). Each ring node carries 30 to 41 fF of wiring against its 70 fF load MIM (pex of the same run), about a third of it to VSS and the rest to neighbouring tracks, most of them quiet bias nets (vcl, vbn and the tail sources). The cause is the length of the ring wires. The two loads of stages 1 and 4 sit at opposite ends of the diagonal array, and the order 1, 4, 2, 3 in one line makes two of the four stage-to-stage wires two stage pitches long. A track pitch of 1 um in place of 0.7 um and spines placed for the least track length took 10% off the ring nodes. The rest needs a shorter delay cell (shared source and gate rails in place of one stub per terminal) and the load array placed between the stage rows, and it will move the trim code at ss beyond the 31 codes unless it is recovered, because the schematic needs code 26 there.
+**The extracted ring ran 18% slower than the schematic.** With the stages in one line in the order 1, 4, 2, 3 and each pair of loads on a diagonal of the array, the ring settled at 125.9 MHz at trim code 16 on the extracted netlist against 153.9 MHz on the schematic (ring bench at tt, `signoff sim signoff/vco_core.toml ring --corner tt_1p20V_27C`, with and without `--schematic`). Each ring node carried 30 to 41 fF of wiring beside its 70 fF load MIM, because two stage-to-stage wires were two stage pitches long and the loads of stages 1 and 4 sat at opposite ends of the array. Folding the ring around the load array brought the wiring to 25 to 35 fF a node and the extracted ring to 131.6 MHz, still 14.5% slow (same bench and command), and giving the ring nodes the nearest tracks took off about 2 fF more. Most of what is left is in the Metal3 stubs (10 or 11 a node, 40 to 90 um in all) and the Metal5 spines of p1, n1, p3 and n3, which cross the array. A delay cell with shared source and gate rails in place of one stub per terminal would remove most of it and was not drawn.
+
+**Ring load MIMs resized for the drawn wiring.** The loads were shrunk from 6.85 um to 5.5 um in stages 1 to 3 and from 5.85 um to 4.2 um in stage 4, sized from an estimate of 150 fF a node. The extracted ring now runs at 159.1 MHz at code 16 against 152.5 MHz for the schematic with the former loads (ring bench at tt, in `signoff run -j 2 signoff/vco_core.toml` and in `signoff sim signoff/vco_core.toml ring --corner tt_1p20V_27C --schematic` before the change), so it is 4.4% fast, and loads of about 5.9 um and 4.7 um would centre it. The MIM is now about 45 fF of a node's roughly 150 fF, the rest being device and wiring capacitance, well under the 60% aimed for. The holdover frequency therefore depends more on the devices than the passive ratio intends, and the trim range at ss must be checked again on the extracted netlist.
+
+**Converter loads without a layout.** clkconv is not drawn yet, so the ring bench loads the ring with copies of each converter's input stage (bias diode, tail, pair and rppd loads) as testbench devices. They give the ring the same gate load as the converters. The two full converters return to the bench once clkconv has its layout.
+
+The layout figures below are from `signoff run -j 2 signoff/vco_core.toml` (SIGNOFF PASS) on the extracted layout, with the ring bench's converter input stages as loads.
+
+| Figure | Value |
+|---|---|
+| vco_core.area_um2 | 24618 |
+| vco_core.wiring_fF | 741.3 |
+| wiring on each ring node | 22 to 33 fF |
+| ring at code 16, tt | 159.1 MHz (schematic 152.5 MHz with the former loads) |
+| start_ns at tt, ss, ff | 65.2, 60.7, 115.3 ns |
 
 **Rvi in segments reads 2% high.** Each rppd segment adds its two contact heads, about 35 Ohm um each, so seven segments of 11 um come to about 10.20 kOhm against 9.99 kOhm for one 77 um device. The segments keep the schematic's length, and the difference is left to the trim.
 
