@@ -8,7 +8,7 @@ RECORDS := build/records
 CROSSINGS := ss_1p32V_0C ff_1p08V_85C ss_bcs_1p08V_0C ff_wcs_1p32V_85C
 CROSSING_BENCHES := stability taps los holdover
 
-.PHONY: all lock test unit signoff pending records crossings $(addprefix bench-,$(BENCHES)) ring-temperature powerup powerup-start plots
+.PHONY: all lock test unit signoff pending records crossings $(addprefix bench-,$(BENCHES)) ring-temperature powerup powerup-start plots layout layout-plot
 
 all: test
 
@@ -59,3 +59,14 @@ crossings:
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 | tee -a $(RECORDS)/crossings.txt; \
 	done; done
+
+# vco_core layout, drawn with the kit's pcells
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/vco_core.py -rd output=build/gds/vco_core.gds
+
+layout-plot: layout
+	$(KLAYOUT) -r scripts/layout_png.py -rd gds=build/gds/vco_core.gds -rd png=doc/vco_core_layout.png \
+	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd width=520 -rd height=900
