@@ -21,7 +21,7 @@ unit:
 	python3 -m pytest -q tests
 
 # every configuration is signed off, even after one fails
-signoff:
+signoff: layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
@@ -29,7 +29,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-bench-%:
+bench-%: layout
 	signoff sim $(CONFIG) $* --corner $(TYPICAL) --samples 0
 
 # recorded runs, too long for CI; their figures are kept in doc/records.md
