@@ -49,7 +49,7 @@ def main():
     corner = spice.Corner()
     cpu = []
 
-    code, _ = rig.trim_search(corner, cpu)
+    code = rig.trim_search(corner, cpu)
     trim_cpu = sum(cpu)
     ripple = RIPPLE if args.ripple else None
     held, phase, start = start_phase(corner, code, ripple, cpu)

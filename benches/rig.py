@@ -117,42 +117,91 @@ def hold_on(vdd):
     return f"vhold holdsrc 0 dc {vdd}\nrhold holdsrc hold 1k\n"
 
 
-TAIL_MARGIN = "@n.xdut.xvco.xs1.xtail.nsg13_lv_pmos[vsat]"
+# tail margin from labelled nets: each stage's source-drain voltage less the saturation voltage of
+# a lone copy of the tail device whose terminals follow vdd, vp and cs1 through controlled sources,
+# so that the copy loads nothing and draws its current from its own source
+TAIL_COPY = ("etailsource tailsource 0 vdd 0 1\n"
+             "etailgate tailgate 0 xdut.xvco.vp 0 1\n"
+             "etaildrain taildrain 0 xdut.xvco.cs1 0 1\n"
+             "xtailcopy taildrain tailgate tailsource tailsource sg13_lv_pmos w=40u l=1u ng=10\n")
+TAIL_SOURCES = [f"v(xdut.xvco.cs{stage})" for stage in range(1, 5)]
+TAIL_SATURATION = "@n.xtailcopy.nsg13_lv_pmos[vdss]"
+HELD_VECTORS = ["v(ck)", "v(vdd)"] + TAIL_SOURCES + [TAIL_SATURATION]
+
+# settle windows from 200 ns runs at tt: the mean frequency from 50 to 95 ns is within 0.03% of
+# the frequency after 120 ns, and from 60 to 110 ns within 0.02%, which the pushing figure needs
+TRIM_SETTLE = 50e-9
+TRIM_STOP = 95e-9
+HELD_SETTLE = 60e-9
+HELD_STOP = 110e-9
 
 
-def subset_frequency(corner, code, vdd, temp, name, cpu, settle=40e-9, stop=110e-9, probes=()):
-    """Frequency of ck on the VCO subset in hold at one trim code, and the settled minimum of each probe."""
-    vectors = ["v(ck)"] + list(probes)
-    body = (OPTIONS + "\n" + supply(vdd) + bandgap(corner.vbg, corner.rbg) + pins(code, vdd, 1)
-            + hold_on(vdd) + VCO_SUBSET + kick("xdut.ringp", corner.seed)
-            + ".control\nsave " + " ".join(vectors) + "\n"
-            + f"tran 0.5n {stop} 0 100p\n"
-            + f"wrdata {name}.txt " + " ".join(vectors) + "\n.endc\n")
-    spice.run(corner, name, body, temp=temp, cpu=cpu)
-    table = spice.waves(corner, name, vectors)
-    rises = measure.crossings(table["time"], table["v(ck)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
-    settled = [t for t in rises if t > settle]
-    if len(settled) < 8:
-        raise MeasureError(f"{name}: ck gave {len(rises)} edges, the ring did not run")
-    lows = [min(v for t, v in zip(table["time"], table[probe]) if t > settle) for probe in probes]
-    return (measure.frequency(settled), *lows) if probes else measure.frequency(settled)
+def search(frequency, target=TARGET, codes=CODES):
+    """SAR from the MSB, keeping a bit when the frequency is at or below target, then the nearer of the code and the next."""
+    code = 0
+    for bit in reversed(range(codes.bit_length() - 1)):
+        trial = code | 1 << bit
+        if frequency(trial) <= target:
+            code = trial
+    if code + 1 < codes and abs(frequency(code + 1) - target) < abs(frequency(code) - target):
+        code += 1
+    return code
+
+
+def ck_frequency(table, vdd, settle):
+    rises = [t for t in measure.crossings(table["time"], table["v(ck)"], vdd / 2, "rise", 0.1 * vdd) if t > settle]
+    if len(rises) < 4:
+        raise MeasureError(f"ck gave {len(rises)} edges after {settle * 1e9:.0f} ns, the ring did not run")
+    return measure.frequency(rises)
+
+
+def tail_margin(table, settle, sources=TAIL_SOURCES, saturation=TAIL_SATURATION):
+    """Least source-drain voltage of the stage tails less the copy's saturation voltage, after settle."""
+    margins = [table["v(vdd)"][index] - table[source][index] - table[saturation][index]
+               for index, t in enumerate(table["time"]) if t > settle for source in sources]
+    if not margins:
+        raise MeasureError("no sample after the settle time")
+    return min(margins)
+
+
+def set_code(code, vdd):
+    return [f"alter vtrim{bit} dc = {level(code >> bit & 1, vdd)}" for bit in range(5)]
+
+
+def set_supply(vdd):
+    return [f"alter vsup dc = {vdd}", f"alter vforce dc = {vdd}", f"alter vhold dc = {vdd}"]
+
+
+def subset_session(corner, name, held=(), cpu=None, log=print):
+    """Trim search at 27 C and 1.2 V, then each held point (name, vdd, temp), in one ngspice session on the VCO subset.
+
+    Every step is a transient from the operating point with hold forced, and the session keeps the
+    sample's mismatch. The search decides each step on ck periods measured from the last waveform."""
+    body = (OPTIONS + "\n" + supply(TRIM_VDD) + bandgap(corner.vbg, corner.rbg) + pins(0, TRIM_VDD, 1)
+            + hold_on(TRIM_VDD) + VCO_SUBSET + TAIL_COPY + kick("xdut.ringp", corner.seed))
+    measured = {}
+    tables = {}
+    with spice.Session(corner, name, body, temp=TRIM_TEMP, cpu=cpu) as session:
+        session.command("save " + " ".join(HELD_VECTORS))
+
+        def frequency(code):
+            if code not in measured:
+                wave = f"trim_{code:02d}"
+                session.command(*set_code(code, TRIM_VDD), f"tran 0.5n {TRIM_STOP:.4e} 0 100p", f"wrdata {wave}.txt v(ck)")
+                measured[code] = ck_frequency(spice.waves(corner, wave, ["v(ck)"]), TRIM_VDD, TRIM_SETTLE)
+                log(f"trim code {code}: {measured[code] / 1e6:.3f} MHz")
+            return measured[code]
+
+        code = search(frequency)
+
+        # held points at the trimmed code
+        for wave, vdd, temp in held:
+            session.command(*set_supply(vdd), *set_code(code, vdd), f"option temp={temp}",
+                            f"tran 0.5n {HELD_STOP:.4e} 0 100p", f"wrdata {wave}.txt " + " ".join(HELD_VECTORS))
+            tables[wave] = spice.waves(corner, wave, HELD_VECTORS)
+    return code, tables
 
 
 def trim_search(corner, cpu, log=print):
-    """The trim logic's six decisions on measured periods at 27 C and 1.2 V: SAR from the MSB, then the nearer neighbour."""
-    measured = {}
-
-    def frequency(code):
-        if code not in measured:
-            measured[code] = subset_frequency(corner, code, TRIM_VDD, TRIM_TEMP, f"trim_{code:02d}", cpu)
-            log(f"trim code {code}: {measured[code] / 1e6:.3f} MHz")
-        return measured[code]
-
-    code = 0
-    for bit in reversed(range(5)):
-        trial = code | 1 << bit
-        if frequency(trial) <= TARGET:
-            code = trial
-    if code + 1 < CODES and abs(frequency(code + 1) - TARGET) < abs(frequency(code) - TARGET):
-        code += 1
-    return code, measured
+    """The trim logic's six decisions on measured periods at 27 C and 1.2 V."""
+    return subset_session(corner, "trim", cpu=cpu, log=log)[0]

@@ -44,29 +44,95 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(corner, name, body, temp=None, cpu=None):
-    """Write header, cells, top netlist and body as one deck, run it, and fail on any ngspice error."""
-    folder = corner.folder
-    spiceinit(folder)
-    deck = folder / f"{name}.sp"
+def write_deck(corner, name, body, temp=None):
+    """Header, cells, top netlist and body as one deck in the run folder."""
+    spiceinit(corner.folder)
+    deck = corner.folder / f"{name}.sp"
     lines = [f"sevlock {name}", f".include {corner.header}"]
     if temp is not None:
         lines.append(f".temp {temp}")
     lines += [f".include {corner.netlist}", body, ".end"]
     deck.write_text("\n".join(lines) + "\n")
-    log = folder / f"{name}.log"
+    return deck
+
+
+def run(corner, name, body, temp=None, cpu=None):
+    """Run one deck in batch mode and fail on any ngspice error."""
+    deck = write_deck(corner, name, body, temp)
+    log = corner.folder / f"{name}.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasureError(f"{deck}: ngspice exit {result.returncode}, see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if FATAL.search(line) and "warning" not in line.lower():
-            raise MeasureError(f"{deck}: {line.strip()}")
+    check_output(result.stdout + result.stderr, deck)
     if cpu is not None:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu.append(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime)
     return log
+
+
+class Session:
+    """One ngspice process on one deck, given its commands one step at a time, so that a bench can decide
+    the next step from the waveforms of the last and keep the sample's mismatch across steps."""
+
+    MARK = "@@sevlock step done"
+
+    def __init__(self, corner, name, body, temp=None, cpu=None):
+        self.deck = write_deck(corner, name, body, temp)
+        self.log = (corner.folder / f"{name}.log").open("w")
+        self.cpu = cpu
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=corner.folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        if kind is None:
+            self.close()
+        else:
+            self.process.kill()
+            self.process.wait()
+            self.log.close()
+
+    def command(self, *lines):
+        """Send the lines, wait until ngspice has done them, and fail on any error in what it printed."""
+        self.process.stdin.write("".join(line + "\n" for line in lines) + f"echo {self.MARK}\n")
+        self.process.stdin.flush()
+        text = []
+        for line in self.process.stdout:
+            if line.strip() == self.MARK:
+                break
+            text.append(line)
+        else:
+            self.log.write("".join(text))
+            raise MeasureError(f"{self.deck}: ngspice ended during: {'; '.join(lines)}")
+        self.log.write("".join(text))
+        self.log.flush()
+        check_output("".join(text), self.deck)
+        return "".join(text)
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        rest = self.process.stdout.read()
+        self.log.write(rest)
+        self.log.close()
+        if self.process.wait() != 0:
+            raise MeasureError(f"{self.deck}: ngspice exit {self.process.returncode}")
+        check_output(rest, self.deck)
+        if self.cpu is not None:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.cpu.append(after.ru_utime + after.ru_stime - self.before.ru_utime - self.before.ru_stime)
+
+
+def check_output(text, deck):
+    """Fail on any ngspice error."""
+    for line in text.splitlines():
+        if FATAL.search(line) and "warning" not in line.lower():
+            raise MeasureError(f"{deck}: {line.strip()}")
 
 
 def waves(corner, name, vectors, scale="time"):

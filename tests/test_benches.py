@@ -100,13 +100,71 @@ def test_pins_encode_code_lsb_first():
     assert "vforce forcesrc 0 dc 1.2" in text
 
 
-def test_trim_search_picks_nearer_code(monkeypatch):
+def test_search_picks_nearer_code():
     table = [150e6 + 0.5e6 * code for code in range(32)]
-    monkeypatch.setattr(rig, "subset_frequency", lambda corner, code, *args, **kwargs: table[code])
-    code, measured = rig.trim_search(None, [], log=lambda text: None)
-    best = min(range(32), key=lambda c: abs(table[c] - rig.TARGET))
-    assert code == best
-    assert len(measured) <= 7
+    asked = []
+
+    def frequency(code):
+        asked.append(code)
+        return table[code]
+
+    code = rig.search(frequency)
+    assert code == min(range(32), key=lambda c: abs(table[c] - rig.TARGET))
+    assert asked[:5] == [16, 8, 12, 14, 13] and len(set(asked)) == 5
+
+
+def test_search_next_code_up_when_nearer():
+    below = rig.TARGET * 0.99
+    above = rig.TARGET * 1.002
+    table = [below * (1 + 0.0001 * code) if code <= 12 else above * (1 + 0.01 * (code - 13)) for code in range(32)]
+    assert rig.search(lambda code: table[code]) == 13
+    table[13] = rig.TARGET * 1.02
+    assert rig.search(lambda code: table[code]) == 12
+
+
+def test_search_keeps_a_bit_at_target():
+    table = [rig.TARGET + (code - 16) * 1e6 for code in range(32)]
+    assert rig.search(lambda code: table[code]) == 16
+
+
+def clock_table(period, stop, start=20e-9, step=50e-12, vdd=1.2):
+    time = [index * step for index in range(int(stop / step))]
+    ck = [vdd if t > start and (t - start) % period < period / 2 else 0.0 for t in time]
+    return {"time": time, "v(ck)": ck}
+
+
+def test_ck_frequency_after_settle():
+    table = clock_table(1 / 150e6, 120e-9)
+    assert rig.ck_frequency(table, 1.2, 50e-9) == pytest.approx(150e6, rel=2e-3)
+    table = clock_table(2 / 150e6, 120e-9)
+    assert rig.ck_frequency(table, 1.2, 50e-9) == pytest.approx(75e6, rel=2e-3)
+
+
+def test_ck_frequency_needs_a_running_ring():
+    with pytest.raises(MeasureError):
+        rig.ck_frequency(clock_table(1 / 150e6, 120e-9, start=100e-9), 1.2, 50e-9)
+
+
+def test_tail_margin_least_stage_and_time():
+    time = [index * 1e-9 for index in range(100)]
+    table = {"time": time, "v(vdd)": [1.2] * 100, rig.TAIL_SATURATION: [0.2] * 100}
+    for stage, source in enumerate(rig.TAIL_SOURCES):
+        table[source] = [0.8 + 0.02 * stage if t < 70e-9 else 0.85 for t in time]
+    assert rig.tail_margin(table, 60e-9) == pytest.approx(1.2 - 0.86 - 0.2)
+    first, last = rig.TAIL_SOURCES[0], rig.TAIL_SOURCES[3]
+    table[first], table[last] = table[last], table[first]
+    assert rig.tail_margin(table, 60e-9) == pytest.approx(1.2 - 0.86 - 0.2)
+    table[rig.TAIL_SATURATION] = [0.2 if t < 80e-9 else 0.4 for t in time]
+    assert rig.tail_margin(table, 60e-9) == pytest.approx(1.2 - 0.85 - 0.4)
+    with pytest.raises(MeasureError):
+        rig.tail_margin(table, 200e-9)
+
+
+def test_tail_copy_is_the_stage_tail():
+    cell = (Path(__file__).resolve().parents[1] / "cells" / "vco_core.sp").read_text()
+    tail = next(line for line in cell.splitlines() if line.startswith("xtail cs vp VDD VDD"))
+    copy = next(line for line in rig.TAIL_COPY.splitlines() if line.startswith("xtailcopy"))
+    assert tail.split("$")[0].split()[5:] == copy.split()[5:]
 
 
 # loop gain
@@ -203,3 +261,40 @@ def test_kick_is_zero_at_the_operating_point_and_seeded():
     assert rig.kick("ringp", 3) != rig.kick("ringp", 4)
     sigma = (sum(i * i for i in currents[1:-1]) / len(currents[1:-1])) ** 0.5
     assert sigma == pytest.approx(rig.KICK_DENSITY * (1 / (2 * rig.KICK_STEP)) ** 0.5, rel=0.25)
+
+
+# ngspice sessions
+
+class FakeCorner:
+    def __init__(self, folder):
+        self.folder = folder
+        self.header = folder / "header.spice"
+        self.netlist = folder / "cells.spice"
+        self.header.write_text("* no models\n")
+        self.netlist.write_text("* no cells\n")
+
+
+RC = "vin in 0 pulse(0 1 1n 10p 10p 5n 10n)\nr1 in out 1k\nc1 out 0 1p\n"
+
+
+def test_session_steps_keep_one_process(tmp_path):
+    import spice
+    cpu = []
+    with spice.Session(FakeCorner(tmp_path), "rc", RC, cpu=cpu) as session:
+        session.command("save v(out)", "tran 10p 4n", "wrdata first.txt v(out)")
+        first = measure.read_table(tmp_path / "first.txt", ["v(out)"])
+        session.command("alter r1 = 4k", "tran 10p 4n", "wrdata second.txt v(out)")
+        second = measure.read_table(tmp_path / "second.txt", ["v(out)"])
+    at = next(index for index, t in enumerate(first["time"]) if t >= 2e-9)
+    assert first["v(out)"][at] == pytest.approx(1 - math.exp(-1), abs=0.02)
+    at = next(index for index, t in enumerate(second["time"]) if t >= 2e-9)
+    assert second["v(out)"][at] == pytest.approx(1 - math.exp(-0.25), abs=0.02)
+    assert len(cpu) == 1 and cpu[0] > 0
+    assert "alter r1" in (tmp_path / "rc.log").read_text()
+
+
+def test_session_error_fails(tmp_path):
+    import spice
+    with pytest.raises(MeasureError):
+        with spice.Session(FakeCorner(tmp_path), "rc", RC) as session:
+            session.command("tran 10p 4n", "wrdata out.txt v(nothere)")
