@@ -73,7 +73,7 @@ def data_pwl(bits, start, vdd, first=0, edge=80e-12, ramp=None):
             points.append((t, high(t) * previous))
             points.append((t + edge, high(t + edge) * bit))
             previous = bit
-    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+    return " ".join(f"{t:.9e} {v:.4f}" for t, v in points)
 
 
 def data(bits, start, vdd, first=0):
@@ -92,7 +92,7 @@ def kick(node, seed, start=0.0):
     steps = int(KICK_SPAN / KICK_STEP)
     points = [(0.0, 0.0)] + [(start + index * KICK_STEP, draw.gauss(0.0, sigma)) for index in range(1, steps)]
     points.append((start + KICK_SPAN + KICK_STEP, 0.0))
-    text = " ".join(f"{t:.4e} {i:.4e}" for t, i in points)
+    text = " ".join(f"{t:.9e} {i:.4e}" for t, i in points)
     return f"ikick 0 {node} pwl({text})\n"
 
 

@@ -12,6 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 FATAL = re.compile(r"(^|\s)(error|fatal|aborted|timestep too small|singular matrix)", re.IGNORECASE)
 
+# ngspice only warns when rounded PWL times collide, and then drops or reorders points
+FATAL_WARNING = re.compile(r"non-increasing PWL time points", re.IGNORECASE)
+
 
 class Corner:
     """The corner that signoff sets in the environment of a command bench."""
@@ -129,9 +132,9 @@ class Session:
 
 
 def check_output(text, deck):
-    """Fail on any ngspice error."""
+    """Fail on any ngspice error, and on the warnings that leave a wrong circuit running."""
     for line in text.splitlines():
-        if FATAL.search(line) and "warning" not in line.lower():
+        if FATAL_WARNING.search(line) or (FATAL.search(line) and "warning" not in line.lower()):
             raise MeasureError(f"{deck}: {line.strip()}")
 
 

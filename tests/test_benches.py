@@ -263,6 +263,37 @@ def test_kick_is_zero_at_the_operating_point_and_seeded():
     assert sigma == pytest.approx(rig.KICK_DENSITY * (1 / (2 * rig.KICK_STEP)) ** 0.5, rel=0.25)
 
 
+# pwl sources
+
+def pwl_times(text):
+    values = [float(x) for x in text.split("pwl(")[1].split(")")[0].split()]
+    return values[0::2]
+
+
+def test_kick_times_increase_late_in_a_long_run():
+    times = pwl_times(rig.kick("ringp", 3, start=13.7e-6))
+    assert times[1] == pytest.approx(13.7e-6 + rig.KICK_STEP, abs=1e-15)
+    assert all(later - earlier > 0.9 * rig.KICK_STEP for earlier, later in zip(times[1:], times[2:]))
+
+
+def test_data_times_increase_late_in_a_long_run():
+    bits = measure.prbs7(2400)
+    times = [float(x) for x in rig.data_pwl(bits, 0.0, 1.2).split()[0::2]]
+    assert all(later - earlier > 70e-12 for earlier, later in zip(times, times[1:]))
+    assert times[-1] > 15e-6
+
+
+def test_ngspice_pwl_warning_fails_a_run():
+    import spice
+    log = (Path(__file__).resolve().parent / "cases" / "pwl_warning.log").read_text()
+    with pytest.raises(MeasureError):
+        spice.check_output(log, "kick.sp")
+    clean = "\n".join(line for line in log.splitlines() if "PWL" not in line)
+    spice.check_output(clean, "kick.sp")
+    with pytest.raises(MeasureError):
+        spice.check_output(clean + "\nError: no such vector v(ck)\n", "kick.sp")
+
+
 # ngspice sessions
 
 class FakeCorner:
