@@ -117,6 +117,17 @@ class Session:
         check_output("".join(text), self.deck)
         return "".join(text)
 
+    def transient(self, tran, stops, write, done):
+        """Run tran, whose stop time is the last of stops, pausing at each earlier one to write the waveforms,
+        and end at the first pause where done() holds."""
+        pause = [f"stop when time > {stops[0]:.9e}"] if len(stops) > 1 else []
+        self.command(*pause, tran, write)
+        for index in range(1, len(stops)):
+            if done():
+                return
+            pause = [f"stop when time > {stops[index]:.9e}"] if index < len(stops) - 1 else []
+            self.command("delete all", *pause, "resume", write)
+
     def close(self):
         self.process.stdin.write("quit\n")
         self.process.stdin.close()

@@ -329,3 +329,120 @@ def test_session_error_fails(tmp_path):
     with pytest.raises(MeasureError):
         with spice.Session(FakeCorner(tmp_path), "rc", RC) as session:
             session.command("tran 10p 4n", "wrdata out.txt v(nothere)")
+
+
+def test_session_transient_ends_at_the_first_pause_that_is_done(tmp_path):
+    import spice
+    pauses = []
+
+    def done():
+        table = measure.read_table(tmp_path / "out.txt", ["v(out)"])
+        pauses.append(table["time"][-1])
+        return table["time"][-1] > 3e-9
+
+    with spice.Session(FakeCorner(tmp_path), "rc", RC) as session:
+        session.transient("tran 10p 8n", [2e-9, 4e-9, 6e-9, 8e-9], "wrdata out.txt v(out)", done)
+    table = measure.read_table(tmp_path / "out.txt", ["v(out)"])
+    assert pauses[0] == pytest.approx(2e-9, abs=0.05e-9)
+    assert table["time"][-1] == pytest.approx(4e-9, abs=0.05e-9)
+
+    with spice.Session(FakeCorner(tmp_path), "rc", RC) as session:
+        session.transient("tran 10p 8n", [2e-9, 8e-9], "wrdata out.txt v(out)", lambda: False)
+    assert measure.read_table(tmp_path / "out.txt", ["v(out)"])["time"][-1] == pytest.approx(8e-9)
+
+
+# lock runs
+
+def lock_table(stop, locked_at, start=50e-9, step=20e-12, vdd=1.2, settling=-0.12, settled=0.03, latency=2):
+    """A lock run's waveforms: the clock samples 0.3 UI late until locked_at, then settles for 40 bits;
+    the supply current is 1 mA over the last PRBS7 period and 2 mA before it."""
+    sent = measure.prbs7(int((stop - start) / UI) + 2)
+    settle_end = locked_at + 40 * UI
+
+    def offset(t):
+        return 0.3 if t < locked_at else settling if t < settle_end else settled
+
+    table = {name: [] for name in ["time", "v(din)", "v(xdut.ck)", "v(xdut.ckb)", "v(rclk)", "v(rdata)",
+                                   "v(xdut.vctl)", "v(vdd)", "i(vsup)"]}
+    for index in range(int(stop / step)):
+        t = index * step
+        bit = math.floor((t - start) / UI)
+        din = sent[bit] if 0 <= bit < len(sent) else 1 - sent[0]
+        cycle = (t - start) / UI - 0.5 - offset(t - 0.5 * UI)
+        ck = vdd if cycle % 1 < 0.5 else 0.0
+        table["time"].append(t)
+        table["v(din)"].append(vdd * din)
+        table["v(xdut.ck)"].append(ck)
+        table["v(xdut.ckb)"].append(vdd - ck)
+        table["v(rclk)"].append(ck)
+        table["v(rdata)"].append(vdd * sent[bit - latency] if bit >= latency else 0.0)
+        table["v(xdut.vctl)"].append(0.3)
+        table["v(vdd)"].append(vdd)
+        table["i(vsup)"].append(-1e-3 if t > stop - 127 * UI else -2e-3)
+    return table, sent, start
+
+
+def test_lock_decided_only_with_a_settled_period():
+    import lock
+    table, sent, start = lock_table(1.4e-6, 0.3e-6)
+    first, locked = lock.lock_instant(table, 1.2, sent, start)
+    assert first == pytest.approx(start, abs=0.1 * UI)
+    assert locked == pytest.approx(0.3e-6, abs=1.1 * UI)
+    assert lock.decided(table, 1.2, sent, start, ripple=False)
+    short, sent, start = lock_table(0.3e-6 + 100 * UI, 0.3e-6)
+    assert not lock.decided(short, 1.2, sent, start, ripple=False)
+
+
+def test_jitter_needs_its_window_after_lock():
+    import lock
+    table, sent, start = lock_table(1.25e-6, 0.2e-6)
+    assert lock.decided(table, 1.2, sent, start, ripple=True)
+    table, sent, start = lock_table(1.25e-6, 0.3e-6)
+    assert lock.decided(table, 1.2, sent, start, ripple=False)
+    assert not lock.decided(table, 1.2, sent, start, ripple=True)
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_lock_report_takes_the_last_period_after_lock(capsys):
+    import lock
+    table, sent, start = lock_table(1.4e-6, 0.3e-6)
+    lock.report(table, 1.2, sent, start, 0.45, 17, 155e6, ripple=False)
+    printed = figures(capsys.readouterr().out)
+    assert printed["lock_time_us"] == pytest.approx(0.3 - start * 1e6, abs=0.01)
+    assert printed["phase_offset_ui"] == pytest.approx(0.03, abs=0.002)
+    assert printed["phase_pp_ui"] == pytest.approx(0.0, abs=0.005)
+    assert printed["power_mw"] == pytest.approx(1.2, rel=0.02)
+    assert printed["errors_last_period"] == 0
+    table, sent, start = lock_table(1.4e-6, 0.3e-6, settled=-0.05)
+    lock.report(table, 1.2, sent, start, 0.45, 17, 155e6, ripple=False)
+    assert figures(capsys.readouterr().out)["phase_offset_ui"] == pytest.approx(-0.05, abs=0.002)
+
+
+def test_lock_report_on_the_shortest_decided_run(capsys):
+    import lock
+    table, sent, start = lock_table(0.3e-6 + 127 * UI, 0.3e-6, settling=0.1, settled=0.1)
+    lock.report(table, 1.2, sent, start, 0.45, 17, 155e6, ripple=False)
+    printed = figures(capsys.readouterr().out)
+    assert printed["phase_offset_ui"] == pytest.approx(0.1, abs=0.002)
+    assert printed["phase_pp_ui"] < 0.01
+
+
+def test_lock_report_without_lock_prints_no_lock_figures(capsys):
+    import lock
+    table, sent, start = lock_table(0.3e-6 + 100 * UI, 0.3e-6)
+    lock.report(table, 1.2, sent, start, 0.45, 17, 155e6, ripple=False)
+    printed = capsys.readouterr().out
+    assert "did not stay locked" in printed
+    assert "lock_time_us" not in printed and "phase_offset_ui" not in printed and "power_mw" not in printed
+
+
+def test_between_needs_a_value():
+    import lock
+    pairs = [(1.0, 0.3), (2.0, 0.1), (3.0, 0.2)]
+    assert lock.between(pairs, 1.0, 2.0) == [0.1]
+    assert lock.between(pairs, 0.5, 3.0) == [0.3, 0.1, 0.2]
+    with pytest.raises(MeasureError):
+        lock.between(pairs, 4.0, 5.0)
