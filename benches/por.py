@@ -9,6 +9,9 @@ from measure import UI, MeasureError
 
 RAMP = 1e-6
 STOP = 16e-6
+FIRST = 6e-6
+PAUSE = 0.5e-6
+HELD = 0.3e-6
 VALID = 0.95
 VECTORS = ["v(vdd)", "v(hold)"]
 
@@ -24,22 +27,39 @@ def hold_after_valid(time, supply, hold, vdd, valid=VALID):
     return released[-1] - powered[0]
 
 
+def released(table, vdd, held=HELD):
+    """Whether hold has released after a valid supply and stayed released for held."""
+    time = table["time"]
+    try:
+        after = hold_after_valid(time, table["v(vdd)"], table["v(hold)"], vdd)
+    except MeasureError:
+        return False
+    powered = measure.crossings(time, table["v(vdd)"], VALID * vdd, "rise")[0]
+    return time[-1] - (powered + after) >= held
+
+
 def main():
     corner = spice.Corner()
+    cpu = []
+    code = rig.trim_search(corner, cpu)
     sent = measure.prbs7(int(STOP / UI))
     driver = f"vdin dsrc 0 pwl({rig.data_pwl(sent, 0.0, corner.vdd, first=0, ramp=RAMP)})\nrdin dsrc din 500\n"
     body = (rig.OPTIONS + "\n" + f"vsup vsrc 0 pwl(0 0 {RAMP} {corner.vdd})\nrsup vsrc vdd 1\n"
-            + rig.bandgap(corner.vbg, corner.rbg) + rig.pins(16, corner.vdd, 0, ramp=RAMP) + driver
-            + rig.LOS_WITH_REF
-            + ".control\nsave " + " ".join(VECTORS) + "\n"
-            + f"tran 1n {STOP} 0 200p\n"
-            + "wrdata por.txt " + " ".join(VECTORS) + "\n.endc\n")
-    cpu = []
-    spice.run(corner, "por", body, cpu=cpu)
+            + rig.bandgap(corner.vbg, corner.rbg) + rig.pins(code, corner.vdd, 0, ramp=RAMP) + driver
+            + rig.LOS_WITH_REF)
+
+    # pause every 0.5 us from 6 us and end once hold has stayed released for 0.3 us; 16 us bounds the run
+    stops = [FIRST + index * PAUSE for index in range(round((STOP - FIRST) / PAUSE) + 1)]
+    before = len(cpu)
+    with spice.Session(corner, "por", body, cpu=cpu) as session:
+        session.command("save " + " ".join(VECTORS))
+        session.transient(f"tran 1n {STOP:.9e} 0 200p", stops, "wrdata por.txt " + " ".join(VECTORS),
+                          lambda: released(spice.waves(corner, "por", VECTORS), corner.vdd))
     table = spice.waves(corner, "por", VECTORS)
     after = hold_after_valid(table["time"], table["v(vdd)"], table["v(hold)"], corner.vdd)
+    print(f"trim_code = {code}")
     print(f"hold_us = {after * 1e6:.3f}")
-    print(f"cpu_s_per_us = {sum(cpu) / (STOP * 1e6):.1f}")
+    print(f"cpu_s_per_us = {sum(cpu[before:]) / (table['time'][-1] * 1e6):.1f}")
 
 
 if __name__ == "__main__":

@@ -23,10 +23,12 @@ def main():
     stop = parser.parse_args().stop
     corner = spice.Corner()
     cpu = []
+    code = rig.trim_search(corner, cpu)
+    trim_cpu = sum(cpu)
     sent = measure.prbs7(int(stop / UI))
     driver = f"vdin dsrc 0 pwl({rig.data_pwl(sent, 0.0, corner.vdd, first=0, ramp=RAMP)})\nrdin dsrc din 500\n"
     body = (rig.OPTIONS + "\n" + f"vsup vsrc 0 pwl(0 0 {RAMP} {corner.vdd})\nrsup vsrc vdd 1\n"
-            + rig.bandgap(corner.vbg, corner.rbg, ramp=RAMP) + rig.pins(16, corner.vdd, 0, ramp=RAMP) + driver
+            + rig.bandgap(corner.vbg, corner.rbg, ramp=RAMP) + rig.pins(code, corner.vdd, 0, ramp=RAMP) + driver
             + rig.MACRO + rig.kick("xdut.ringp", corner.seed, start=RAMP)
             + ".control\nsave " + " ".join(VECTORS) + "\n"
             + f"tran 0.5n {stop} 0 100p\n"
@@ -54,7 +56,8 @@ def main():
         else:
             print(f"lock_after_release_us = {locked * 1e6:.3f}")
         print(f"errors_last_period = {sum(flag for _, flag in flags[-127:])}")
-    print(f"cpu_s_per_us = {sum(cpu) / (stop * 1e6):.1f}")
+    print(f"trim_code = {code}")
+    print(f"cpu_s_per_us = {(sum(cpu) - trim_cpu) / (stop * 1e6):.1f}")
 
 
 if __name__ == "__main__":

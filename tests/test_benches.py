@@ -446,3 +446,34 @@ def test_between_needs_a_value():
     assert lock.between(pairs, 0.5, 3.0) == [0.3, 0.1, 0.2]
     with pytest.raises(MeasureError):
         lock.between(pairs, 4.0, 5.0)
+
+
+# power-up runs
+
+def startup_table(stop, full_from=400e-9, step=20e-12):
+    time, wave = ring(6.4e-9, 0.4, 250e-9, stop, step=step, full_from=full_from)
+    return {"time": time, "v(xdut.ringp)": wave, "v(xdut.vsw)": [0.4] * len(time),
+            "v(vdd)": [min(1.2, 1.2 * t / startup.RAMP) for t in time]}
+
+
+def test_started_from_the_supply_once_held():
+    table = startup_table(700e-9)
+    assert startup.started(table, 1.2) == pytest.approx(400e-9 - 0.9 * startup.RAMP, abs=6.5e-9)
+    with pytest.raises(MeasureError):
+        startup.started(startup_table(550e-9), 1.2)
+    late = startup_table(700e-9, full_from=600e-9)
+    with pytest.raises(MeasureError):
+        startup.started(late, 1.2)
+
+
+def por_table(stop, release=9e-6, step=0.05e-6):
+    time = [index * step for index in range(int(stop / step) + 1)]
+    return {"time": time, "v(vdd)": [min(1.2, 1.2 * t / 1e-6) for t in time],
+            "v(hold)": [1.2 if 0.5e-6 < t < release else 0.0 for t in time]}
+
+
+def test_released_only_after_hold_stays_low():
+    import por
+    assert por.released(por_table(9.5e-6), 1.2)
+    assert not por.released(por_table(9.2e-6), 1.2)
+    assert not por.released(por_table(8.5e-6), 1.2)
