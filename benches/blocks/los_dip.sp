@@ -15,7 +15,7 @@ vbgsrc bgsrc 0 {vbandgap}
 rbg bgsrc vbg 1k
 
 * reference taps and bias, with a 30 kOhm resistor standing for the trim string on vbg
-xref VDD 0 vbg vsw vth vpor ib_vco ib_cc1 ib_cc2 ibias ref_bias
+xref VDD 0 vbg vsw vth vpor ib_vco ib_cc1 ib_cc2 ibias biasx biasx ref_bias
 xrtrim vbg 0 0 rppd w=1u l=116.5u
 vmib ib_los ibias 0
 xpvco ib_vco ib_vco VDD VDD sg13_lv_pmos w=4u l=2u

@@ -3,7 +3,7 @@ vco_core with both clock converters, ck-to-ckb skew over ten mismatch samples
 .lib cornerRES.lib res_typ_mismatch
 .lib cornerCAP.lib cap_typ
 .temp 27
-.param supply=1.2 control=0.3 swing=0.35
+.param supply=1.2 control=0.3 swing=0.40
 .include cells/vco_core.sp
 .include cells/clkconv.sp
 
@@ -25,7 +25,7 @@ xsink2 ibck biasref 0 0 sg13_lv_nmos w=4u l=2u ng=2
 xsink3 ibckb biasref 0 0 sg13_lv_nmos w=4u l=2u ng=2
 xpump icp icp 0 0 sg13_lv_nmos w=2u l=1u
 
-xcore vddcore 0 vctl vsw ib ringp ringn icp vco_core
+xcore vddcore 0 vctl vsw ib ringp ringn icp visense visense clreplica clreplica vco_core
 xck vddconv 0 ringp ringn ibck ck clkconv
 xckb vddconv 0 ringn ringp ibckb ckb clkconv
 

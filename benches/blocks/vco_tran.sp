@@ -3,7 +3,7 @@ vco_core with both clock converters, start-up from noise and steady oscillation
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .temp 27
-.param supply=1.2 control=0.3 swing=0.35
+.param supply=1.2 control=0.3 swing=0.40
 .include cells/vco_core.sp
 .include cells/clkconv.sp
 
@@ -28,7 +28,7 @@ xsink3 ibckb biasref 0 0 sg13_lv_nmos w=4u l=2u ng=2
 * charge pump reference diode
 xpump icp icp 0 0 sg13_lv_nmos w=2u l=1u
 
-xcore vddcore 0 vctl vsw ib ringp ringn icp vco_core
+xcore vddcore 0 vctl vsw ib ringp ringn icp visense visense clreplica clreplica vco_core
 xck vddconv 0 ringp ringn ibck ck clkconv
 xckb vddconv 0 ringn ringp ibckb ckb clkconv
 
