@@ -14,7 +14,7 @@ PERIOD = 127
 LATENCY = 8
 LOCK_LIMIT = 2.0e-6
 LOCK_FIRST = 1.4e-6
-JITTER_FIRST = 1.25e-6
+JITTER_FIRST = 1.9e-6
 WINDOW = 1e-6
 RIPPLE = (0.030, 10e6)
 VECTORS = ["v(din)", "v(xdut.ck)", "v(xdut.ckb)", "v(rclk)", "v(rdata)", "v(xdut.vctl)", "v(vdd)", "i(vsup)"]
@@ -55,9 +55,10 @@ def main():
     ripple = RIPPLE if args.ripple else None
     held, phase, start = start_phase(corner, code, ripple, cpu)
 
-    # on past the first stop only while lock is undecided
+    # on past the first stop only while lock is undecided; the jitter window follows the PRBS7 period
+    # that decides lock, because the phase still settles for about 0.5 us after lock
     if args.ripple:
-        stops = [start + JITTER_FIRST, start + LOCK_LIMIT + WINDOW]
+        stops = [start + JITTER_FIRST, start + LOCK_LIMIT + (PERIOD + LATENCY) * UI + WINDOW]
     else:
         stops = [start + LOCK_FIRST, start + LOCK_LIMIT + (PERIOD + LATENCY) * UI]
     sent = measure.prbs7(math.ceil((stops[-1] - start) / UI))
@@ -97,11 +98,11 @@ def lock_instant(table, vdd, sent, start):
 
 
 def decided(table, vdd, sent, start, ripple):
-    """Whether the run so far holds a lock and, with ripple, the jitter window after it."""
+    """Whether the run so far holds a lock and, with ripple, the jitter window after the period that decides it."""
     _, locked = lock_instant(table, vdd, sent, start)
     if locked is None:
         return False
-    return not ripple or locked <= table["time"][-1] - WINDOW
+    return not ripple or locked + PERIOD * UI <= table["time"][-1] - WINDOW
 
 
 def between(pairs, begin, end):
@@ -129,7 +130,7 @@ def report(table, vdd, sent, start, phase, code, held, ripple):
     if locked is None:
         print(f"lock: the loop did not stay locked for a PRBS7 period within {(stop - first) * 1e6:.2f} us of the first transition")
     elif ripple:
-        if locked > stop - WINDOW:
+        if locked + PERIOD * UI > stop - WINDOW:
             print(f"lock: locked {(locked - first) * 1e6:.3f} us after the first transition, too late for a {WINDOW * 1e6:.0f} us window")
         else:
             window = (stop - WINDOW, stop)

@@ -353,23 +353,30 @@ def test_session_transient_ends_at_the_first_pause_that_is_done(tmp_path):
 
 # lock runs
 
-def lock_table(stop, locked_at, start=50e-9, step=20e-12, vdd=1.2, settling=-0.12, settled=0.03, latency=2):
-    """A lock run's waveforms: the clock samples 0.3 UI late until locked_at, then settles for 40 bits;
-    the supply current is 1 mA over the last PRBS7 period and 2 mA before it."""
+def lock_table(stop, locked_at, start=50e-9, step=20e-12, vdd=1.2, settling=-0.12, settled=0.03, latency=2, wobble=0.0):
+    """A lock run's waveforms: the clock samples 0.3 UI late until locked_at, then settles for 40 bits
+    and moves by +-wobble at 10 MHz; the supply current is 1 mA over the last PRBS7 period and 2 mA before it."""
     sent = measure.prbs7(int((stop - start) / UI) + 2)
     settle_end = locked_at + 40 * UI
 
     def offset(t):
-        return 0.3 if t < locked_at else settling if t < settle_end else settled
+        if t < locked_at:
+            return 0.3
+        if t < settle_end:
+            return settling
+        return settled + (wobble if t % 100e-9 < 50e-9 else -wobble)
 
+    rises = [start + (bit + 0.5 + offset(start + bit * UI)) * UI for bit in range(len(sent) + 1)]
     table = {name: [] for name in ["time", "v(din)", "v(xdut.ck)", "v(xdut.ckb)", "v(rclk)", "v(rdata)",
                                    "v(xdut.vctl)", "v(vdd)", "i(vsup)"]}
+    cycle = 0
     for index in range(int(stop / step)):
         t = index * step
         bit = math.floor((t - start) / UI)
         din = sent[bit] if 0 <= bit < len(sent) else 1 - sent[0]
-        cycle = (t - start) / UI - 0.5 - offset(t - 0.5 * UI)
-        ck = vdd if cycle % 1 < 0.5 else 0.0
+        while cycle + 1 < len(rises) and rises[cycle + 1] <= t:
+            cycle += 1
+        ck = vdd if rises[cycle] <= t < rises[cycle] + 0.5 * UI else 0.0
         table["time"].append(t)
         table["v(din)"].append(vdd * din)
         table["v(xdut.ck)"].append(ck)
@@ -393,17 +400,32 @@ def test_lock_decided_only_with_a_settled_period():
     assert not lock.decided(short, 1.2, sent, start, ripple=False)
 
 
-def test_jitter_needs_its_window_after_lock():
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_jitter_needs_its_window_after_the_deciding_period():
     import lock
-    table, sent, start = lock_table(1.25e-6, 0.2e-6)
+    table, sent, start = lock_table(1.9e-6, 0.06e-6)
     assert lock.decided(table, 1.2, sent, start, ripple=True)
-    table, sent, start = lock_table(1.25e-6, 0.3e-6)
+    table, sent, start = lock_table(1.9e-6, 0.2e-6)
     assert lock.decided(table, 1.2, sent, start, ripple=False)
     assert not lock.decided(table, 1.2, sent, start, ripple=True)
 
 
-def figures(text):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+def test_jitter_report_over_the_last_microsecond(capsys):
+    import lock
+    table, sent, start = lock_table(1.9e-6, 0.06e-6, wobble=0.04)
+    lock.report(table, 1.2, sent, start, 0.45, 17, 155e6, ripple=True)
+    printed = figures(capsys.readouterr().out)
+    assert printed["jitter_pp_ui"] == pytest.approx(0.08, abs=0.01)
+    table, sent, start = lock_table(1.9e-6, 0.06e-6, wobble=0.02)
+    lock.report(table, 1.2, sent, start, 0.45, 17, 155e6, ripple=True)
+    assert figures(capsys.readouterr().out)["jitter_pp_ui"] == pytest.approx(0.04, abs=0.01)
+    table, sent, start = lock_table(1.9e-6, 0.2e-6)
+    lock.report(table, 1.2, sent, start, 0.45, 17, 155e6, ripple=True)
+    printed = capsys.readouterr().out
+    assert "too late" in printed and "jitter_pp_ui" not in printed
 
 
 def test_lock_report_takes_the_last_period_after_lock(capsys):
