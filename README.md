@@ -75,6 +75,20 @@ Every figure is from a schematic simulation in ngspice of the named bench, run b
 | Model lock time against the transistors | 25% | not built | | | | |
 | Trim logic bench, reset test and flow | | not built | | | | |
 
+The holdover, lock, jitter, startup and por benches changed after that run (held points measured after the clamp loop settles, the phase offset over the last PRBS7 period, the jitter window after the period that decides lock, the trimmed code at power-up). A schematic run of each at tt with `signoff sim` gave the figures below. The earlier ones are from the last CI run, except the tail margin at tt, which is from a run of the earlier holdover bench that took it from the stage 1 tail alone.
+
+| Row at tt | Before the change | Changed bench |
+|---|---|---|
+| Holdover error, 1.08 and 1.32 V, 0 and 85 C | 0.01 to 1.68% | 0.02 to 1.40% |
+| Holdover supply pushing | 2.63 to 4.44 %/V | 2.53 to 4.36 %/V |
+| Ring tail margin, least over the four stages | 0.128 to 0.405 V | 0.128 to 0.409 V |
+| Lock time | 0.077 us | 0.077 us |
+| Static sampling-phase offset | +0.029 UI | +0.027 UI |
+| Power while locked | 0.83 mW | 0.83 mW |
+| Recovered-clock jitter with ripple | 0.083 UI | 0.090 UI |
+| VCO at full swing after power-up | 222 ns | 222 ns |
+| Power-on hold after a valid supply | 10.8 us | 10.8 us |
+
 Other figures that the benches print, at tt unless named:
 
 | Figure | Value | Bench |
@@ -82,22 +96,28 @@ Other figures that the benches print, at tt unless named:
 | Trim code | 17 (ss 26, ff 7) | lock |
 | Sampling phase peak-to-peak while locked, no ripple | 0.041 UI (ss 0.029, ff 0.181) | lock |
 | ck-to-ckb skew | +2.7 ps, -36 to +39 ps over 5 samples | lock |
-| Ring tail margin at the crossing (vds less vdsat, least over the run) | 0.042 V at ss, 1.08 V, 0 C | holdover |
+| Ring tail margin at the crossing (stage 1 tail, vds less vdsat, least over the run) | 0.042 V at ss, 1.08 V, 0 C | holdover |
 | Hold release after the first returning transition | 4.3 ns (ss 5.2, ff 3.9) | los |
 
-CPU time per run on one thread, measured in the same signoff run:
+## Run time
 
-| Bench | Runs | Simulated per run | CPU per run |
-|---|---|---|---|
-| holdover | 22 | 0.8 to 1.0 us of the VCO subset (trim search and two points) | 200 to 220 s |
-| lock | 8 | 0.6 to 0.8 us of the VCO subset, then 0.16 and 1.96 us of the whole macro | 17 to 20 min |
-| jitter | 1 | 0.6 to 0.8 us of the VCO subset, then 0.16 and 1.77 us of the whole macro | 18 min |
-| los | 3 | 2.7 us of los with ref | 3 min |
-| startup | 3 | 1.2 us of the whole macro | 8 to 10 min |
-| por | 3 | 16 us of los with ref | 16 to 18 min |
-| stability, taps | 3 each | ac and 32 operating points | under 1 min |
+The table gives the CPU time of each bench on one thread. The figures at tt were measured with `signoff sim signoff/sevlock.toml BENCH --corner tt_1p20V_27C --samples 0` on the schematic, on a machine shared with other simulations. Runs at ss, ff and the mismatch samples were not measured. Their CPU per run is scaled from tt by the simulated length that the bench chooses, taking the lock times, power-on holds and start-up times of the last CI run.
 
-The whole macro runs at 510 to 565 CPU seconds per simulated microsecond (lock bench), which is more than twice the planned 200, so the lock run is 1.8 us of PRBS7 after the start phase is fixed. A whole `signoff run` took 52 minutes on 8 cores in the last CI run, most of it in the eight lock runs.
+| Bench | Runs in a whole `signoff run` | Simulated per run | CPU per run | CPU total |
+|---|---|---|---|---|
+| holdover | 22 (12 corner points, 10 samples) | 0.78 us of the VCO subset (five trim trials of 95 ns, two held points of 150 ns) | 165 to 186 s at tt, measured | 65 min |
+| lock | 8 (3 corners, 5 samples) | 0.48 us of the VCO subset, then 0.16 and 1.57 us of the whole macro | 17.6 min at tt, measured | 141 min |
+| jitter | 1 | 0.48 us of the VCO subset, then 0.16 and 2.07 us of the whole macro | 19.1 min, measured | 19 min |
+| los | 3 | 2.7 us of los with ref | 2.8 min at tt, measured | 8 min |
+| startup | 3 | 0.48 us of the VCO subset, then 0.7 us of the whole macro (0.8 us at ss and ff) | 6.9 min at tt, measured; 7.6 min at ss and ff | 22 min |
+| por | 3 | 0.48 us of the VCO subset, then 12.5 us of los with ref (about 14.5 us at ss, 11 us at ff) | 13.1 min at tt, measured; 14.9 and 11.7 min at ss and ff | 40 min |
+| stability | 6 (3 corners, 3 under the pump compensation fault) | ac | 22 s at tt, measured | 2 min |
+| taps | 3 | 32 operating points | 12 s at tt, measured | 1 min |
+| Total | | | | 298 min |
+
+The whole macro runs at 463 to 525 CPU seconds per simulated microsecond (lock and jitter benches at tt), and the VCO subset at about 230. The lock run stops 1.4 us after the first returning transition when lock is decided there, which holds for every lock below 0.58 us, and goes on to 2.0 us plus a PRBS7 period otherwise. A slow lock would therefore add about 13 minutes to its run.
+
+The whole CI run does not fit its budget of 240 CPU minutes (30 minutes on 8 cores). The sign-off run alone takes about 298 CPU minutes, 58 over the budget, and the timed model, the trim logic and its flow, the configuration of the drawn vco_core and their faults are still to be added. The eight lock runs take almost half of it.
 
 ## Usage
 

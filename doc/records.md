@@ -14,9 +14,9 @@ These runs are too long for CI or gate nothing, so they are make targets whose r
 
 ## Power-up with PRBS7 present
 
-`make powerup` ramps the supply and the bandgap of the whole macro from 0 in 2 us with PRBS7 on DIN from the start of the ramp, at tt and 27 C, and runs 14 us. It reports the power-on hold after the supply passes 90% of its final value, the time at which ck first runs continuously, the lock time after hold releases, and the retimed bit errors over the last PRBS7 period.
+`make powerup` ramps the supply and the bandgap of the whole macro from 0 in 2 us with PRBS7 on DIN from the start of the ramp, at tt and 27 C, and runs 14 us. TRIM[4:0] holds the code that the trim search gives at the run's corner (17 at tt). It reports the power-on hold after the supply passes 90% of its final value, the time at which ck first runs continuously, the lock time after hold releases, and the retimed bit errors over the last PRBS7 period.
 
-`make powerup-start` runs the same bench for the first 3 us only. At tt it gave the following, with hold still high 1.2 us after the supply became valid, as it must be.
+`make powerup-start` runs the same bench for the first 3 us only. At tt, before the bench took the trimmed code and with TRIM[4:0] at 16, it gave the following, with hold still high 1.2 us after the supply became valid, as it must be.
 
 | Figure | Value |
 |---|---|
