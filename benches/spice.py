@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 FATAL = re.compile(r"(^|\s)(error|fatal|aborted|timestep too small|singular matrix)", re.IGNORECASE)
 
-# ngspice only warns when rounded PWL times collide, and then drops or reorders points
+# colliding PWL times are only a warning in ngspice
 FATAL_WARNING = re.compile(r"non-increasing PWL time points", re.IGNORECASE)
 
 
