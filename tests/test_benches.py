@@ -100,13 +100,71 @@ def test_pins_encode_code_lsb_first():
     assert "vforce forcesrc 0 dc 1.2" in text
 
 
-def test_trim_search_picks_nearer_code(monkeypatch):
+def test_search_picks_nearer_code():
     table = [150e6 + 0.5e6 * code for code in range(32)]
-    monkeypatch.setattr(rig, "subset_frequency", lambda corner, code, *args, **kwargs: table[code])
-    code, measured = rig.trim_search(None, [], log=lambda text: None)
-    best = min(range(32), key=lambda c: abs(table[c] - rig.TARGET))
-    assert code == best
-    assert len(measured) <= 7
+    asked = []
+
+    def frequency(code):
+        asked.append(code)
+        return table[code]
+
+    code = rig.search(frequency)
+    assert code == min(range(32), key=lambda c: abs(table[c] - rig.TARGET))
+    assert asked[:5] == [16, 8, 12, 14, 13] and len(set(asked)) == 5
+
+
+def test_search_next_code_up_when_nearer():
+    below = rig.TARGET * 0.99
+    above = rig.TARGET * 1.002
+    table = [below * (1 + 0.0001 * code) if code <= 12 else above * (1 + 0.01 * (code - 13)) for code in range(32)]
+    assert rig.search(lambda code: table[code]) == 13
+    table[13] = rig.TARGET * 1.02
+    assert rig.search(lambda code: table[code]) == 12
+
+
+def test_search_keeps_a_bit_at_target():
+    table = [rig.TARGET + (code - 16) * 1e6 for code in range(32)]
+    assert rig.search(lambda code: table[code]) == 16
+
+
+def clock_table(period, stop, start=20e-9, step=50e-12, vdd=1.2):
+    time = [index * step for index in range(int(stop / step))]
+    ck = [vdd if t > start and (t - start) % period < period / 2 else 0.0 for t in time]
+    return {"time": time, "v(ck)": ck}
+
+
+def test_ck_frequency_after_settle():
+    table = clock_table(1 / 150e6, 120e-9)
+    assert rig.ck_frequency(table, 1.2, 50e-9) == pytest.approx(150e6, rel=2e-3)
+    table = clock_table(2 / 150e6, 120e-9)
+    assert rig.ck_frequency(table, 1.2, 50e-9) == pytest.approx(75e6, rel=2e-3)
+
+
+def test_ck_frequency_needs_a_running_ring():
+    with pytest.raises(MeasureError):
+        rig.ck_frequency(clock_table(1 / 150e6, 120e-9, start=100e-9), 1.2, 50e-9)
+
+
+def test_tail_margin_least_stage_and_time():
+    time = [index * 1e-9 for index in range(100)]
+    table = {"time": time, "v(vdd)": [1.2] * 100, rig.TAIL_SATURATION: [0.2] * 100}
+    for stage, source in enumerate(rig.TAIL_SOURCES):
+        table[source] = [0.8 + 0.02 * stage if t < 70e-9 else 0.85 for t in time]
+    assert rig.tail_margin(table, 60e-9) == pytest.approx(1.2 - 0.86 - 0.2)
+    first, last = rig.TAIL_SOURCES[0], rig.TAIL_SOURCES[3]
+    table[first], table[last] = table[last], table[first]
+    assert rig.tail_margin(table, 60e-9) == pytest.approx(1.2 - 0.86 - 0.2)
+    table[rig.TAIL_SATURATION] = [0.2 if t < 80e-9 else 0.4 for t in time]
+    assert rig.tail_margin(table, 60e-9) == pytest.approx(1.2 - 0.85 - 0.4)
+    with pytest.raises(MeasureError):
+        rig.tail_margin(table, 200e-9)
+
+
+def test_tail_copy_is_the_stage_tail():
+    cell = (Path(__file__).resolve().parents[1] / "cells" / "vco_core.sp").read_text()
+    tail = next(line for line in cell.splitlines() if line.startswith("xtail cs vp VDD VDD"))
+    copy = next(line for line in rig.TAIL_COPY.splitlines() if line.startswith("xtailcopy"))
+    assert tail.split("$")[0].split()[5:] == copy.split()[5:]
 
 
 # loop gain
@@ -255,3 +313,241 @@ def test_ring_settled_frequency_stopped_ring_fails():
     value = [v if t < 250e-9 else 0.0 for t, v in zip(time, value)]
     with pytest.raises(MeasureError):
         ring_bench.settled_mhz(time, value, 0.35)
+
+
+# pwl sources
+
+def pwl_times(text):
+    values = [float(x) for x in text.split("pwl(")[1].split(")")[0].split()]
+    return values[0::2]
+
+
+def test_kick_times_increase_late_in_a_long_run():
+    times = pwl_times(rig.kick("ringp", 3, start=13.7e-6))
+    assert times[1] == pytest.approx(13.7e-6 + rig.KICK_STEP, abs=1e-15)
+    assert all(later - earlier > 0.9 * rig.KICK_STEP for earlier, later in zip(times[1:], times[2:]))
+
+
+def test_data_times_increase_late_in_a_long_run():
+    bits = measure.prbs7(2400)
+    times = [float(x) for x in rig.data_pwl(bits, 0.0, 1.2).split()[0::2]]
+    assert all(later - earlier > 70e-12 for earlier, later in zip(times, times[1:]))
+    assert times[-1] > 15e-6
+
+
+def test_ngspice_pwl_warning_fails_a_run():
+    import spice
+    log = (Path(__file__).resolve().parent / "cases" / "pwl_warning.log").read_text()
+    with pytest.raises(MeasureError):
+        spice.check_output(log, "kick.sp")
+    clean = "\n".join(line for line in log.splitlines() if "PWL" not in line)
+    spice.check_output(clean, "kick.sp")
+    with pytest.raises(MeasureError):
+        spice.check_output(clean + "\nError: no such vector v(ck)\n", "kick.sp")
+
+
+# ngspice sessions
+
+class FakeCorner:
+    def __init__(self, folder):
+        self.folder = folder
+        self.header = folder / "header.spice"
+        self.netlist = folder / "cells.spice"
+        self.header.write_text("* no models\n")
+        self.netlist.write_text("* no cells\n")
+
+
+RC = "vin in 0 pulse(0 1 1n 10p 10p 5n 10n)\nr1 in out 1k\nc1 out 0 1p\n"
+
+
+def test_session_steps_keep_one_process(tmp_path):
+    import spice
+    cpu = []
+    with spice.Session(FakeCorner(tmp_path), "rc", RC, cpu=cpu) as session:
+        session.command("save v(out)", "tran 10p 4n", "wrdata first.txt v(out)")
+        first = measure.read_table(tmp_path / "first.txt", ["v(out)"])
+        session.command("alter r1 = 4k", "tran 10p 4n", "wrdata second.txt v(out)")
+        second = measure.read_table(tmp_path / "second.txt", ["v(out)"])
+    at = next(index for index, t in enumerate(first["time"]) if t >= 2e-9)
+    assert first["v(out)"][at] == pytest.approx(1 - math.exp(-1), abs=0.02)
+    at = next(index for index, t in enumerate(second["time"]) if t >= 2e-9)
+    assert second["v(out)"][at] == pytest.approx(1 - math.exp(-0.25), abs=0.02)
+    assert len(cpu) == 1 and cpu[0] > 0
+    assert "alter r1" in (tmp_path / "rc.log").read_text()
+
+
+def test_session_error_fails(tmp_path):
+    import spice
+    with pytest.raises(MeasureError):
+        with spice.Session(FakeCorner(tmp_path), "rc", RC) as session:
+            session.command("tran 10p 4n", "wrdata out.txt v(nothere)")
+
+
+def test_session_transient_ends_at_the_first_pause_that_is_done(tmp_path):
+    import spice
+    pauses = []
+
+    def done():
+        table = measure.read_table(tmp_path / "out.txt", ["v(out)"])
+        pauses.append(table["time"][-1])
+        return table["time"][-1] > 3e-9
+
+    with spice.Session(FakeCorner(tmp_path), "rc", RC) as session:
+        session.transient("tran 10p 8n", [2e-9, 4e-9, 6e-9, 8e-9], "wrdata out.txt v(out)", done)
+    table = measure.read_table(tmp_path / "out.txt", ["v(out)"])
+    assert pauses[0] == pytest.approx(2e-9, abs=0.05e-9)
+    assert table["time"][-1] == pytest.approx(4e-9, abs=0.05e-9)
+
+    with spice.Session(FakeCorner(tmp_path), "rc", RC) as session:
+        session.transient("tran 10p 8n", [2e-9, 8e-9], "wrdata out.txt v(out)", lambda: False)
+    assert measure.read_table(tmp_path / "out.txt", ["v(out)"])["time"][-1] == pytest.approx(8e-9)
+
+
+# lock runs
+
+def lock_table(stop, locked_at, start=50e-9, step=20e-12, vdd=1.2, settling=-0.12, settled=0.03, latency=2, wobble=0.0):
+    """A lock run's waveforms: the clock samples 0.3 UI late until locked_at, then settles for 40 bits
+    and moves by +-wobble at 10 MHz; the supply current is 1 mA over the last PRBS7 period and 2 mA before it."""
+    sent = measure.prbs7(int((stop - start) / UI) + 2)
+    settle_end = locked_at + 40 * UI
+
+    def offset(t):
+        if t < locked_at:
+            return 0.3
+        if t < settle_end:
+            return settling
+        return settled + (wobble if t % 100e-9 < 50e-9 else -wobble)
+
+    rises = [start + (bit + 0.5 + offset(start + bit * UI)) * UI for bit in range(len(sent) + 1)]
+    table = {name: [] for name in ["time", "v(din)", "v(xdut.ck)", "v(xdut.ckb)", "v(rclk)", "v(rdata)",
+                                   "v(xdut.vctl)", "v(vdd)", "i(vsup)"]}
+    cycle = 0
+    for index in range(int(stop / step)):
+        t = index * step
+        bit = math.floor((t - start) / UI)
+        din = sent[bit] if 0 <= bit < len(sent) else 1 - sent[0]
+        while cycle + 1 < len(rises) and rises[cycle + 1] <= t:
+            cycle += 1
+        ck = vdd if rises[cycle] <= t < rises[cycle] + 0.5 * UI else 0.0
+        table["time"].append(t)
+        table["v(din)"].append(vdd * din)
+        table["v(xdut.ck)"].append(ck)
+        table["v(xdut.ckb)"].append(vdd - ck)
+        table["v(rclk)"].append(ck)
+        table["v(rdata)"].append(vdd * sent[bit - latency] if bit >= latency else 0.0)
+        table["v(xdut.vctl)"].append(0.3)
+        table["v(vdd)"].append(vdd)
+        table["i(vsup)"].append(-1e-3 if t > stop - 127 * UI else -2e-3)
+    return table, sent, start
+
+
+def test_lock_decided_only_with_a_settled_period():
+    import lock
+    table, sent, start = lock_table(1.4e-6, 0.3e-6)
+    first, locked = lock.lock_instant(table, 1.2, sent, start)
+    assert first == pytest.approx(start, abs=0.1 * UI)
+    assert locked == pytest.approx(0.3e-6, abs=1.1 * UI)
+    assert lock.decided(table, 1.2, sent, start, ripple=False)
+    short, sent, start = lock_table(0.3e-6 + 100 * UI, 0.3e-6)
+    assert not lock.decided(short, 1.2, sent, start, ripple=False)
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_jitter_needs_its_window_after_the_deciding_period():
+    import lock
+    table, sent, start = lock_table(1.9e-6, 0.06e-6)
+    assert lock.decided(table, 1.2, sent, start, ripple=True)
+    table, sent, start = lock_table(1.9e-6, 0.2e-6)
+    assert lock.decided(table, 1.2, sent, start, ripple=False)
+    assert not lock.decided(table, 1.2, sent, start, ripple=True)
+
+
+def test_jitter_report_over_the_last_microsecond(capsys):
+    import lock
+    table, sent, start = lock_table(1.9e-6, 0.06e-6, wobble=0.04)
+    lock.report(table, 1.2, sent, start, 0.45, 17, 155e6, ripple=True)
+    printed = figures(capsys.readouterr().out)
+    assert printed["jitter_pp_ui"] == pytest.approx(0.08, abs=0.01)
+    table, sent, start = lock_table(1.9e-6, 0.06e-6, wobble=0.02)
+    lock.report(table, 1.2, sent, start, 0.45, 17, 155e6, ripple=True)
+    assert figures(capsys.readouterr().out)["jitter_pp_ui"] == pytest.approx(0.04, abs=0.01)
+    table, sent, start = lock_table(1.9e-6, 0.2e-6)
+    lock.report(table, 1.2, sent, start, 0.45, 17, 155e6, ripple=True)
+    printed = capsys.readouterr().out
+    assert "too late" in printed and "jitter_pp_ui" not in printed
+
+
+def test_lock_report_takes_the_last_period_after_lock(capsys):
+    import lock
+    table, sent, start = lock_table(1.4e-6, 0.3e-6)
+    lock.report(table, 1.2, sent, start, 0.45, 17, 155e6, ripple=False)
+    printed = figures(capsys.readouterr().out)
+    assert printed["lock_time_us"] == pytest.approx(0.3 - start * 1e6, abs=0.01)
+    assert printed["phase_offset_ui"] == pytest.approx(0.03, abs=0.002)
+    assert printed["phase_pp_ui"] == pytest.approx(0.0, abs=0.005)
+    assert printed["power_mw"] == pytest.approx(1.2, rel=0.02)
+    assert printed["errors_last_period"] == 0
+    table, sent, start = lock_table(1.4e-6, 0.3e-6, settled=-0.05)
+    lock.report(table, 1.2, sent, start, 0.45, 17, 155e6, ripple=False)
+    assert figures(capsys.readouterr().out)["phase_offset_ui"] == pytest.approx(-0.05, abs=0.002)
+
+
+def test_lock_report_on_the_shortest_decided_run(capsys):
+    import lock
+    table, sent, start = lock_table(0.3e-6 + 127 * UI, 0.3e-6, settling=0.1, settled=0.1)
+    lock.report(table, 1.2, sent, start, 0.45, 17, 155e6, ripple=False)
+    printed = figures(capsys.readouterr().out)
+    assert printed["phase_offset_ui"] == pytest.approx(0.1, abs=0.002)
+    assert printed["phase_pp_ui"] < 0.01
+
+
+def test_lock_report_without_lock_prints_no_lock_figures(capsys):
+    import lock
+    table, sent, start = lock_table(0.3e-6 + 100 * UI, 0.3e-6)
+    lock.report(table, 1.2, sent, start, 0.45, 17, 155e6, ripple=False)
+    printed = capsys.readouterr().out
+    assert "did not stay locked" in printed
+    assert "lock_time_us" not in printed and "phase_offset_ui" not in printed and "power_mw" not in printed
+
+
+def test_between_needs_a_value():
+    import lock
+    pairs = [(1.0, 0.3), (2.0, 0.1), (3.0, 0.2)]
+    assert lock.between(pairs, 1.0, 2.0) == [0.1]
+    assert lock.between(pairs, 0.5, 3.0) == [0.3, 0.1, 0.2]
+    with pytest.raises(MeasureError):
+        lock.between(pairs, 4.0, 5.0)
+
+
+# power-up runs
+
+def startup_table(stop, full_from=400e-9, step=20e-12):
+    time, wave = ring(6.4e-9, 0.4, 250e-9, stop, step=step, full_from=full_from)
+    return {"time": time, "v(xdut.ringp)": wave, "v(xdut.vsw)": [0.4] * len(time),
+            "v(vdd)": [min(1.2, 1.2 * t / startup.RAMP) for t in time]}
+
+
+def test_started_from_the_supply_once_held():
+    table = startup_table(700e-9)
+    assert startup.started(table, 1.2) == pytest.approx(400e-9 - 0.9 * startup.RAMP, abs=6.5e-9)
+    with pytest.raises(MeasureError):
+        startup.started(startup_table(550e-9), 1.2)
+    late = startup_table(700e-9, full_from=600e-9)
+    with pytest.raises(MeasureError):
+        startup.started(late, 1.2)
+
+
+def por_table(stop, release=9e-6, step=0.05e-6):
+    time = [index * step for index in range(int(stop / step) + 1)]
+    return {"time": time, "v(vdd)": [min(1.2, 1.2 * t / 1e-6) for t in time],
+            "v(hold)": [1.2 if 0.5e-6 < t < release else 0.0 for t in time]}
+
+
+def test_released_only_after_hold_stays_low():
+    import por
+    assert por.released(por_table(9.5e-6), 1.2)
+    assert not por.released(por_table(9.2e-6), 1.2)
+    assert not por.released(por_table(8.5e-6), 1.2)
