@@ -46,3 +46,13 @@ powerup-start:
 plots:
 	python3 scripts/plot_lock.py build/signoff/sevlock.sim.lock/spec/lock/$(TYPICAL) doc/lock_typical.png \
 	  --title "lock from holdover to PRBS7, schematic, $(TYPICAL) (make lock)"
+
+# offset and skew benches over 20 mismatch samples at the slow and fast corners
+.PHONY: offset-records
+offset-records:
+	mkdir -p $(RECORDS)
+	rm -f $(RECORDS)/offset.txt $(RECORDS)/skew.txt
+	for corner in ss_1p08V_0C ff_1p32V_85C; do \
+	  signoff sim $(CONFIG) skew --corner $$corner --samples 20 -j 2 | tee -a $(RECORDS)/skew.txt; \
+	  signoff sim $(CONFIG) offset --corner $$corner --samples 20 -j 2 | tee -a $(RECORDS)/offset.txt; \
+	done

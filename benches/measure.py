@@ -168,6 +168,34 @@ def clock_skew(rises, inverted_rises):
     return mean(offsets)
 
 
+def differential_skew(time, positive, negative, after):
+    """Duty error of a differential clock: from each rising zero crossing to the next falling one, less half the period."""
+    difference = [p - n for p, n in zip(positive, negative)]
+    swing = max(difference) - min(difference)
+    rises = [t for t in crossings(time, difference, 0.0, "rise", 0.1 * swing) if t > after]
+    falls = crossings(time, difference, 0.0, "fall", 0.1 * swing)
+    if len(rises) < 3:
+        raise MeasureError("the differential clock has fewer than three rises")
+    return clock_skew(rises, falls), frequency(rises), rises
+
+
+def levels(time, value, after):
+    """Settled low and high levels and the mean 20-80% ramp time of a clock."""
+    settled = [v for t, v in zip(time, value) if t > after]
+    if not settled:
+        raise MeasureError("no settled samples")
+    low, high = min(settled), max(settled)
+    lower, upper = low + 0.2 * (high - low), low + 0.8 * (high - low)
+    starts = [t for t in crossings(time, value, lower, "rise") if t > after]
+    ends = crossings(time, value, upper, "rise")
+    ramps = []
+    for start in starts:
+        later = [end for end in ends if end > start]
+        if later:
+            ramps.append(later[0] - start)
+    return low, high, mean(ramps) / 0.6
+
+
 def jitter_pp(rises, ui=UI):
     """Peak-to-peak deviation of clock edges from an ideal clock at the bit rate, in UI."""
     if len(rises) < 3:

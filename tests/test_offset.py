@@ -1,0 +1,188 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+import offset  # noqa: E402
+import skew  # noqa: E402
+from measure import UI, MeasureError  # noqa: E402
+
+
+def pwl_points(text):
+    numbers = [float(x) for x in text.split()]
+    return numbers[0::2], numbers[1::2]
+
+
+# clock and data sources
+
+def test_clock_pwl_crosses_midpoint_at_each_transition():
+    transitions = offset.clock_transitions(10e-9, 4, [0.0, 0.0, 20e-12, 20e-12])
+    time, value = pwl_points(offset.clock_pwl(transitions, 0.0, 0.4, 1.8e-9))
+    rises = measure.crossings(time, value, 0.2, "rise")
+    falls = measure.crossings(time, value, 0.2, "fall")
+    assert rises == pytest.approx([10e-9 + index * UI for index in range(4)], abs=1e-15)
+    assert falls[2] - rises[2] == pytest.approx(0.5 * UI + 20e-12, abs=1e-15)
+    assert falls[0] - rises[0] == pytest.approx(0.5 * UI, abs=1e-15)
+
+
+def test_clock_pwl_complement_starts_high():
+    transitions = offset.clock_transitions(10e-9, 3, [0.0] * 3)
+    _, positive = pwl_points(offset.clock_pwl(transitions, 0.0, 0.4, 1e-9))
+    _, negative = pwl_points(offset.clock_pwl(transitions, 0.4, 0.0, 1e-9))
+    assert positive[0] == 0.0 and negative[0] == 0.4
+    assert [p + n for p, n in zip(positive, negative)] == pytest.approx([0.4] * len(positive))
+
+
+def test_clock_pwl_ramps_too_long_fail():
+    transitions = offset.clock_transitions(10e-9, 2, [0.0, 0.0])
+    with pytest.raises(MeasureError):
+        offset.clock_pwl(transitions, 0.0, 0.4, 0.6 * UI)
+    with pytest.raises(MeasureError):
+        offset.clock_transitions(10e-9, 3, [0.0])
+
+
+def test_segment_plan_places_transitions_before_the_clock():
+    delay = 1.2e-9
+    starts, windows = offset.segment_plan([-0.1, 0.2], delay, 2 * UI)
+    first = offset.WARMUP_BITS + offset.GUARD_BITS + offset.PATTERN_BITS
+    assert len(starts) == first + offset.GUARD_BITS + offset.PATTERN_BITS
+    # the clock rise that samples bit k comes delay after the source's k-th rise
+    assert 2 * UI + delay - starts[0] == pytest.approx((0.5 - 0.1) * UI)
+    assert 2 * UI + first * UI + delay - starts[first] == pytest.approx((0.5 + 0.2) * UI)
+    assert windows[0][1] - windows[0][0] == pytest.approx(offset.PATTERN_BITS * UI)
+    assert windows[1][0] == pytest.approx(starts[-offset.PATTERN_BITS])
+
+
+def test_data_pwl_edges_only_at_changes():
+    starts = [0.0, UI, 2 * UI + 100e-12, 3 * UI]
+    time, value = pwl_points(offset.data_pwl([1, 1, 0, 1], [t + 10e-9 for t in starts], 1.2))
+    assert time[1] == pytest.approx(10e-9) and value[2] == 1.2
+    assert time[3] == pytest.approx(10e-9 + 2 * UI + 100e-12) and value[4] == 0.0
+    assert len(time) == 7
+
+
+def test_data_pwl_garbled_inputs_fail():
+    with pytest.raises(MeasureError):
+        offset.data_pwl([1, 0], [0.0], 1.2)
+    with pytest.raises(MeasureError):
+        offset.data_pwl([1, 0], [0.0, 100e-12], 1.2)
+
+
+# charge and the phase of zero charge
+
+def test_zero_phase_of_known_line():
+    gain = 64e-15
+    phases = [-0.1, 0.15]
+    charges = [gain * (p - 0.03) for p in phases]
+    zero, slope = offset.zero_phase(phases, charges)
+    assert zero == pytest.approx(0.03)
+    assert slope == pytest.approx(gain)
+    reverse = offset.zero_phase(phases[::-1], charges[::-1])
+    assert reverse == pytest.approx((0.03, gain))
+
+
+def test_zero_phase_negative_offset_and_three_points():
+    phases = [-0.2, 0.0, 0.2]
+    charges = [32e-15 * (p + 0.05) for p in phases]
+    assert offset.zero_phase(phases, charges)[0] == pytest.approx(-0.05)
+
+
+def test_zero_phase_falling_charge_fails():
+    with pytest.raises(MeasureError):
+        offset.zero_phase([-0.1, 0.1], [1e-15, -1e-15])
+    with pytest.raises(MeasureError):
+        offset.zero_phase([0.1, 0.1], [1e-15, 2e-15])
+    with pytest.raises(MeasureError):
+        offset.zero_phase([0.1], [1e-15])
+
+
+def test_segment_charge_of_pulses():
+    time, current = [], []
+    step = 10e-12
+    for index in range(int(100e-9 / step)):
+        t = index * step
+        time.append(t)
+        current.append(10e-6 if (t % 10e-9) < 2e-9 else 0.0)
+    charge = offset.segment_charge(time, current, (0.0, 50e-9))
+    assert charge == pytest.approx(5 * 10e-6 * 2e-9, rel=0.02)
+    with pytest.raises(MeasureError):
+        offset.segment_charge(time, current, (50e-9, 200e-9))
+
+
+def test_segment_phase_sign_follows_the_lock_bench():
+    clock = [index * UI for index in range(1, 20)]
+    late = [t - 0.5 * UI - 0.04 * UI for t in clock]
+    assert offset.segment_phase(late, clock, (0.0, 20 * UI)) == pytest.approx(0.04)
+    early = [t - 0.5 * UI + 0.04 * UI for t in clock]
+    assert offset.segment_phase(early, clock, (0.0, 20 * UI)) == pytest.approx(-0.04)
+    with pytest.raises(MeasureError):
+        offset.segment_phase(late, clock, (30 * UI, 40 * UI))
+
+
+def test_pulse_widths():
+    time, value = [], []
+    step = 5e-12
+    for index in range(int(40e-9 / step)):
+        t = index * step
+        time.append(t)
+        value.append(1.2 if (t % 10e-9) < 3e-9 and t > 1e-9 else 0.0)
+    widths = offset.pulse_widths(time, value, 0.6, (5e-9, 40e-9))
+    assert widths == pytest.approx([3e-9] * 3, abs=2 * step)
+    with pytest.raises(MeasureError):
+        offset.pulse_widths(time, [0.0] * len(time), 0.6, (0.0, 40e-9))
+
+
+# ring duty error and levels
+
+def differential(skew, cycles=12, step=5e-12, ramp=1.8e-9):
+    transitions = offset.clock_transitions(5e-9, cycles, [skew] * cycles)
+    tp, vp = pwl_points(offset.clock_pwl(transitions, 0.04, 0.38, ramp))
+    tn, vn = pwl_points(offset.clock_pwl(transitions, 0.38, 0.04, ramp))
+    time = [index * step for index in range(int((5e-9 + cycles * UI) / step))]
+
+    def sample(tt, vv, t):
+        for index in range(1, len(tt)):
+            if tt[index] >= t:
+                share = (t - tt[index - 1]) / (tt[index] - tt[index - 1])
+                return vv[index - 1] + share * (vv[index] - vv[index - 1])
+        return vv[-1]
+    return time, [sample(tp, vp, t) for t in time], [sample(tn, vn, t) for t in time]
+
+
+@pytest.mark.parametrize("duty", [25e-12, -40e-12])
+def test_differential_skew_sign_and_size(duty):
+    time, positive, negative = differential(duty)
+    found, frequency, _ = measure.differential_skew(time, positive, negative, 0.0)
+    assert found == pytest.approx(duty, abs=1e-12)
+    assert frequency == pytest.approx(1 / UI, rel=1e-4)
+    swapped, _, _ = measure.differential_skew(time, negative, positive, 0.0)
+    assert swapped == pytest.approx(-duty, abs=1e-12)
+
+
+def test_differential_skew_needs_a_running_clock():
+    time = [index * 10e-12 for index in range(1000)]
+    with pytest.raises(MeasureError):
+        measure.differential_skew(time, [0.2] * 1000, [0.2] * 1000, 0.0)
+
+
+def test_levels_of_a_ring_like_clock():
+    time, positive, _ = differential(0.0, ramp=1.8e-9)
+    low, high, ramp = measure.levels(time, positive, 3e-9)
+    assert (low, high) == pytest.approx((0.04, 0.38), abs=1e-3)
+    assert ramp == pytest.approx(1.8e-9, rel=0.02)
+    with pytest.raises(MeasureError):
+        measure.levels(time, positive, 1.0)
+
+
+def test_skew_bench_code_by_process():
+    assert skew.corner_code("ss_1p08V_0C") == 26
+    assert skew.corner_code("ff_1p32V_85C") == 7
+    with pytest.raises(MeasureError):
+        skew.corner_code("sf_1p20V_27C")
+
+
+def test_sampling_phase_units():
+    assert math.isclose(UI, 1 / 155.52e6)
