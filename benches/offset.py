@@ -20,18 +20,17 @@ PHASES = (-0.10, 0.15)
 
 OFFSET_VECTORS = ["v(din)", "v(ck)", "v(ckb)", "v(up1)", "v(dn)", "v(up2)", "i(vpump)"]
 
-# The converter bias sinks and the pump reference are the macro's devices (ref's 4/8 um NMOS
-# sinks, vco_core's 8/1 um PMOS mirror), their gates held at the sample's own bias voltages
-# from the ring run.
-CIRCUIT = """xck vdd 0 ringp ringn ib_cc1 ck clkconv
+# Both runs list the converters, lf, pd and cp first and in the same order, so that they draw
+# the same mismatch in each. The ring run adds vco_core and ref behind them, whose draws are then
+# independent of the blocks under test. The offset run replaces those two by the macro's own bias
+# devices (ref's 4/8 um NMOS sinks, vco_core's 8/1 um PMOS pump mirror) with their gates held at
+# the voltages of the ring run.
+BLOCKS = """xck vdd 0 ringp ringn ib_cc1 ck clkconv
 xckb vdd 0 ringn ringp ib_cc2 ckb clkconv
 xlf vctl 0 lf
 xpd vdd 0 din ck ckb hold up1 up2 dn rclk rdata pd
 xcp vdd 0 up1 up2 dn hold icp pump cpy cpy cp
 vpump pump vctl 0
-xmcc1 ib_cc1 nd 0 0 sg13_lv_nmos w=4u l=8u
-xmcc2 ib_cc2 nd 0 0 sg13_lv_nmos w=4u l=8u
-xicp icp vp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 crclk rclk 0 50f
 crdata rdata 0 50f
 cw_vctl vctl 0 30f
@@ -48,6 +47,27 @@ cw_dn dn 0 5f
 cw_hold hold 0 30f
 cw_din din 0 10f
 """
+
+RING = """xvco vdd 0 vctl vsw ib_vco ringp ringn icp visense visense clreplica clreplica vco_core
+xref vdd 0 vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor biasx biasx ref
+xlosbias ib_los ib_los vdd vdd sg13_lv_pmos w=2u l=2u
+cw_vsw vsw 0 15f
+cw_vth vth 0 15f
+cw_ibvco ib_vco 0 15f
+cw_iblos ib_los 0 15f
+cw_vpor vpor 0 15f
+"""
+
+BIAS = """xmcc1 ib_cc1 nd 0 0 sg13_lv_nmos w=4u l=8u
+xmcc2 ib_cc2 nd 0 0 sg13_lv_nmos w=4u l=8u
+xicp icp vp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+"""
+
+HOLD_RELEASE = 5e-9
+GUESS_VCTL = 0.30
+RING_STOP = 110e-9
+RING_SETTLE = 40e-9
+RING_VECTORS = ["v(ck)", "v(ckb)", "v(ringp)", "v(ringn)", "v(vctl)", "v(xvco.vp)", "v(xref.xbias.nd)"]
 
 
 def clock_pwl(transitions, first, second, ramp):
@@ -102,6 +122,11 @@ def data_pwl(bits, starts, vdd, edge=DATA_EDGE):
     return " ".join(f"{t:.9e} {v:.4f}" for t, v in points)
 
 
+def command_share(up1, dn, up2):
+    """Offset in UI that excess widths of the commands give at weights 1, 2 and 1."""
+    return -(up1 - 2 * dn + up2) / UI
+
+
 def segment_charge(time, current, window):
     start, stop = window
     return measure.average(time, current, start, stop) * (stop - start)
@@ -146,39 +171,67 @@ def pulse_widths(time, value, level, window):
     return widths
 
 
-def deck(corner, ring, clock, bits, starts, stop):
-    """Converters from the clock, detector and pump into lf with vctl held at the locked value."""
+def common(corner, vctl):
+    # hold is high at the operating point, as los holds it in the macro, because a free
+    # detector with its clocks at mid-rail leaves the operating point unsolved at ss
     return (rig.OPTIONS + "\n" + rig.supply(corner.vdd)
-            + "vhold holdsrc 0 dc 0\nrhold holdsrc hold 1k\n"
-            + f"vctlsrc ctlsrc 0 dc {ring['locked_vctl']:.6f}\nrctl ctlsrc vctl {VCTL_SOURCE}\n"
+            + f"vhold holdsrc 0 pwl(0 {corner.vdd} {HOLD_RELEASE} {corner.vdd} {HOLD_RELEASE + 100e-12} 0)\n"
+            + "rhold holdsrc hold 1k\n"
+            + f"vctlsrc ctlsrc 0 dc {vctl:.6f}\nrctl ctlsrc vctl {VCTL_SOURCE}\n")
+
+
+def transient(name, vectors, stop):
+    return (".control\nsave " + " ".join(vectors) + "\n"
+            + f"tran 20p {stop:.9e} 0 50p\n"
+            + f"wrdata {name}.txt " + " ".join(vectors) + "\n.endc\n")
+
+
+def ring_run(corner, cpu):
+    """The blocks with the ring at a guessed vctl and DIN low: clock figures, bias voltages and the locked vctl."""
+    trim = "".join(f"vtrim{bit} trim{bit} 0 dc 0\n" for bit in range(5))
+    body = (common(corner, GUESS_VCTL) + rig.bandgap(corner.vbg, corner.rbg) + trim
+            + "vdin din 0 dc 0\n" + BLOCKS + RING + rig.kick("ringp", corner.seed)
+            + transient("ring", RING_VECTORS, RING_STOP))
+    spice.run(corner, "ring", body, cpu=cpu)
+    table = spice.waves(corner, "ring", RING_VECTORS)
+    figures = skew.clock_figures(table, corner.vdd, "v(ringp)", "v(ringn)", RING_SETTLE)
+    time = table["time"]
+    settled = {name: measure.average(time, table[name], RING_SETTLE, time[-1]) for name in RING_VECTORS[4:]}
+    figures["locked_vctl"] = settled["v(vctl)"] * BIT_RATE / figures["frequency"]
+    figures["vp"] = settled["v(xvco.vp)"]
+    figures["nd"] = settled["v(xref.xbias.nd)"]
+    return figures
+
+
+def offset_run(corner, ring, clock, bits, starts, stop, cpu):
+    """The blocks from the clock at the bit rate, vctl held at the locked value."""
+    body = (common(corner, ring["locked_vctl"])
             + f"vndsrc ndsrc 0 dc {ring['nd']:.6f}\nrnd ndsrc nd 10k\n"
             + f"vvpsrc vpsrc 0 dc {ring['vp']:.6f}\nrvp vpsrc vp 1k\n"
             + f"vcleanp cleanp 0 {clock[0]}\nvcleann cleann 0 {clock[1]}\n"
             + f"rcleanp cleanp ringp {CLOCK_SOURCE}\nrcleann cleann ringn {CLOCK_SOURCE}\n"
             + f"vdin dsrc 0 pwl({data_pwl(bits, starts, corner.vdd)})\nrdin dsrc din 500\n"
-            + CIRCUIT
-            + ".control\nsave " + " ".join(OFFSET_VECTORS) + "\n"
-            + f"tran 20p {stop:.9e} 0 50p\n"
-            + "wrdata offset.txt " + " ".join(OFFSET_VECTORS) + "\n.endc\n")
+            + BLOCKS + BIAS + transient("offset", OFFSET_VECTORS, stop))
+    spice.run(corner, "offset", body, cpu=cpu)
+    return spice.waves(corner, "offset", OFFSET_VECTORS)
 
 
 def main():
     corner = spice.Corner()
     cpu = []
-    ring = skew.ring_run(corner, "ring", cpu)
+    ring = ring_run(corner, cpu)
 
-    phases = list(PHASES)
     first_rise = 2 * UI
-    starts, windows = segment_plan(phases, ring["delay"], first_rise)
+    starts, windows = segment_plan(PHASES, ring["delay"], first_rise)
     count = len(starts) + 2
     transitions = clock_transitions(first_rise, count, [ring["skew"]] * count)
     positive = "pwl(" + clock_pwl(transitions, ring["low"], ring["high"], ring["ramp"]) + ")"
     negative = "pwl(" + clock_pwl(transitions, ring["high"], ring["low"], ring["ramp"]) + ")"
     bits = (measure.prbs7(PATTERN_BITS) * 4)[:len(starts)]
     stop = windows[-1][1] + UI
-    spice.run(corner, "offset", deck(corner, ring, (positive, negative), bits, starts, stop), cpu=cpu)
-    table = spice.waves(corner, "offset", OFFSET_VECTORS)
+    table = offset_run(corner, ring, (positive, negative), bits, starts, stop, cpu)
     report(table, corner.vdd, windows, ring)
+    print(f"ring_cpu_s = {cpu[0]:.1f}")
     print(f"cpu_s = {sum(cpu):.1f}")
 
 
@@ -200,14 +253,20 @@ def report(table, vdd, windows, ring):
     print(f"offset_ui = {offset:.4f}")
     print(f"gain_c_per_ui = {gain:.4e}")
     print(f"ring_skew_ps = {ring['skew'] * 1e12:.2f}")
+    print(f"ring_clock_skew_ps = {ring['clock_skew'] * 1e12:.2f}")
     print(f"clock_skew_ps = {skew * 1e12:.2f}")
     print(f"ring_mhz = {ring['frequency'] / 1e6:.3f}")
     print(f"locked_vctl_v = {ring['locked_vctl']:.4f}")
     print(f"converter_delay_ps = {ring['delay'] * 1e12:.1f}")
-    # command widths at the first phase step, less the ideal of 0.5 UI for dn and up2
-    print(f"up1_width_ps = {widths['up1'] * 1e12:.1f}")
-    print(f"dn_excess_ps = {(widths['dn'] - 0.5 * UI) * 1e12:.1f}")
-    print(f"up2_excess_ps = {(widths['up2'] - 0.5 * UI) * 1e12:.1f}")
+    # command widths at the first phase step against their ideals, and the offset that
+    # they alone would give; the rest is the pump's own
+    excess = {"up1": widths["up1"] - (0.5 + phases[0]) * UI, "dn": widths["dn"] - 0.5 * UI,
+              "up2": widths["up2"] - 0.5 * UI}
+    command = command_share(excess["up1"], excess["dn"], excess["up2"])
+    for name in ("up1", "dn", "up2"):
+        print(f"{name}_excess_ps = {excess[name] * 1e12:.1f}")
+    print(f"command_share_ui = {command:.4f}")
+    print(f"pump_share_ui = {offset - command:.4f}")
 
 
 if __name__ == "__main__":

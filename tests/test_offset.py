@@ -186,3 +186,29 @@ def test_skew_bench_code_by_process():
 
 def test_sampling_phase_units():
     assert math.isclose(UI, 1 / 155.52e6)
+
+
+def test_clock_figures_of_a_known_ring_and_converters():
+    time, positive, negative = differential(12e-12)
+    delay = 1.2e-9
+    clock_skew = -20e-12
+
+    def square(shift):
+        return [1.2 if ((t - 5e-9 - delay - shift) % UI) < 0.5 * UI and t > 5e-9 + delay + shift else 0.0
+                for t in time]
+    table = {"time": time, "v(ringp)": positive, "v(ringn)": negative,
+             "v(ck)": square(0.0), "v(ckb)": square(0.5 * UI + clock_skew)}
+    figures = skew.clock_figures(table, 1.2, "v(ringp)", "v(ringn)", 2e-9)
+    assert figures["skew"] == pytest.approx(12e-12, abs=1e-12)
+    assert figures["clock_skew"] == pytest.approx(clock_skew, abs=5e-12)
+    assert figures["delay"] == pytest.approx(delay, abs=6e-12)
+    assert figures["frequency"] == pytest.approx(1 / UI, rel=1e-4)
+    stopped = dict(table, **{"v(ck)": [0.0] * len(time)})
+    with pytest.raises(MeasureError):
+        skew.clock_figures(stopped, 1.2, "v(ringp)", "v(ringn)", 2e-9)
+
+
+def test_command_share_weights_and_sign():
+    assert offset.command_share(0.0, 0.0, -0.01 * UI) == pytest.approx(0.01)
+    assert offset.command_share(0.0, 0.01 * UI, 0.0) == pytest.approx(0.02)
+    assert offset.command_share(0.01 * UI, 0.0, 0.0) == pytest.approx(-0.01)
