@@ -66,6 +66,7 @@ xdlylatch dinb dind VDD VSS VDD VSS pd_latch
 xq1load q1 q1dummy VDD VSS pd_inv
 xq3load q3 q3dummy VDD VSS pd_inv
 xq3tg q3 q3tg ck ckb VDD VSS pd_tgate
+xq3xor q3 q3xdummy VDD VSS pd_inv wn=0.9u wp=1.8u $ stands for the second command input on q1 and q2, else ff3 is 40 ps fast
 
 * triwave commands
 xup1 dind q1 holdb up1 VDD VSS pd_command
