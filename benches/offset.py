@@ -1,5 +1,6 @@
 """Static sampling-phase offset of the converters, detector and pump on a clock at exactly the bit rate."""
 
+import argparse
 import sys
 
 import measure
@@ -217,20 +218,25 @@ def offset_run(corner, ring, clock, bits, starts, stop, cpu):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--skew", type=float, default=0.0, help="duty error in ps added to the ring's own")
+    args = parser.parse_args()
     corner = spice.Corner()
     cpu = []
     ring = ring_run(corner, cpu)
+    applied = ring["skew"] + args.skew * 1e-12
 
     first_rise = 2 * UI
     starts, windows = segment_plan(PHASES, ring["delay"], first_rise)
     count = len(starts) + 2
-    transitions = clock_transitions(first_rise, count, [ring["skew"]] * count)
+    transitions = clock_transitions(first_rise, count, [applied] * count)
     positive = "pwl(" + clock_pwl(transitions, ring["low"], ring["high"], ring["ramp"]) + ")"
     negative = "pwl(" + clock_pwl(transitions, ring["high"], ring["low"], ring["ramp"]) + ")"
     bits = (measure.prbs7(PATTERN_BITS) * 4)[:len(starts)]
     stop = windows[-1][1] + UI
     table = offset_run(corner, ring, (positive, negative), bits, starts, stop, cpu)
     report(table, corner.vdd, windows, ring)
+    print(f"applied_skew_ps = {applied * 1e12:.2f}")
     print(f"ring_cpu_s = {cpu[0]:.1f}")
     print(f"cpu_s = {sum(cpu):.1f}")
 
