@@ -189,7 +189,9 @@ def transient(name, vectors, stop):
 
 def ring_run(corner, cpu):
     """The blocks with the ring at a guessed vctl and DIN low: clock figures, bias voltages and the locked vctl."""
-    trim = "".join(f"vtrim{bit} trim{bit} 0 dc 0\n" for bit in range(5))
+    # the trimmed tap sits near the held vctl, so the selector's closing under hold barely moves it
+    code = skew.corner_code(corner.name)
+    trim = "".join(f"vtrim{bit} trim{bit} 0 dc {rig.level(code >> bit & 1, corner.vdd)}\n" for bit in range(5))
     body = (common(corner, GUESS_VCTL) + rig.bandgap(corner.vbg, corner.rbg) + trim
             + "vdin din 0 dc 0\n" + BLOCKS + RING + rig.kick("ringp", corner.seed)
             + transient("ring", RING_VECTORS, RING_STOP))

@@ -36,6 +36,12 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 
 **Operating point inside the detector's hysteresis.** An operating point at 0.94 V started in the valid state. The slow-crossing deck starts at 0.90 V.
 
+## Phase detector
+
+**ff3 switched 40 to 60 ps early.** The offset bench showed UP2 40 ps short of half a UI at tt and 62 ps short at ss, with DN within 12 ps, which put about +0.009 UI of the static offset on the detector's own timing. q1 and q2 each drive two command XOR inputs, but q3 drives only one, so ff3's slave had the lightest load and the shortest clock-to-Q. An inverter of the same gate area as an XOR input (0.9/1.8 um) now loads q3. UP2 is now 9 ps long at ss and within 1 ps at ff, and the offset at ss fell from +0.046 to +0.035 UI (offset bench, no mismatch).
+
+**The pump, not the detector, sets the spread over corners.** With the command widths corrected, the offset that they alone give is -0.002 UI at ss and +0.005 UI at ff, while the pump's own share is +0.037 UI at ss and -0.028 UI at ff (offset bench, pump_share_ui). Both ends of each pump event are slow in a switched-source pump. When a switch opens, its source node keeps conducting into or out of vctl until the matched device cuts off, so each event leaves a tail charge of the node capacitance times the device's overdrive, which is 10 to 20 fC against the 2 fC that a 0.03 UI offset stands for. The UP tails grow with the supply and the PMOS overdrive and win at ff, 1.32 V and 85 C, and the DN tail (xndn's gate capacitance and the 25 fF MIM on dnsrc) wins at ss, 1.08 V and 0 C. A change of that MIM moves every corner by about the same charge, so at best it centres the two ends near 0.03 UI either side. The row offset_systematic therefore stays open until the source nodes are held at a fixed level while their switch is open, which changes the pump's topology.
+
 ## Charge pump
 
 **UP mirror in triode at ss.** The NMOS that sets the PMOS reference ran in triode at ss and vctl = 0.40 V, leaving UP 30% low. The PMOS was widened, the cascode-bias resistor lowered to 10 kOhm and the mirror devices made 8/2 um.
@@ -53,3 +59,7 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 **Mismatch draws of the holdover subset.** The trim search runs on cells/vco_subset.sp and the lock bench on the whole macro. Both instantiate vco_core, the two converters, ref and lf first and in the same order, so that a mismatch sample draws the same values for them. An operating point of both netlists with mos_tt_mismatch and seed 3 gave the same vp, vcl, vctl, vsw and ring outputs within 2 uV, with 6 mV of ring offset showing that the draws were active.
 
 **Whole macro at 510 to 670 CPU seconds per simulated microsecond.** The plan assumed 200. The first whole-macro transient (100 ns in holdover at tt) ran at 610, and the lock runs of the sign-off run at 510 to 565. The PSP model costs about 30 us per device and time point, and the clock edges hold the step near 30 ps. KLU cut the time by a quarter, and the holdover subset leaves out the detector and the pump (their clock-input capacitance stands in), which brings it to about 150 seconds per microsecond. The lock bench runs 1.8 us of PRBS7 instead of 2.9 us.
+
+**Offset bench stopped at its operating point at ss.** With hold low, the detector's clocks sit at mid-rail at the operating point, because the ring is balanced there, and the transient's operating point failed with a too-small timestep at ss. The bench holds hold high for the first 5 ns, as the power-on hold and los do in the macro.
+
+**Mismatch draws follow the netlist order.** A mismatch sample draws its random values in the order in which the devices are read, so two netlists with the same seed give the first device of each the same draw. The offset bench runs twice per sample (the ring with the converters, then the converters from the clock at the bit rate). Both runs list the converters, lf, pd and cp first and in the same order, so they are the same devices in both runs, and the ring run adds vco_core and ref behind them, whose draws are then independent of the blocks under test. Only the three bias devices of the second run (two converter sinks and the pump mirror) take the draws of vco_core's bias diode and first-stage devices. Had the ring run been the VCO subset, the converters of the second run would have drawn the ring's own values.
