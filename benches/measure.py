@@ -188,9 +188,11 @@ def levels(time, value, after):
     lower, upper = low + 0.2 * (high - low), low + 0.8 * (high - low)
     starts = [t for t in crossings(time, value, lower, "rise") if t > after]
     ends = crossings(time, value, upper, "rise")
+    # a ring that misses its clamp (ff, 85 C) has peaks below the highest one, and their
+    # rises are left out rather than paired with the next cycle's
     ramps = []
     for start in starts:
-        later = [end for end in ends if end > start]
+        later = [end for end in ends if start < end < start + 0.5 * UI]
         if later:
             ramps.append(later[0] - start)
     return low, high, mean(ramps) / 0.6

@@ -212,3 +212,18 @@ def test_command_share_weights_and_sign():
     assert offset.command_share(0.0, 0.0, -0.01 * UI) == pytest.approx(0.01)
     assert offset.command_share(0.0, 0.01 * UI, 0.0) == pytest.approx(0.02)
     assert offset.command_share(0.01 * UI, 0.0, 0.0) == pytest.approx(-0.01)
+
+
+def test_levels_skip_low_peaks():
+    time, value = [], []
+    step = 10e-12
+    for index in range(int(20 * UI / step)):
+        t = index * step
+        cycle, phase = divmod(t, UI)
+        peak = 0.42 if int(cycle) % 2 else 0.30
+        rise = phase / (0.5 * UI)
+        value.append(peak * (rise if rise < 1 else 2 - rise))
+        time.append(t)
+    low, high, ramp = measure.levels(time, value, 2 * UI)
+    assert high == pytest.approx(0.42, abs=2e-3)
+    assert ramp == pytest.approx(0.5 * UI, rel=0.03)
