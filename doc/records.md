@@ -27,3 +27,39 @@ These runs are too long for CI or gate nothing, so they are make targets whose r
 | CPU | 221 s per simulated microsecond |
 
 The full 14 us run has not been run to the end. At the whole macro's 510 to 565 CPU seconds per simulated microsecond it takes about two CPU hours. A first attempt, 9.6 us long and with the bandgap present before the supply, was stopped after an hour of CPU, and its length could not have reached the release of hold. The power-on hold with PRBS7 present is shown at every corner by the por bench (los with ref), and the start of the ring from an empty filter by the startup bench.
+
+## Static phase offset and clock skew
+
+The offset bench (benches/offset.py) measures the static sampling-phase offset of the two converters, the detector and the pump. A first run of 110 ns starts the ring at vctl = 0.30 V with the converters, lf, pd and cp as its loads, and takes from it the ring's duty error at ringp and ringn, its levels and ramp time, the converter delay, the ring frequency and the bias voltages of ref and vco_core. The locked vctl is 0.30 V scaled by the bit rate over that frequency, since the ring is linear in vctl. A second run drives the converters through 1 kOhm from two complementary ramps at exactly the bit rate, with the measured levels and ramp time and the ring's own duty error, holds vctl at the locked value through 2 kOhm, and takes the converter bias and the pump reference from the macro's own sink and mirror devices biased at the first run's voltages. PRBS7 is sent at two data phases for one pattern period each. The offset is the phase of zero net pump charge on the line through the two points, in the sign convention of the lock bench (positive when ck samples late), and the slope is the detector gain. Because each sample's clock carries that sample's ring skew and the converters, detector and pump carry their own mismatch, the offset of a mismatch sample is its whole static offset, and offset_total takes 3 sigma of it about the mean.
+
+### Without mismatch
+
+`signoff sim signoff/sevlock.toml offset --corner CORNER --samples 0`, schematic, after q3 was given the load of a second command input.
+
+| Corner | Offset (UI) | Command share (UI) | Pump share (UI) | Gain (fC/UI a transition) | Locked vctl (V) | Converter delay (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 27 C | +0.0212 | +0.0026 | +0.0186 | 73.6 | 0.303 | 1194 | 410 |
+| ss, 1.08 V, 0 C | +0.0348 | -0.0017 | +0.0365 | 63.0 | 0.345 | 1532 | 388 |
+| ff, 1.32 V, 85 C | -0.0233 | +0.0049 | -0.0282 | 83.5 | 0.265 | 1043 | 444 |
+
+Before that change the bench gave +0.0267 UI at tt and +0.0455 UI at ss, against +0.029 and +0.054 UI for the locked whole macro. The lock bench at tt after the change (`signoff sim signoff/sevlock.toml lock --corner tt_1p20V_27C --samples 0`) settles at +0.0214 UI, against +0.0212 UI from the offset bench, with a lock time of 0.077 us, no retiming error in the last PRBS7 period, 0.042 UI of phase peak-to-peak, 0.83 mW and vctl at 0.303 V. The offset's sensitivity to ck-to-ckb skew is 0.00045 UI/ps at tt (`signoff sim signoff/sevlock.toml offset_skew --corner tt_1p20V_27C --samples 0`, 50 ps added to the clock's duty error, +0.0442 UI), which is 2.9 times the skew in UI.
+
+### Over mismatch
+
+`make offset-records` runs both benches over 20 mismatch samples at ss and ff. Its skew half was run once, and the table also holds the 20 samples at tt that the row clock_skew runs in CI (`signoff sim signoff/sevlock.toml skew --corner CORNER --samples 20`, schematic). The skew bench runs the VCO subset in hold at the trim code that the lock bench picks at that process corner (17, 26 and 7), so the ring draws as in the macro.
+
+| Corner | ck-to-ckb skew, mean (ps) | ck-to-ckb skew, sigma (ps) | Ring share at ringp and ringn, sigma (ps) | CPU per sample (s) |
+|---|---|---|---|---|
+| tt, 1.20 V, 27 C | +4.8 | 35.5 | 30.5 | 21 to 38 |
+| ss, 1.08 V, 0 C | -8.8 | 45.7 | 31.3 | 21 to 33 |
+| ff, 1.32 V, 85 C | +22.5 | 40.3 | 33.3 | 22 to 36 |
+
+The row clock_skew (35 ps sigma) is missed at every corner. At ff the ring does not reach its clamp level on every cycle, so its peaks differ from cycle to cycle and the ramp time that the skew bench prints there is not meaningful.
+
+The offset half has not been run. At 360 to 450 CPU seconds a sample it needs about 280 CPU minutes for the two corners. Until it is, the offset at 3 sigma is estimated from the figures above as the offset without mismatch plus 3 sigma of two independent shares: the ck-to-ckb skew times 0.00045 UI/ps, and 0.013 UI for the pump and detector, which is the plan's figure and has not been measured here.
+
+| Corner | Offset without mismatch (UI) | Skew share, sigma (UI) | Estimated offset at 3 sigma (UI) |
+|---|---|---|---|
+| tt | +0.021 | 0.016 | 0.083 |
+| ss | +0.035 | 0.021 | 0.108 |
+| ff | -0.023 | 0.018 | 0.090 |
