@@ -40,7 +40,7 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 
 **ff3 switched 40 to 60 ps early.** The offset bench showed UP2 40 ps short of half a UI at tt and 62 ps short at ss, with DN within 12 ps, which put about +0.009 UI of the static offset on the detector's own timing. q1 and q2 each drive two command XOR inputs, but q3 drives only one, so ff3's slave had the lightest load and the shortest clock-to-Q. An inverter of the same gate area as an XOR input (0.9/1.8 um) now loads q3. UP2 is now 9 ps long at ss and within 1 ps at ff, and the offset at ss fell from +0.046 to +0.035 UI (offset bench, no mismatch).
 
-**The pump, not the detector, sets the spread over corners.** With the command widths corrected, the offset that they alone give is -0.002 UI at ss and +0.005 UI at ff, while the pump's own share is +0.037 UI at ss and -0.028 UI at ff (offset bench, pump_share_ui). Both ends of each pump event are slow in a switched-source pump. When a switch opens, its source node keeps conducting into or out of vctl until the matched device cuts off, so each event leaves a tail charge of the node capacitance times the device's overdrive, which is 10 to 20 fC against the 2 fC that a 0.03 UI offset stands for. The UP tails grow with the supply and the PMOS overdrive and win at ff, 1.32 V and 85 C, and the DN tail (xndn's gate capacitance and the 25 fF MIM on dnsrc) wins at ss, 1.08 V and 0 C. A change of that MIM moves every corner by about the same charge, so at best it centres the two ends near 0.03 UI either side. The row offset_systematic therefore stays open until the source nodes are held at a fixed level while their switch is open, which changes the pump's topology.
+**The pump, not the detector, sets the spread over corners.** With the command widths corrected, the offset that they alone give is -0.002 UI at ss and +0.005 UI at ff, while the pump's own share is +0.037 UI at ss and -0.028 UI at ff (offset bench, pump_share_ui). Both ends of each pump event are slow in a switched-source pump. When a switch opens, its source node keeps conducting into or out of vctl until the matched device cuts off, so each event leaves a tail charge of the node capacitance times the device's overdrive, which is 10 to 20 fC against the 2 fC that a 0.03 UI offset stands for. The UP tails grow with the supply and the PMOS overdrive and win at ff, 1.32 V and 85 C, and the DN tail (xndn's gate capacitance and the 25 fF MIM on dnsrc) wins at ss, 1.08 V and 0 C. With the 25 fF MIM taken out, the offset bench at ss gave a pump share of -0.046 UI, so the MIM alone holds 5.2 fC of DN tail charge (0.21 V on dnsrc) and moves the offset by 0.0033 UI per fF at ss. Such a change moves every corner by about the same charge, so at best it centres the two ends near 0.028 UI either side, with tt near +0.016 UI. The row offset_systematic therefore stays open until the source nodes are held at a fixed level while their switch is open, which changes the pump's topology.
 
 ## Charge pump
 
