@@ -38,11 +38,13 @@ The offset bench (benches/offset.py) measures the static sampling-phase offset o
 
 | Corner | Offset (UI) | Command share (UI) | Pump share (UI) | Gain (fC/UI a transition) | Locked vctl (V) | Converter delay (ps) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 27 C | +0.0212 | +0.0026 | +0.0186 | 73.6 | 0.303 | 1194 | 410 |
-| ss, 1.08 V, 0 C | +0.0348 | -0.0017 | +0.0365 | 63.0 | 0.345 | 1532 | 388 |
+| tt, 1.20 V, 27 C | +0.0200 | +0.0024 | +0.0176 | 74.0 | 0.302 | 1193 | 494 |
+| ss, 1.08 V, 0 C | +0.0331 | -0.0018 | +0.0349 | 63.6 | 0.344 | 1534 | 405 |
 | ff, 1.32 V, 85 C | -0.0233 | +0.0049 | -0.0282 | 83.5 | 0.265 | 1043 | 444 |
 
-Before that change the bench gave +0.0267 UI at tt and +0.0455 UI at ss, against +0.029 and +0.054 UI for the locked whole macro. The lock bench at tt after the change (`signoff sim signoff/sevlock.toml lock --corner tt_1p20V_27C --samples 0`) settles at +0.0214 UI, against +0.0212 UI from the offset bench, with a lock time of 0.077 us, no retiming error in the last PRBS7 period, 0.042 UI of phase peak-to-peak, 0.83 mW and vctl at 0.303 V. The offset's sensitivity to ck-to-ckb skew is 0.00045 UI/ps at tt (`signoff sim signoff/sevlock.toml offset_skew --corner tt_1p20V_27C --samples 0`, 50 ps added to the clock's duty error, +0.0442 UI), which is 2.9 times the skew in UI.
+The ff row is from the bench before its ring run was moved to the corner's trim tap. That move changed the offset by -0.0012 UI at tt and -0.0017 UI at ss.
+
+Before that change the bench gave +0.0267 UI at tt and +0.0455 UI at ss, against +0.029 and +0.054 UI for the locked whole macro. The lock bench at tt after the change (`signoff sim signoff/sevlock.toml lock --corner tt_1p20V_27C --samples 0`) settles at +0.0214 UI, against +0.0200 UI from the offset bench, with a lock time of 0.077 us, no retiming error in the last PRBS7 period, 0.042 UI of phase peak-to-peak, 0.83 mW and vctl at 0.303 V. The offset's sensitivity to ck-to-ckb skew is 0.00045 UI/ps at tt (`signoff sim signoff/sevlock.toml offset_skew --corner tt_1p20V_27C --samples 0`, 50 ps added to the clock's duty error, +0.0442 UI), which is 2.9 times the skew in UI.
 
 ### Over mismatch
 
@@ -56,10 +58,10 @@ Before that change the bench gave +0.0267 UI at tt and +0.0455 UI at ss, against
 
 The row clock_skew (35 ps sigma) is missed at every corner. At ff the ring does not reach its clamp level on every cycle, so its peaks differ from cycle to cycle and the ramp time that the skew bench prints there is not meaningful.
 
-The offset half has not been run. At 360 to 450 CPU seconds a sample it needs about 280 CPU minutes for the two corners. Until it is, the offset at 3 sigma is estimated from the figures above as the offset without mismatch plus 3 sigma of two independent shares: the ck-to-ckb skew times 0.00045 UI/ps, and 0.013 UI for the pump and detector, which is the plan's figure and has not been measured here.
+Two samples of the offset bench at tt (`signoff sim signoff/sevlock.toml offset --corner tt_1p20V_27C --samples 2`) gave +0.011 UI with 3 ps of ring skew and 34 ps of ck-to-ckb skew, and +0.047 UI with 51 ps of ring skew and 59 ps of ck-to-ckb skew, at 405 and 453 CPU seconds. The offset half of `make offset-records` has not been run. At 360 to 450 CPU seconds a sample it needs about 280 CPU minutes for the two corners. Until it is, the offset at 3 sigma is estimated from the figures above as the offset without mismatch plus 3 sigma of two independent shares: the ck-to-ckb skew times 0.00045 UI/ps, and 0.013 UI for the pump and detector, which is the plan's figure and has not been measured here.
 
 | Corner | Offset without mismatch (UI) | Skew share, sigma (UI) | Estimated offset at 3 sigma (UI) |
 |---|---|---|---|
-| tt | +0.021 | 0.016 | 0.083 |
-| ss | +0.035 | 0.021 | 0.108 |
+| tt | +0.020 | 0.016 | 0.082 |
+| ss | +0.033 | 0.021 | 0.106 |
 | ff | -0.023 | 0.018 | 0.090 |
