@@ -16,7 +16,7 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 
 **Clock converter too slow and badly matched.** The first converter (PMOS pair into 1 um mirrors on a 10 uA tail) had 2.7 ns of delay. In a five-seed mismatch run the ck-to-ckb skew was -46, -257, -70, -363 and +348 ps, which the triwave detector triples into sampling phase. The converter was rebuilt with a resistor-loaded 6 um2 input pair, a five-transistor gain stage, an inverter held at its threshold by a 30 kOhm feedback resistor, and a two-inverter buffer. The two converters alone now give -9.3 ps mean and 10.3 ps sigma of skew over ten seeds (benches/blocks/clkconv_mismatch.sp), at 1.15 ns delay and 103 uA each. NMOS mirrors on the input pair had been adding several millivolts of offset near threshold, and slewing stages had turned the 2 to 3% bias mismatch into 10 to 13 ps each.
 
-**Ring crossing mismatch dominates the clock skew.** With the ring included, ten seeds give 72 ps sigma of ck-to-ckb skew, and 66 ps of it is already at ringp and ringn (benches/blocks/vco_mismatch.sp). Larger stage-4 sinks (8/1 um) cut the ring's share to 45 ps but slowed the ring to 137 MHz. It remains open, and the phase_offset row carries it.
+**Ring crossing mismatch dominates the clock skew.** With the ring included, ten seeds give 72 ps sigma of ck-to-ckb skew, and 66 ps of it is already at ringp and ringn (benches/blocks/vco_mismatch.sp). Larger stage-4 sinks (8/1 um) cut the ring's share to 45 ps but slowed the ring to 137 MHz. The skew bench, on the present ring with vsw at 0.40 V, gives 35.5 ps sigma of ck-to-ckb skew at tt over 20 samples and 30.5 ps at ringp and ringn, and 45.7 and 40.3 ps at ss and ff. It remains open under the row clock_skew.
 
 **Clamp loop railed at ss.** At ss, 1.08 V and 0 C the clamp needs about 0.35 V of gate-source voltage at 25 uA, so with vsw at 0.35 V the op-amp drove vcl to 0.01 V and the loop gain fell to 0.3 (stability bench). Vsw was raised to 0.40 V (fsw = 0.700 in ref), which leaves vcl at 0.046 V at ss, and Rvi was cut from 12 to 10 kOhm to keep 155.52 MHz near mid-trim with the larger swing. The clamp loop now has 111 degrees at ss.
 
@@ -80,6 +80,12 @@ The layout figures below are from `signoff run -j 2 signoff/vco_core.toml` (SIGN
 
 **Operating point inside the detector's hysteresis.** An operating point at 0.94 V started in the valid state. The slow-crossing deck starts at 0.90 V.
 
+## Phase detector
+
+**ff3 switched 40 to 60 ps early.** The offset bench showed UP2 40 ps short of half a UI at tt and 62 ps short at ss, with DN within 12 ps, which put about +0.009 UI of the static offset on the detector's own timing. q1 and q2 each drive two command XOR inputs, but q3 drives only one, so ff3's slave had the lightest load and the shortest clock-to-Q. An inverter of the same gate area as an XOR input (0.9/1.8 um) now loads q3. UP2 is now 9 ps long at ss and within 1 ps at ff, and the offset at ss fell from +0.046 to +0.035 UI (offset bench, no mismatch).
+
+**The pump, not the detector, sets the spread over corners.** With the command widths corrected, the offset that they alone give is -0.002 UI at ss and +0.005 UI at ff, while the pump's own share is +0.037 UI at ss and -0.028 UI at ff (offset bench, pump_share_ui). Both ends of each pump event are slow in a switched-source pump. When a switch opens, its source node keeps conducting into or out of vctl until the matched device cuts off, so each event leaves a tail charge of the node capacitance times the device's overdrive, which is 10 to 20 fC against the 2 fC that a 0.03 UI offset stands for. The UP tails grow with the supply and the PMOS overdrive and win at ff, 1.32 V and 85 C, and the DN tail (xndn's gate capacitance and the 25 fF MIM on dnsrc) wins at ss, 1.08 V and 0 C. With the 25 fF MIM taken out, the offset bench at ss gave a pump share of -0.046 UI, so the MIM alone holds 5.2 fC of DN tail charge (0.21 V on dnsrc) and moves the offset by 0.0033 UI per fF at ss. Such a change moves every corner by about the same charge, so at best it centres the two ends near 0.028 UI either side, with tt near +0.016 UI. The row offset_systematic therefore stays open until the source nodes are held at a fixed level while their switch is open, which changes the pump's topology.
+
 ## Charge pump
 
 **UP mirror in triode at ss.** The NMOS that sets the PMOS reference ran in triode at ss and vctl = 0.40 V, leaving UP 30% low. The PMOS was widened, the cascode-bias resistor lowered to 10 kOhm and the mirror devices made 8/2 um.
@@ -98,8 +104,12 @@ The layout figures below are from `signoff run -j 2 signoff/vco_core.toml` (SIGN
 
 **Whole macro at 510 to 670 CPU seconds per simulated microsecond.** The plan assumed 200. The first whole-macro transient (100 ns in holdover at tt) ran at 610, and the lock runs of the sign-off run at 510 to 565. The PSP model costs about 30 us per device and time point, and the clock edges hold the step near 30 ps. KLU cut the time by a quarter, and the holdover subset leaves out the detector and the pump (their clock-input capacitance stands in), which brings it to about 150 seconds per microsecond. The lock bench runs 1.4 us of PRBS7 and goes on only while lock is undecided.
 
-**Holdover frequency read before the clamp loop settled.** Each held point starts the ring from its operating point, and at 85 C the clamp loop rings for about 100 ns after the ring starts. The holdover bench measured from 40 to 110 ns and read 152.90 MHz at tt, 1.08 V and 85 C (schematic, signoff sim), against 153.31 MHz from a 400 ns run of the same point, and 4.44 %/V of pushing against about 4.34. The held points are now measured from 100 to 150 ns, within 0.02% of the settled frequency at 0 and 85 C. The trim decisions at 27 C are measured from 50 to 95 ns, within 0.03%.
+**Holdover frequency read before the clamp loop settled.** Each held point starts the ring from its operating point, and at 85 C the clamp loop rings for about 100 ns after the ring starts. The holdover bench measured from 40 to 110 ns and read 152.90 MHz at tt, 1.08 V and 85 C (schematic, signoff sim), against 153.31 MHz from a 400 ns run of the same point, and 4.44 %/V of pushing against about 4.34. The held points are now measured from 100 to 150 ns, within 0.02% of the settled frequency at 0 and 85 C. The trim decisions at 27 C are measured from 50 to 95 ns, within 0.03%. With the clamp loop's larger compensation capacitor and the extracted ring, the loop settles in about 100 ns at tt and much more slowly at ss, where its crossover is about 1 MHz. At tt, 1.2 V and 27 C the old trim window read 156.05 MHz at code 13 against a settled 154.23 MHz, so the search chose a code 1.2% too low and the holdover error at 85 C and 1.08 V read 3.22% (signoff sim of the holdover bench, extracted vco_core). The trim windows now run from 100 to 145 ns and the held points from 150 to 200 ns, within 0.03% at tt (development runs of 300 to 600 ns). At ss both windows still read about 0.8% under the settled frequency, an error that mostly cancels between the trim and the held point.
 
 **Noise source times collided past 1 us.** The start-up noise source wrote its times with five significant digits, so its 50 ps steps fell on equal times in runs that start it late, and ngspice went on with only a warning of non-increasing PWL points. Every PWL time is now written with ten digits, and the benches stop on that warning.
 
 **Sampling phase still settles after lock.** Lock is declared once the phase stays within 0.15 UI, while the loop is still pulling in. In a schematic run of the lock bench at tt (signoff sim) the PRBS7 period right after lock gave a mean of +0.002 UI and 0.25 UI peak-to-peak, against +0.027 UI and 0.043 UI over the last PRBS7 period of the same run. The static offset, the phase wander, the skew and the power are therefore taken over the last PRBS7 period, which the lock criterion places after lock.
+
+**Offset bench stopped at its operating point at ss.** With hold low, the detector's clocks sit at mid-rail at the operating point, because the ring is balanced there, and the transient's operating point failed with a too-small timestep at ss. The bench holds hold high for the first 5 ns, as the power-on hold and los do in the macro.
+
+**Mismatch draws follow the netlist order.** A mismatch sample draws its random values in the order in which the devices are read, so two netlists with the same seed give the first device of each the same draw. The offset bench runs twice per sample (the ring with the converters, then the converters from the clock at the bit rate). Both runs list the converters, lf, pd and cp first and in the same order, so they are the same devices in both runs, and the ring run adds vco_core and ref behind them, whose draws are then independent of the blocks under test. Only the three bias devices of the second run (two converter sinks and the pump mirror) take the draws of vco_core's bias diode and first-stage devices. Had the ring run been the VCO subset, the converters of the second run would have drawn the ring's own values.
