@@ -128,13 +128,14 @@ TAIL_SOURCES = [f"v(xdut.xvco.cs{stage})" for stage in range(1, 5)]
 TAIL_SATURATION = "@n.xtailcopy.nsg13_lv_pmos[vdss]"
 HELD_VECTORS = ["v(ck)", "v(vdd)"] + TAIL_SOURCES + [TAIL_SATURATION]
 
-# settle windows from 200 to 400 ns runs at tt: from 50 to 95 ns at 27 C and 1.2 V, the mean frequency
-# is within 0.03% of the settled one. At 85 C the clamp loop rings for about 100 ns (+0.16% from 60 to
-# 110 ns), so the held points are measured from 100 to 150 ns, within 0.02%, which the pushing figure needs.
-TRIM_SETTLE = 50e-9
-TRIM_STOP = 95e-9
-HELD_SETTLE = 100e-9
-HELD_STOP = 150e-9
+# settle windows from 300 to 600 ns runs of the extracted ring: the clamp loop settles in about 100 ns
+# at tt, where the trim window reads within 0.03% of the settled frequency and the held window within
+# 0.01% at 85 C and 1.08 V. At ss its 1 MHz crossover leaves both windows about 0.8% low, which cancels
+# in the error to about 0.15%.
+TRIM_SETTLE = 100e-9
+TRIM_STOP = 145e-9
+HELD_SETTLE = 150e-9
+HELD_STOP = 200e-9
 
 
 def search(frequency, target=TARGET, codes=CODES):

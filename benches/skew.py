@@ -11,9 +11,9 @@ SETTLE = 40e-9
 STOP = 110e-9
 VECTORS = ["v(ck)", "v(ckb)", "v(xdut.ringp)", "v(xdut.ringn)"]
 
-# trim code that the lock bench's search picks at each process corner; the skew hardly moves
-# across one or two codes, and a search would triple the run
-CODES = {"tt": 17, "ss": 26, "ff": 7}
+# trim code that the search picks on the extracted ring at each process corner (holdover bench);
+# the skew hardly moves across one or two codes, and a search would triple the run
+CODES = {"tt": 14, "ss": 22, "ff": 6}
 
 
 def corner_code(name):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation and small loop models, with no circuit simulated. A second review of the plan and the specification added the cases marked S. Each row gives the failing case, its severity, the fix, and the bench or recorded run that covers it.
+The plan was reviewed before design work by hand calculation and small loop models, with no circuit simulated. A second review of the plan and the specification added the cases marked S. A review of the first circuit and of the plan for the remaining work, by netlists, benches and a small bit-level loop model, added R9 to R15 and m8 to m10. Each row gives the failing case, its severity, the fix, and the bench or recorded run that covers it.
 
 .. list-table::
    :header-rows: 1

@@ -178,8 +178,8 @@ def test_levels_of_a_ring_like_clock():
 
 
 def test_skew_bench_code_by_process():
-    assert skew.corner_code("ss_1p08V_0C") == 26
-    assert skew.corner_code("ff_1p32V_85C") == 7
+    assert skew.corner_code("ss_1p08V_0C") == 22
+    assert skew.corner_code("ff_1p32V_85C") == 6
     with pytest.raises(MeasureError):
         skew.corner_code("sf_1p20V_27C")
 
