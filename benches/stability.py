@@ -16,12 +16,11 @@ LOOPS = {
     "ref_bias": ("biasx", "biasfb"),
 }
 
-# The ring's operating point is the crossing state, where no output is clamped. Half the
-# outputs are clamped while it runs, so four copies of the clamp replica, fed from vp like
-# a clamped output, load the clamp node.
-HELD = "".join(f"xheldp{index} held{index} xvco.vp vdd vdd sg13_lv_pmos w=20u l=1u ng=5\n"
-               f"xheldn{index} held{index} held{index} xvco.vcl 0 sg13_lv_nmos w=26u l=0.5u ng=4\n"
-               for index in range(4))
+# The ring's balanced operating point is unstable, and an ac analysis about it mixes the ring's own
+# poles into every loop that vp or vcl reaches. The bench holds the ring stopped with ringp at vsw and
+# ringn at VSS, through 100 ohm, so that each stage steers its whole tail and half the outputs sit on
+# their clamps, as they do while it runs.
+HELD = "eheld heldp 0 vsw 0 1\nrheldp heldp ringp 100\nrheldn ringn 0 100\n"
 
 
 def circuit(opened):

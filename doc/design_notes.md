@@ -24,6 +24,8 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 
 **Clamp loop lost its gain where the passives are fast and the devices slow.** With the stability bench reading the cell netlist and four clamp replicas fed from vp in place of the clamped outputs, the clamp loop had 49 degrees at ff, 37 degrees with ff devices against wcs passives, and a DC loop gain of 0.56 with ss devices against bcs passives (stability bench, crossings of the recorded runs). At ss the clamps need about 0.36 V of gate-source voltage, so vcl sat at 45 mV, the 8/0.5 um driver worked deep in triode and the op-amp's output ran into its rail. The driver is now 16/0.5 um, so it sinks the clamp current with its gate well below VDD, and the dominant-pole capacitor on gcl grew from 0.34 to 2 pF. The loop now has 62 degrees at ff, 52 degrees in the ff-wcs crossing and 12 dB of DC gain in the ss-bcs crossing. At ss the trimmed code moved from 26 to 27 and the pushing at 0 C and 1.08 V rose from 4.1 to 7.1 %/V, because the clamped level now sits on vsw and the tail keeps only 33 mV of margin there (holdover bench at ss).
 
+**Loop gains read through the ring's own poles.** On the extracted vco_core at ff the stability bench gave the V-to-I loop 15 degrees, with a loop gain above one again at hundreds of megahertz. The ac analysis ran about the ring's balanced operating point, which is unstable, so the ring's own poles entered every loop that vp or vcl reaches. The bench now holds the ring stopped (ringp at vsw and ringn at VSS through 100 ohm), so that each stage steers its whole tail and half the outputs sit on their clamps as while the ring runs, and the four clamp replicas that stood in for the clamped outputs are gone. The least margin on the extraction is then 67.6 degrees at ss, 67.9 at tt and 69.8 at ff, and the clamp loop has 79 degrees at ff (stability bench, signoff sim). The clamp loop figures of the crossings record were taken the earlier way.
+
 **V-to-I bandwidth under 30 MHz.** Its loop crosses at 24.5 to 28.5 MHz over the corners, a little under ten times the PLL crossover. It is left as it is, because the lock and jitter rows are met with it.
 
 ## Layout of vco_core
