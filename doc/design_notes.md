@@ -88,7 +88,7 @@ The layout figures below are from `signoff run -j 2 signoff/vco_core.toml` (SIGN
 
 **Short UP cascode.** A 0.13 um cascode raised the DC mismatch to 2.4% at ss. A 4/0.5 um cascode brought it to 0.37%.
 
-**Pump charge depends on the data pattern.** The locked sampling phase wanders with the data, 0.18 UI peak to peak at ff and 0.041 UI at tt without supply ripple (`signoff sim signoff/sevlock.toml lock --corner NAME --samples 0`, schematic), against the 0.025 UI share for the triwave pattern. The cause is in the pump and shows with vctl held stiff. benches/blocks/cp_pattern.sp (schematic, ff, vctl 0.267 V) gives each transition inside a 1010 stretch 6.7 fC less net charge than an isolated one, which moves the phase of zero net charge by 0.087 UI. The same deck with the tt corner lines and vctl at 0.303 V gives 3.0 fC (0.040 UI).
+**Pump charge depends on the data pattern.** The locked sampling phase wanders with the data, 0.18 UI peak to peak at ff, 0.041 UI at tt and 0.030 UI at ss without supply ripple (`signoff sim signoff/sevlock.toml lock --corner NAME --samples 0`, schematic), against the 0.025 UI share for the triwave pattern. The cause is in the pump and shows with vctl held stiff. benches/blocks/cp_pattern.sp (schematic, ff, vctl 0.267 V) gives each transition inside a 1010 stretch 6.7 fC less net charge than an isolated one, which moves the phase of zero net charge by 0.087 UI. The same deck with the tt corner lines and vctl at 0.303 V gives 3.0 fC (0.040 UI).
 
 The charge comes late from the UP sources. When the source switch opens, the source device keeps conducting from its source node and its channel, and it falls into subthreshold, so this charge drains through the cascode into vctl over several bits. At ff, 12.7 fC of each UP pulse arrives later than half a bit after its command ends (6.3 fC for DN, whose source node recharges from vctl). In a dense pattern the switch closes again after half a bit and cuts the tail short. The DN tail does not cancel the two UP tails, and their ratio differs by corner (10.7 fC for each UP pulse and 12.5 fC for DN at tt), so no size of the 25 fF on the DN source node balances them. With a copy of the pump in which the UP source device is 1.25/0.5 um, the UP tail falls to 0.7 fC and the pattern difference to +1.0 fC (0.013 UI, same deck at ff). That device is too small for the pump's matching, so the cell is unchanged and the failure remains open. The fix must keep the UP source device's node charge out of vctl after turn-off. An always-on source whose current is steered into a node held at vctl would do it, and so would a cascode switched with the source. Either one changes the switching charge balance, so the 25 fF on the DN source node must be set again with it.
 
