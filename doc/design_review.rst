@@ -95,8 +95,8 @@ The plan was reviewed before design work by hand calculation and small loop mode
    * - S2
      - Holdover and pushing are signed off on the schematic VCO, so unequal wiring or extra node capacitance in the drawn ring, or an LVS error, would pass.
      - serious
-     - vco_core is to be drawn with a configuration of kind analog (DRC, LVS, extraction) that reruns holdover, pushing and start-up on the extracted netlist.
-     - not built; vco_layout in signoff/pending.
+     - vco_core is drawn (layout/vco_core.py) with a configuration of kind analog (DRC, LVS, extraction), and the macro's benches simulate its extraction.
+     - holdover, pushing, vco_startup and every other row of the macro on the extracted vco_core; ring_startup, DRC and LVS of signoff/vco_core.toml.
    * - S3
      - No bench exercised the power-on hold, so an inverted timer output passed every row while power-up with data never started the loop.
      - serious
@@ -112,3 +112,53 @@ The plan was reviewed before design work by hand calculation and small loop mode
      - serious
      - A bench measures all 32 taps through the mux at every corner, with rows for a rising map and the largest step. The model's per-code parameters wait for the model.
      - trim_monotonic and trim_step rows; model in signoff/pending.
+   * - R9
+     - The triwave detector turns ck-to-ckb skew into up to three times its size in sampling phase. With 72 ps sigma of skew, the pump's random share and +0.054 UI of systematic offset at ss, six whole-macro samples at ss gave about 0.11 UI at 3 sigma, which the five samples at tt in CI cannot see.
+     - serious
+     - The budget is held at every corner (systematic 0.02 UI, skew 35 ps sigma, total 0.085 UI at 3 sigma). An offset bench and a skew bench measure the shares. The detector's q3 now carries the load of a second command input, which took the systematic share at ss from +0.046 to +0.033 UI. The rest is the switched-source pump's tail charge, which needs a change of the pump's topology, and the ring's share of the skew would need the duty-cycle correction loop. Neither is built.
+     - offset_systematic, clock_skew and offset_total rows (pending with their figures); skew records of 20 samples at ss and ff (make offset-records).
+   * - R10
+     - The locked phase wanders 0.18 UI peak-to-peak at ff and 0.041 UI at tt without ripple, against a 0.025 UI share, and it grows with the pattern's run lengths.
+     - serious
+     - The cause is in the pump. When an UP source switch opens, the 5/2 um source device goes on conducting from its source node into vctl for several bits, and in a dense stretch of data the next command cuts that tail short, so a transition there gives 6.7 fC less net charge at ff than an isolated one (0.087 UI) and 3.0 fC at tt. A switch between the source device and its cascode removed it in a block run, but broke the pump's charge balance in the closed loop, so the cell is unchanged. The mend needs the pump's switching topology changed, with the static offset of R9, and is not built.
+     - phase_pp_ui printed by the lock bench at every corner; the development deck benches/blocks/cp_pattern.sp; jitter row at tt; pattern_wander in signoff/pending.
+   * - R11
+     - The stability figures came from copies of the cells' bodies, so a change or a planted fault in a cell never reached them, and the holdover bench probed a device inside vco_core.
+     - serious
+     - Each op-amp's feedback input is a port of its cell, joined in the parent, and the stability bench opens each loop in the netlist that signoff supplies, the extraction of vco_core included. The tail margin is taken from labelled nets and a lone copy of the tail device. The bench at the crossings found the clamp loop short of gain with ss devices against bcs passives and short of margin with ff devices against wcs passives, and the loop's driver and compensation were resized.
+     - stability row at every corner; the pump compensation fault (R15); crossings record.
+   * - R12
+     - A lock run cut at a fixed length decides only locks up to about 0.36 us, while a lock with a cycle slip can take 0.43 us and still meet the 2 us row.
+     - serious
+     - The lock run stops 1.4 us after the first returning transition when lock is decided there, and goes on to 2.0 us plus a PRBS7 period otherwise. Offset, wander and power are taken over the last PRBS7 period, which the lock criterion places after lock.
+     - lock_time, cdr, phase_offset and power rows.
+   * - R13
+     - The named savings left about 280 CPU minutes before the model, the logic, the analog configuration and the faults.
+     - serious
+     - The holdover bench runs its six trim decisions and two held points in one ngspice session, the lock bench stops once lock is decided, and start-up and por end once their figure is decided. The CPU of every bench is measured again on the extracted vco_core. The total still exceeds the 240 minute budget, and the run-time table says by how much.
+     - run-time table of the project overview, from the last whole CI run.
+   * - R14
+     - A model with an ideal detector cannot agree within 25% with transistors that settle 0.03 to 0.05 UI off centre.
+     - serious
+     - The model is to take the detector's offset, gain and switch timing and the ck-to-ckb skew from the offset bench at each corner.
+     - not built; model and model_agreement in signoff/pending.
+   * - R15
+     - The first planted circuit fault had no element to remove, and the stability bench read a copy of the cell anyway.
+     - serious
+     - The fault leaves out the pump replica amplifier's compensation MIM (xccomp), which the stability bench sees in the cp netlist.
+     - stability row under the planted fault cp_no_compensation (30.6 degrees at tt against 45).
+   * - m8
+     - The development decks carried the first swing reference and older sizes.
+     - minor
+     - Every remaining deck follows the cells' ports and reaches an operating point. The decks that a CI bench covers are removed.
+     - benches/blocks.
+   * - m9
+     - The skew and offset budget was held at tt only.
+     - minor
+     - Every share of the phase-offset budget is a row at each process corner.
+     - offset_systematic at every corner; skew records at ss and ff.
+   * - m10
+     - The power-up benches used code 16 at every corner, and the start-up noise wrote its times with five digits, so its steps collided past about 1 us.
+     - minor
+     - The power-up benches power up with the code that the trim search picks at the run's corner, every PWL time has ten digits, and ngspice's warning of non-increasing PWL points fails a run.
+     - startup, por and powerup benches; power-up records at tt and ss.

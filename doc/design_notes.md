@@ -16,7 +16,7 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 
 **Clock converter too slow and badly matched.** The first converter (PMOS pair into 1 um mirrors on a 10 uA tail) had 2.7 ns of delay. In a five-seed mismatch run the ck-to-ckb skew was -46, -257, -70, -363 and +348 ps, which the triwave detector triples into sampling phase. The converter was rebuilt with a resistor-loaded 6 um2 input pair, a five-transistor gain stage, an inverter held at its threshold by a 30 kOhm feedback resistor, and a two-inverter buffer. The two converters alone now give -9.3 ps mean and 10.3 ps sigma of skew over ten seeds (benches/blocks/clkconv_mismatch.sp), at 1.15 ns delay and 103 uA each. NMOS mirrors on the input pair had been adding several millivolts of offset near threshold, and slewing stages had turned the 2 to 3% bias mismatch into 10 to 13 ps each.
 
-**Ring crossing mismatch dominates the clock skew.** With the ring included, ten seeds give 72 ps sigma of ck-to-ckb skew, and 66 ps of it is already at ringp and ringn (benches/blocks/vco_mismatch.sp). Larger stage-4 sinks (8/1 um) cut the ring's share to 45 ps but slowed the ring to 137 MHz. The skew bench, on the present ring with vsw at 0.40 V, gives 35.5 ps sigma of ck-to-ckb skew at tt over 20 samples and 30.5 ps at ringp and ringn, and 45.7 and 40.3 ps at ss and ff. It remains open under the row clock_skew.
+**Ring crossing mismatch dominates the clock skew.** With the ring included, ten seeds give 72 ps sigma of ck-to-ckb skew, and 66 ps of it is already at ringp and ringn (benches/blocks/vco_mismatch.sp). Larger stage-4 sinks (8/1 um) cut the ring's share to 45 ps but slowed the ring to 137 MHz. The skew bench, on the schematic ring before the layout with vsw at 0.40 V, gave 35.5 ps sigma of ck-to-ckb skew at tt over 20 samples and 30.5 ps at ringp and ringn, and 45.7 and 40.3 ps at ss and ff. On the extracted ring, with its smaller load MIMs, 20 samples at tt give 27.2 ps sigma of ck-to-ckb skew and 30.2 ps at ringp and ringn (`signoff sim signoff/sevlock.toml skew --corner tt_1p20V_27C --samples 20`), which meets the row clock_skew.
 
 **Clamp loop railed at ss.** At ss, 1.08 V and 0 C the clamp needs about 0.35 V of gate-source voltage at 25 uA, so with vsw at 0.35 V the op-amp drove vcl to 0.01 V and the loop gain fell to 0.3 (stability bench). Vsw was raised to 0.40 V (fsw = 0.700 in ref), which leaves vcl at 0.046 V at ss, and Rvi was cut from 12 to 10 kOhm to keep 155.52 MHz near mid-trim with the larger swing. The clamp loop now has 111 degrees at ss.
 
