@@ -161,4 +161,4 @@ The plan was reviewed before design work by hand calculation and small loop mode
      - The power-up benches used code 16 at every corner, and the start-up noise wrote its times with five digits, so its steps collided past about 1 us.
      - minor
      - The power-up benches power up with the code that the trim search picks at the run's corner, every PWL time has ten digits, and ngspice's warning of non-increasing PWL points fails a run.
-     - startup, por and powerup benches; power-up records at tt and ss.
+     - startup, por and powerup benches; the power-up record at tt (the record at ss is not made yet).

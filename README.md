@@ -4,7 +4,7 @@ sevlock is a clock-recovery hard macro for a 155.52 Mb/s STM-1 optical receiver 
 
 The holdover frequency is a ratio of passives. Each ring stage steers a tail current I = Vctl/Rvi into a MIM load and is clamped at VSS and at Vsw, so f = k (Vctl/Vsw)/(Rvi CL). In holdover Vctl and Vsw are both taps of strings on the bandgap pin, so the supply and the bandgap voltage drop out, and the trim removes the spread of rppd and MIM.
 
-The macro is hand-written SPICE on the kit's sg13_lv devices, rppd and cap_cmim.
+The macro is hand-written SPICE on the kit's sg13_lv devices, rppd and cap_cmim. The VCO core is drawn by a klayout.db script, and every bench of the macro simulates its extracted netlist.
 
 ## Block diagram
 
@@ -42,7 +42,7 @@ hold is high during LOS, LOS_FORCE or the power-on hold. It opens the pump switc
 
 | Cell | File | Contents |
 |---|---|---|
-| vco_core | cells/vco_core.sp | four full-steering PMOS-pair stages with half-tail NMOS sinks, clamps and MIM loads, op-amp V-to-I, clamp replica loop, pump current output |
+| vco_core | cells/vco_core.sp, layout/vco_core.py | four full-steering PMOS-pair stages with half-tail NMOS sinks, clamps and MIM loads, op-amp V-to-I, clamp replica loop, pump current output; drawn |
 | clkconv | cells/clkconv.sp | differential-to-CMOS converter, two instances with swapped inputs give ck and ckb |
 | pd | cells/pd.sp | triwave Hogge detector: three static master-slave flip-flops, the DIN delay-match latch, three XOR command cells gated by hold, RCLK and RDATA drivers |
 | cp | cells/cp.sp | switched-source pump, UP1 and UP2 of Icp and DN of 2 Icp, cascoded UP sources, DN reference drain held at vctl by a replica |
@@ -50,7 +50,9 @@ hold is high during LOS, LOS_FORCE or the power-on hold. It opens the pump switc
 | los | cells/los.sp | transition detector, 1 pF timer, comparator with hysteresis, supply detector and power-on timer, hold gate |
 | ref | cells/ref.sp | 32-tap trim string, binary-tree tap mux, selector, reference string for vsw, vth and vpor, bias reference |
 
-cells/sevlock.sp joins the blocks with estimated wire loads (0.1 fF/um over the expected route lengths). cells/vco_subset.sp holds the blocks that set the holdover frequency, in the same instance order, for the trim search and the holdover bench.
+cells/sevlock.sp joins the blocks with estimated wire loads (0.1 fF/um over the expected route lengths). cells/vco_subset.sp holds the blocks that set the holdover frequency, in the same instance order, for the trim search and the holdover bench. Each op-amp's feedback input is a port of its cell, joined to its feedback node by the parent, so that the stability bench can open every loop in the netlist that is simulated.
+
+vco_core is drawn by layout/vco_core.py with the kit's PCells (`make layout` writes build/gds/vco_core.gds). It is 24618 um2 with 741 fF of extracted wiring, and its own configuration, signoff/vco_core.toml, checks DRC and LVS and starts the drawn ring alone from a supply ramp (row ring_startup). signoff/sevlock.toml gives it its layout, so the macro's benches simulate its extraction, and the other blocks stay schematic with estimated wire loads.
 
 ## Results
 
@@ -121,14 +123,14 @@ The whole CI run does not fit its budget of 240 CPU minutes (30 minutes on 8 cor
 
 ## Usage
 
-The project needs ngspice, Python 3 with pytest, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failure stands in signoff/pending.
+The project needs ngspice, KLayout with the kit's PCells, Python 3 with pytest, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failure stands in signoff/pending.
 
-Run the main job, the lock bench at the typical corner:
+Run the main job, the lock bench at the typical corner (it draws the VCO core first):
 
     make lock
 
-Run the tests, the measurement tests and `signoff run signoff/sevlock.toml` whole, then print signoff/pending:
+Run the tests, the measurement tests and `signoff run` on every configuration in signoff/ (sevlock and vco_core), then print signoff/pending:
 
     make test
 
-Other targets run one bench at the typical corner (`make bench-holdover`, `bench-los`, `bench-startup`, `bench-stability`, `bench-jitter`) and the recorded runs that are too long for CI (`make records`), whose results are kept in the Recorded runs document. `make plots` redraws the lock plot of the datasheet from the last `make lock`.
+Other targets draw the VCO core (`make layout`, and its picture with `make layout-plot`), run one bench at the typical corner (`make bench-holdover`, `bench-los`, `bench-startup`, `bench-stability`, `bench-jitter`, `bench-offset`, `bench-skew`), and run the recorded runs that are too long for CI (`make records`, `make crossings`, `make offset-records`), whose results are kept in the Recorded runs document. `make plots` redraws the lock plot of the datasheet from the last `make lock`.

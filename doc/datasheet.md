@@ -1,6 +1,6 @@
 # sevlock datasheet
 
-sevlock recovers the clock of 155.52 Mb/s NRZ data and retimes the data. When the data stops, it holds a trimmed free-running clock within 3% of 155.52 MHz and restarts the loop from it when the data returns. Every figure below comes from a schematic simulation in ngspice of the named bench, with the kit's device models at the named corner and estimated wire loads. No figure comes from an extracted layout yet.
+sevlock recovers the clock of 155.52 Mb/s NRZ data and retimes the data. When the data stops, it holds a trimmed free-running clock within 3% of 155.52 MHz and restarts the loop from it when the data returns. Every figure below comes from a simulation in ngspice of the named bench, with the kit's device models at the named corner. The VCO core (vco_core) is drawn, and its extracted netlist stands in every bench of the macro. The other blocks are simulated from their schematics with estimated wire loads.
 
 ## Operation
 
@@ -27,3 +27,10 @@ The benches reproduce the same six decisions on RCLK periods measured at 27 C an
 The measured characteristics at each corner, with the bench that made each figure, are in the results table of the project overview. The plot below is the lock bench at the typical corner (`make lock`, then `make plots`): the sampling phase of every data transition and the loop-filter voltage, from the first returning transition after holdover.
 
 ![Lock from holdover to PRBS7 at tt, 1.2 V, 27 C, schematic](lock_typical.png)
+
+## Layout of the VCO core
+
+vco_core is drawn by layout/vco_core.py (`make layout`, picture by `make layout-plot`). Its pairs, sinks and clamps are interdigitated with dummies, the PMOS current units of the tails, the V-to-I, the clamp replica, the pump reference and the bias diode share one common-centroid array, the eight ring loads form a 2 by 4 common-centroid array with stages 1 and 4 above it and 2 and 3 below, and Rvi is drawn in equal segments with a dummy at each end. The cell is 24618 um2 and carries 741 fF of extracted wiring capacitance (`signoff run signoff/vco_core.toml`).
+
+![vco_core layout](vco_core_layout.png)
+

@@ -1,20 +1,33 @@
 # Recorded runs
 
-These runs are too long for CI or gate nothing, so they are make targets whose results are kept here, failures too. Every figure is from a schematic simulation in ngspice with estimated wire loads.
+These runs are too long for CI or gate nothing, so they are make targets whose results are kept here, failures too. Each section says whether its figures come from the schematic, with estimated wire loads, or from the extracted vco_core.
 
 ## Ring frequency at fixed vctl
 
 `make ring-temperature` runs vco_core and both converters with vctl held at 0.30 V and vsw at 0.40 V through their string impedances, and measures the ck frequency at 0, 27 and 85 C at each process corner and its supply. The drift includes the rppd temperature coefficient of Rvi, about +0.46% at 0 C and -1.1% at 85 C, which the holdover budget carries separately. The rest is the ring's own share.
 
-| Corner | 0 C (MHz) | 27 C (MHz) | 85 C (MHz) | Drift at 0 C | Drift at 85 C |
+The first table is the schematic of the first circuit, with 6.85 um load MIMs. The second gives the present vco_core, whose load MIMs were cut to 5.5 um (4.2 um in the last stage) to make room for the wiring of the drawn ring, on its extraction and on its schematic (`signoff sim signoff/sevlock.toml ring_temperature --corner CORNER`, with and without --schematic).
+
+| Corner, first circuit, schematic | 0 C (MHz) | 27 C (MHz) | 85 C (MHz) | Drift at 0 C | Drift at 85 C |
 |---|---|---|---|---|---|
 | tt, 1.20 V | 156.12 | 155.32 | 153.30 | +0.51% | -1.30% |
 | ss, 1.08 V | 134.82 | 134.57 | 133.36 | +0.19% | -0.90% |
 | ff, 1.32 V | 181.81 | 181.17 | 179.16 | +0.36% | -1.11% |
 
+| Corner, present vco_core | Netlist | 0 C (MHz) | 27 C (MHz) | 85 C (MHz) | Drift at 0 C | Drift at 85 C |
+|---|---|---|---|---|---|---|
+| tt, 1.20 V | extracted | 165.52 | 165.04 | 163.60 | +0.29% | -0.87% |
+| tt, 1.20 V | schematic | 193.27 | 193.13 | 193.24 | +0.07% | +0.06% |
+| ss, 1.08 V | extracted | 142.65 | 142.45 | 141.89 | +0.14% | -0.39% |
+| ss, 1.08 V | schematic | 165.85 | 166.09 | 166.68 | -0.14% | +0.36% |
+| ff, 1.32 V | extracted | 188.93 | 188.02 | 187.63 | +0.48% | -0.21% |
+| ff, 1.32 V | schematic | 221.51 | 221.18 | 222.47 | +0.15% | +0.58% |
+
+The extracted ring runs 15% below its schematic, because the ring nodes carry 22 to 33 fF of wiring beside their MIMs, and the share of each node's capacitance that is MIM fell to about 30%. The trim string centres both, and the holdover rows are judged on the extraction.
+
 ## Power-up with PRBS7 present
 
-`make powerup` ramps the supply and the bandgap of the whole macro from 0 in 2 us with PRBS7 on DIN from the start of the ramp, at tt and 27 C, and runs 14 us. TRIM[4:0] holds the code that the trim search gives at the run's corner (17 at tt). It reports the power-on hold after the supply passes 90% of its final value, the time at which ck first runs continuously, the lock time after hold releases, and the retimed bit errors over the last PRBS7 period.
+`make powerup` ramps the supply and the bandgap of the whole macro from 0 in 2 us with PRBS7 on DIN from the start of the ramp, at tt and 27 C, and runs 14 us. TRIM[4:0] holds the code that the trim search gives at the run's corner. It reports the power-on hold after the supply passes 90% of its final value, the time at which ck first runs continuously, the lock time after hold releases, and the retimed bit errors over the last PRBS7 period.
 
 `make powerup-start` runs the same bench for the first 3 us only. At tt, before the bench took the trimmed code and with TRIM[4:0] at 16, it gave the following, with hold still high 1.2 us after the supply became valid, as it must be.
 
@@ -26,18 +39,33 @@ These runs are too long for CI or gate nothing, so they are make targets whose r
 | ck frequency over the last 200 ns | 149.1 MHz |
 | CPU | 221 s per simulated microsecond |
 
-The full 14 us run has not been run to the end. At the whole macro's 510 to 565 CPU seconds per simulated microsecond it takes about two CPU hours. A first attempt, 9.6 us long and with the bandgap present before the supply, was stopped after an hour of CPU, and its length could not have reached the release of hold. The power-on hold with PRBS7 present is shown at every corner by the por bench (los with ref), and the start of the ring from an empty filter by the startup bench.
+The full 14 us run was made once at tt on the extracted vco_core (`signoff sim signoff/sevlock.toml powerup --corner tt_1p20V_27C --samples 0`, 504 CPU seconds per simulated microsecond). Its trim search used the earlier windows of 50 to 95 ns, which pick code 13 at tt where the present windows pick 14, so TRIM[4:0] held 13.
+
+| Figure | Value |
+|---|---|
+| ring at full swing from | 1.585 us |
+| power-on hold after the supply is valid | 10.55 us |
+| lock after hold releases | 0.173 us |
+| retimed bit errors over the last PRBS7 period | 0 |
+| ck frequency at the end, locked | 155.46 MHz |
+| vctl at the end | 0.289 V |
+
+The same run at ss was started beside it and stopped by hand after 90 CPU minutes to free the machine for the sign-off run. At ss the power-on hold is about 12.9 us, so a 14 us run would have ended before the release in any case. A power-up record at ss needs a longer run, which is not made yet. The power-on hold with PRBS7 present is shown at every corner by the por bench (los with ref), and the start of the ring from an empty filter by the startup bench.
+
+## Supply ripple at ss and ff
+
+The jitter bench (the lock bench with a 30 mVpp, 10 MHz square ripple on the supply) was started once at ss and once at ff on the extracted vco_core (`signoff sim signoff/sevlock.toml jitter --corner CORNER --samples 0`). Both runs stopped at the bench's 45 minute time-out, on a machine that was also running the sign-off run and a power-up record, before they printed a figure. At ss the first attempt had also stopped earlier at the whole macro's operating point with the ripple source at 1.065 V, which the shunt of 1 Tohm on every node now lets converge. The ripple figures at ss and ff are therefore not recorded yet. The jitter row at tt is signed off in CI.
 
 ## Crossings of the ranges
 
-`make crossings` runs each block's shortest bench, outside CI, at four corners of benches/crossings.toml that the specification's ranges allow beyond the signed-off three: ss devices at 1.32 V and 0 C, ff devices at 1.08 V and 85 C, ss devices with bcs resistors and capacitors at 1.08 V and 0 C, and ff devices with wcs resistors and capacitors at 1.32 V and 85 C. Every figure is from the schematic. The holdover bench already runs both supply and temperature ends at each process corner in CI, so it was run at the two passives crossings only.
+`make crossings` runs each block's shortest bench, outside CI, at four corners of benches/crossings.toml that the specification's ranges allow beyond the signed-off three: ss devices at 1.32 V and 0 C, ff devices at 1.08 V and 85 C, ss devices with bcs resistors and capacitors at 1.08 V and 0 C, and ff devices with wcs resistors and capacitors at 1.32 V and 85 C. The holdover bench already runs both supply and temperature ends at each process corner in CI, so it was run at the two passives crossings only.
 
-The first run showed the clamp loop of vco_core failing at two crossings: 36.8 degrees with ff devices against wcs passives, and a DC loop gain of 0.56 with ss devices against bcs passives, where the op-amp's output ran into its rail. The clamp driver and the compensation capacitor were resized (design notes, clamp loop), and the table gives the figures after that change.
+The first run, on the schematic and with the stability bench still taking the loops about the ring's balanced operating point, showed the clamp loop of vco_core failing at two crossings: 36.8 degrees with ff devices against wcs passives, and a DC loop gain of 0.56 with ss devices against bcs passives, where the op-amp's output ran into its rail. The clamp driver and the compensation capacitor were resized (design notes, clamp loop). The stability figures below are from the extracted vco_core with the ring held stopped, as the bench now runs. The taps, los and holdover figures are from the schematic before the layout.
 
 | Bench, figure | ss, 1.32 V, 0 C | ff, 1.08 V, 85 C | ss devices, bcs passives | ff devices, wcs passives |
 |---|---|---|---|---|
-| stability, least margin | 72.9 deg | 62.4 deg | 75.0 deg | 52.6 deg |
-| stability, clamp loop margin, DC gain | 97.8 deg, 15.9 dB | 62.4 deg, 35.1 dB | 103.3 deg, 12.0 dB | 52.6 deg, 37.2 dB |
+| stability, least margin (extracted vco_core) | 65.3 deg | 71.0 deg | 69.4 deg | 68.4 deg |
+| stability, clamp loop margin and DC gain (extracted vco_core) | 98.2 deg, 15.4 dB | 78.6 deg, 30.0 dB | 102.7 deg, 12.3 dB | 78.3 deg, 30.6 dB |
 | taps, least and largest step | 1.582%, 1.587% | 1.587%, 1.591% | 1.589%, 1.597% | 1.575%, 1.585% |
 | los, assertion after data stops | 23.4 bits | 16.6 bits | 17.1 bits | 23.0 bits |
 | los, assertions during PRBS7 | 0 | 0 | 0 | 0 |
