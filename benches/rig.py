@@ -19,9 +19,9 @@ KICK_DENSITY = 7.6e-12
 KICK_STEP = 50e-12
 KICK_SPAN = 15e-9
 
-# rshunt puts 1 Tohm from every node to ground: the whole macro's operating point with the extracted
-# vco_core failed at ss near 1.065 V on a singular rppd node without it, and it draws 1 pA a volt
-OPTIONS = ".options method=gear maxord=2 klu rshunt=1e12"
+# rshunt puts 10 Gohm from every node to ground: the whole macro's operating point with the extracted
+# vco_core failed at ss near 1.065 V, and at tt with 1 Tohm, and it draws only 100 pA a volt
+OPTIONS = ".options method=gear maxord=2 klu rshunt=1e10"
 
 
 def level(bit, vdd):

@@ -112,7 +112,7 @@ The charge comes late from the UP sources. When the source switch opens, the sou
 
 **Holdover frequency read before the clamp loop settled.** Each held point starts the ring from its operating point, and at 85 C the clamp loop rings for about 100 ns after the ring starts. The holdover bench measured from 40 to 110 ns and read 152.90 MHz at tt, 1.08 V and 85 C (schematic, signoff sim), against 153.31 MHz from a 400 ns run of the same point, and 4.44 %/V of pushing against about 4.34. The held points are now measured from 100 to 150 ns, within 0.02% of the settled frequency at 0 and 85 C. The trim decisions at 27 C are measured from 50 to 95 ns, within 0.03%. With the clamp loop's larger compensation capacitor and the extracted ring, the loop settles in about 100 ns at tt and much more slowly at ss, where its crossover is about 1 MHz. At tt, 1.2 V and 27 C the old trim window read 156.05 MHz at code 13 against a settled 154.23 MHz, so the search chose a code 1.2% too low and the holdover error at 85 C and 1.08 V read 3.22% (signoff sim of the holdover bench, extracted vco_core). The trim windows now run from 100 to 145 ns and the held points from 150 to 200 ns, within 0.03% at tt (development runs of 300 to 600 ns). At ss both windows still read about 0.8% under the settled frequency, an error that mostly cancels between the trim and the held point.
 
-**Operating point of the whole macro failed at ss.** With the extracted vco_core, the jitter bench at ss (supply ripple starting at 1.065 V) stopped with 'timestep too small' at the operating point, after singular-matrix warnings on an internal node of an rppd segment of Rvi. The same deck at 1.08 V converged only after gmin and source stepping. More gmin and source steps did not help, and 1 Tohm from every node to ground (the ngspice option rshunt) let it converge at once. Every bench now sets it, and it draws 1 pA per volt from each node.
+**Operating point of the whole macro failed at ss.** With the extracted vco_core, the jitter bench at ss (supply ripple starting at 1.065 V) stopped with 'timestep too small' at the operating point, after singular-matrix warnings on an internal node of an rppd segment of Rvi. The same deck at 1.08 V converged only after gmin and source stepping. More gmin and source steps did not help, and 1 Tohm from every node to ground (the ngspice option rshunt) let it converge at once. In the CI run of commit 7bbfa64 the lock bench's operating point at tt still failed the same way with 1 Tohm, and converged with 10 Gohm, which every bench now sets. It draws 100 pA per volt from each node, under 0.01% of the smallest bias current that charges a timer or the loop filter.
 
 **Noise source times collided past 1 us.** The start-up noise source wrote its times with five significant digits, so its 50 ps steps fell on equal times in runs that start it late, and ngspice went on with only a warning of non-increasing PWL points. Every PWL time is now written with ten digits, and the benches stop on that warning.
 
