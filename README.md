@@ -56,70 +56,77 @@ vco_core is drawn by layout/vco_core.py with the kit's PCells (`make layout` wri
 
 ## Results
 
-Every figure is from a schematic simulation in ngspice of the named bench, run by `signoff run signoff/sevlock.toml` with the kit's models at each corner, estimated wire loads and the kit's junction areas. No figure comes from an extracted layout yet, and the model is not built. The corners are tt at 1.20 V and 27 C, ss at 1.08 V and 0 C with resistors and capacitors at wcs, and ff at 1.32 V and 85 C at bcs. Mismatch samples are at tt with fixed seeds.
+Every figure of the first table is from the CI sign-off run of commit 7bbfa64, unless a note says otherwise, on a clean clone (`make test`, which runs `signoff run` on every configuration), simulated in ngspice with the kit's models at each corner. vco_core is simulated from its extraction (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads and the kit's junction areas. The corners are tt at 1.20 V and 27 C, ss at 1.08 V and 0 C with resistors and capacitors at wcs, and ff at 1.32 V and 85 C at bcs. Mismatch samples are at tt with fixed seeds.
 
-| Row | Limit | tt | ss | ff | Mismatch samples | Bench |
+| Row | Limit | tt | ss | ff | Mismatch samples at tt | Bench |
 |---|---|---|---|---|---|---|
-| Holdover error, 1.08 and 1.32 V, 0 and 85 C | 3% | 0.01 to 1.68% | 0.19 to 1.14% | 0.22 to 2.47% | | holdover |
-| Holdover supply pushing | 10 %/V | 2.63 to 4.44 | 2.67 to 4.07 | 1.87 to 5.29 | 2.75 to 3.98 (10) | holdover |
-| Lock time from holdover, first transition 0.45 UI off | 2 us | 0.077 us | 0.225 us | 0.257 us | 0.077 to 0.257 us (5) | lock |
-| Retimed bit errors, last PRBS7 period | 0 | 0 | 0 | 0 | 0 (5) | lock |
-| Static sampling-phase offset | 0.1 UI | +0.029 | +0.054 | -0.012 | +0.021 to +0.049 (5) | lock |
-| Power while locked | 2 mW | 0.83 mW | | | | lock |
-| Recovered-clock jitter, 30 mVpp 10 MHz supply ripple | 0.1 UI | 0.083 UI | | | | jitter |
+| Holdover error, 1.08 and 1.32 V, 0 and 85 C | 3% | 0.70 to 1.73% | 0.25 to 1.54% | 0.25 to 1.62% | 0.05 to 1.05% at 1.2 V, 27 C (10) | holdover |
+| Holdover supply pushing | 10 %/V | 2.50 to 4.36 | 2.68 to 5.45 | 2.23 to 3.99 | 2.81 to 3.79 (10) | holdover |
+| Lock time from holdover, first transition 0.45 UI off | 2 us | 0.225 us (1) | 0.135 us | 0.232 us | 0.090 to 0.232 us (5) | lock |
+| Retimed bit errors, last PRBS7 period | 0 | 0 (1) | 0 | 0 | 0 (5) | lock |
+| Static sampling-phase offset | 0.1 UI | +0.014 (1) | +0.038 | -0.025 | -0.011 to +0.042 (5) | lock |
+| Power while locked | 2 mW | 0.80 mW (1) | | | | lock |
+| Recovered-clock jitter, 30 mVpp 10 MHz supply ripple | 0.1 UI | not finished (2) | | | | jitter |
 | LOS assertion after data stops | 50 bits | 19.8 | 24.6 | 16.0 | | los |
 | LOS assertions during PRBS7 | 0 | 0 | 0 | 0 | | los |
-| VCO at full swing after power-up, filter empty at the start | 1000 ns | 222 ns | 329 ns | 311 ns | | startup |
-| Least op-amp phase margin | 45 deg | 69.2 | 68.8 | 70.9 | | stability |
-| Power-on hold after a valid supply (own row) | at least 6 us | 10.8 us | 12.9 us | 9.3 us | | por |
-| Least step between trim codes (own row) | at least 0.2% | 1.585% | 1.582% | 1.586% | | taps |
-| Largest step between trim codes (own row) | 1.8% | 1.589% | 1.587% | 1.591% | | taps |
+| VCO at full swing after power-up, filter empty at the start | 1000 ns | 242 ns | 333 ns | 239 ns | | startup |
+| Least op-amp phase margin, ring held stopped | 45 deg | 67.9 | 67.6 | 69.8 | | stability |
+| Drawn ring alone from a supply ramp (signoff/vco_core.toml) | 1000 ns | 65.2 ns | 60.7 ns | 115.3 ns | | ring |
+| Static offset of converters, detector and pump, no mismatch (own row) | 0.02 UI | +0.010 | +0.037 (3) | -0.038 (3) | | offset |
+| ck-to-ckb skew, sigma (own row) | 35 ps | | | | 27.2 ps (20) (3) | skew |
+| Static offset at 3 sigma about its mean (own row) | 0.085 UI | | | | not finished (2) | offset |
+| Power-on hold after a valid supply (own row) | at least 6 us | not finished (2) | | | | por |
+| Least and largest step between trim codes (own rows) | 0.2% to 1.8% | 1.585 to 1.589% | 1.582 to 1.587% | 1.586 to 1.591% | | taps |
 | Model lock time against the transistors | 25% | not built | | | | |
 | Trim logic bench, reset test and flow | | not built | | | | |
 
-The holdover, lock, jitter, startup and por benches changed after that run (held points measured after the clamp loop settles, the phase offset over the last PRBS7 period, the jitter window after the period that decides lock, the trimmed code at power-up). A schematic run of each at tt with `signoff sim` gave the figures below. The earlier ones are from the last CI run, except the tail margin at tt, which is from a run of the earlier holdover bench that took it from the stage 1 tail alone.
+(1) The CI run of 7bbfa64 lost the nominal lock run at tt: the whole macro's operating point failed with 'timestep too small' (design notes, operating point). Commit 7ab7db6 raised the shunt on every node from 1 Tohm to 10 Gohm, and the operating points of all eight lock decks of that run then converged. The tt figures in this row are from a `signoff sim` run of the lock bench at tt on the extracted vco_core before either shunt. A whole sign-off run of 7ab7db6 has not been made.
 
-| Row at tt | Before the change | Changed bench |
-|---|---|---|
-| Holdover error, 1.08 and 1.32 V, 0 and 85 C | 0.01 to 1.68% | 0.02 to 1.40% |
-| Holdover supply pushing | 2.63 to 4.44 %/V | 2.53 to 4.36 %/V |
-| Ring tail margin, least over the four stages | 0.128 to 0.405 V | 0.128 to 0.409 V |
-| Lock time | 0.077 us | 0.077 us |
-| Static sampling-phase offset | +0.029 UI | +0.027 UI |
-| Power while locked | 0.83 mW | 0.83 mW |
-| Recovered-clock jitter with ripple | 0.083 UI | 0.090 UI |
-| VCO at full swing after power-up | 222 ns | 222 ns |
-| Power-on hold after a valid supply | 10.8 us | 10.8 us |
+(2) The CI run of 7bbfa64 had not finished these benches when this document was written, because it shared the machine with recorded runs and took more than 80 minutes.
 
-Other figures that the benches print, at tt unless named:
+(3) From `signoff sim` runs on the extracted vco_core (offset at ss and ff) and from the same CI run (skew).
 
-| Figure | Value | Bench |
-|---|---|---|
-| Trim code | 17 (ss 26, ff 7) | lock |
-| Sampling phase peak-to-peak while locked, no ripple | 0.041 UI (ss 0.029, ff 0.181) | lock |
-| ck-to-ckb skew | +2.7 ps, -36 to +39 ps over 5 samples | lock |
-| Ring tail margin at the crossing (stage 1 tail, vds less vdsat, least over the run) | 0.042 V at ss, 1.08 V, 0 C | holdover |
-| Hold release after the first returning transition | 4.3 ns (ss 5.2, ff 3.9) | los |
+Other figures, on the extracted vco_core: trim code 14 at tt (13 to 16 over ten samples), 22 at ss and 6 at ff; least ring tail margin at the crossing 0.046 V at ss, 1.08 V, 0 C (holdover); phase wander while locked without ripple 0.032 UI at tt, 0.027 at ss and 0.095 at ff (lock); hold release after the first returning transition 4.3 ns (ss 5.2, ff 3.9, los).
+
+The VCO figures on the schematic and on the extraction, side by side. The schematic columns are the first circuit's, from the last CI run before the layout (load MIMs of 6.85 um). The present schematic has smaller load MIMs, which the drawn ring's wiring makes up, so it runs about 17% fast and is not the design that is signed off; where it was run, its figure is given in the last column.
+
+| Figure | Corner | First circuit, schematic (last CI run before the layout) | Extracted vco_core (CI run of 7bbfa64) | Present schematic (signoff sim --schematic) |
+|---|---|---|---|---|
+| Holdover error, 1.08 and 1.32 V, 0 and 85 C | tt | 0.01 to 1.68% | 0.70 to 1.73% | 0.09 to 1.52% |
+| | ss | 0.19 to 1.14% | 0.25 to 1.54% | |
+| | ff | 0.22 to 2.47% | 0.25 to 1.62% | |
+| Holdover supply pushing | tt | 2.63 to 4.44 %/V | 2.50 to 4.36 %/V | 2.63 to 4.31 %/V |
+| | ss | 2.67 to 4.07 %/V | 2.68 to 5.45 %/V | |
+| | ff | 1.87 to 5.29 %/V | 2.23 to 3.99 %/V | |
+| Trim code | tt, ss, ff | 17, 26, 7 | 14, 22, 6 | 3 at tt |
+| Ring at vctl 0.30 V, vsw 0.40 V, 27 C (make ring-temperature) | tt, ss, ff | 155.3, 134.6, 181.2 MHz | 165.0, 142.5, 188.0 MHz | 193.1, 166.1, 221.2 MHz |
+| Ring drift from 27 C to 0 C and to 85 C at fixed vctl | tt | +0.51%, -1.30% | +0.29%, -0.87% | +0.07%, +0.06% |
+| VCO start-up after power-up | tt, ss, ff | 222, 329, 311 ns | 242, 333, 239 ns | |
+| Lock time from holdover | tt, ss, ff | 0.077, 0.225, 0.257 us | 0.225 (1), 0.135, 0.232 us | |
+| Phase wander while locked, no ripple | tt, ss, ff | 0.041, 0.029, 0.181 UI | 0.032 (1), 0.027, 0.095 UI | |
+| Recovered-clock jitter with supply ripple | tt | 0.083 UI | not finished (2) | |
+| Drawn ring alone, start-up from a supply ramp (signoff/vco_core.toml) | tt, ss, ff | | 65.2, 60.7, 115.3 ns | |
+
+vco_core is 24618 um2 and carries 741 fF of extracted wiring capacitance, 22 to 33 fF on each ring node (signoff run of signoff/vco_core.toml, which passed DRC, LVS and ring_startup on a clean clone of the same commit).
 
 ## Run time
 
-The table gives the CPU time of each bench on one thread. The figures at tt were measured with `signoff sim signoff/sevlock.toml BENCH --corner tt_1p20V_27C --samples 0` on the schematic, on a machine shared with other simulations. Runs at ss, ff and the mismatch samples were not measured. Their CPU per run is scaled from tt by the simulated length that the bench chooses, taking the lock times, power-on holds and start-up times of the last CI run.
+The CPU figures below are from the CI run of 7bbfa64, which shared the machine with recorded runs, so they read high. The whole macro with the extracted vco_core ran at 700 to 790 CPU seconds per simulated microsecond (lock bench), the VCO subset's trim search took 270 to 310 CPU seconds, and a holdover run 380 to 430.
 
-| Bench | Runs in a whole `signoff run` | Simulated per run | CPU per run | CPU total |
-|---|---|---|---|---|
-| holdover | 22 (12 corner points, 10 samples) | 0.78 us of the VCO subset (five trim trials of 95 ns, two held points of 150 ns) | 165 to 186 s at tt, measured | 65 min |
-| lock | 8 (3 corners, 5 samples) | 0.48 us of the VCO subset, then 0.16 and 1.57 us of the whole macro | 17.6 min at tt, measured | 141 min |
-| jitter | 1 | 0.48 us of the VCO subset, then 0.16 and 2.07 us of the whole macro | 19.1 min, measured | 19 min |
-| los | 3 | 2.7 us of los with ref | 2.8 min at tt, measured | 8 min |
-| startup | 3 | 0.48 us of the VCO subset, then 0.7 us of the whole macro (0.8 us at ss and ff) | 6.9 min at tt, measured; 7.6 min at ss and ff | 22 min |
-| por | 3 | 0.48 us of the VCO subset, then 12.5 us of los with ref (about 14.5 us at ss, 11 us at ff) | 13.1 min at tt, measured; 14.9 and 11.7 min at ss and ff | 40 min |
-| stability | 6 (3 corners, 3 under the pump compensation fault) | ac | 22 s at tt, measured | 2 min |
-| taps | 3 | 32 operating points | 12 s at tt, measured | 1 min |
-| Total | | | | 298 min |
+| Bench | Runs in a whole sign-off | CPU per run | CPU total, estimated |
+|---|---|---|---|
+| holdover | 22 (12 corner points, 10 samples) | 380 to 430 s, measured | 150 min |
+| lock | 8 (3 corners, 5 samples) | 25 to 30 min, from the trim search and the macro's rate | 220 min |
+| jitter | 1 | about 30 min | 30 min |
+| offset | 23 (3 corners, 20 samples) | 520 s at tt, measured | 200 min |
+| skew | 23 | 53 to 61 s, measured | 22 min |
+| startup | 3 | 500 to 580 s per simulated microsecond, about 9 min | 27 min |
+| por | 3 | about 15 min | 45 min |
+| los, stability, taps | 3, 6, 3 | 3 min, 30 s, 15 s | 12 min |
+| vco_core (DRC, LVS, ring, fault) | 3 ring runs | 160 s per simulated microsecond, about 3.5 min | 15 min |
+| Total | | | about 720 min |
 
-The whole macro runs at 463 to 525 CPU seconds per simulated microsecond (lock and jitter benches at tt), and the VCO subset at about 230. The lock run stops 1.4 us after the first returning transition when lock is decided there, which holds for every lock below 0.58 us, and goes on to 2.0 us plus a PRBS7 period otherwise. A slow lock would therefore add about 13 minutes to its run.
-
-The whole CI run does not fit its budget of 240 CPU minutes (30 minutes on 8 cores). The sign-off run alone takes about 298 CPU minutes, 58 over the budget, and the timed model, the trim logic and its flow, the configuration of the drawn vco_core and their faults are still to be added. The eight lock runs take almost half of it.
+This is three times the CI budget of 240 CPU minutes (30 minutes on 8 cores), and more than the 60 minutes on 8 cores that a CI run may take. The largest shares are the twenty offset samples, the eight lock runs and the holdover runs, whose trim windows had to move past the clamp loop's settling (design notes). The run of 7bbfa64 had taken 80 minutes on the shared machine and was still running the offset samples when this was written.
 
 ## Usage
 
