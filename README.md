@@ -75,7 +75,7 @@ Every figure of the first table is from the CI sign-off run of commit 7bbfa64, u
 | Static offset of converters, detector and pump, no mismatch (own row) | 0.02 UI | +0.010 | +0.037 (3) | -0.038 (3) | | offset |
 | ck-to-ckb skew, sigma (own row) | 35 ps | | | | 27.2 ps (20) (3) | skew |
 | Static offset at 3 sigma about its mean (own row) | 0.085 UI | | | | not finished (2) | offset |
-| Power-on hold after a valid supply (own row) | at least 6 us | not finished (2) | | | | por |
+| Power-on hold after a valid supply (own row) | at least 6 us | 10.8 us | 12.9 us | 9.3 us | | por |
 | Least and largest step between trim codes (own rows) | 0.2% to 1.8% | 1.585 to 1.589% | 1.582 to 1.587% | 1.586 to 1.591% | | taps |
 | Model lock time against the transistors | 25% | not built | | | | |
 | Trim logic bench, reset test and flow | | not built | | | | |
