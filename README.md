@@ -80,7 +80,7 @@ Every figure of the first table is from the CI sign-off run of commit 7bbfa64, u
 | Model lock time against the transistors | 25% | not built | | | | |
 | Trim logic bench, reset test and flow | | not built | | | | |
 
-(1) The CI run of 7bbfa64 lost the nominal lock run at tt: the whole macro's operating point failed with 'timestep too small' (design notes, operating point). Commit 7ab7db6 raised the shunt on every node from 1 Tohm to 10 Gohm, and the operating points of all eight lock decks of that run then converged. The tt figures in this row are from a `signoff sim` run of the lock bench at tt on the extracted vco_core before either shunt. A whole sign-off run of 7ab7db6 has not been made.
+(1) The CI run of 7bbfa64 lost the nominal lock run at tt: the whole macro's operating point failed with 'timestep too small' (design notes, operating point). Commit 7ab7db6 raised the shunt on every node from 1 Tohm to 10 Gohm, and the operating points of all eight lock decks of that run then converged. A lock run at tt on a clean clone of 7ab7db6 passed that operating point and was still in its lock transient when this was written. The tt figures in this row are from a `signoff sim` run of the lock bench at tt on the extracted vco_core before either shunt. A whole sign-off run of 7ab7db6 has not been made.
 
 (2) The CI run of 7bbfa64 had not finished these benches when this document was written, because it shared the machine with recorded runs and took more than 80 minutes.
 
