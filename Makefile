@@ -41,9 +41,14 @@ ring-temperature:
 	  signoff sim $(CONFIG) ring_temperature --corner $$corner --samples 0 | tee -a $(RECORDS)/ring_temperature.txt; \
 	done
 
+POWERUP_CORNERS := tt_1p20V_27C ss_1p08V_0C
+
 powerup:
 	mkdir -p $(RECORDS)
-	signoff sim $(CONFIG) powerup --corner $(TYPICAL) --samples 0 | tee $(RECORDS)/powerup.txt
+	rm -f $(RECORDS)/powerup.txt
+	for corner in $(POWERUP_CORNERS); do \
+	  signoff sim $(CONFIG) powerup --corner $$corner --samples 0 | tee -a $(RECORDS)/powerup.txt; \
+	done
 
 powerup-start:
 	mkdir -p $(RECORDS)

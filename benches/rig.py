@@ -20,8 +20,9 @@ KICK_STEP = 50e-12
 KICK_SPAN = 15e-9
 
 # rshunt puts 10 Gohm from every node to ground: the whole macro's operating point with the extracted
-# vco_core failed at ss near 1.065 V, and at tt with 1 Tohm, and it draws only 100 pA a volt
-OPTIONS = ".options method=gear maxord=2 klu rshunt=1e10"
+# vco_core failed at ss near 1.065 V, and at tt with 1 Tohm, and it draws only 100 pA a volt.
+# reltol of 2e-3 moves the settled ring frequency by 0.04% and takes 22% off the VCO subset's CPU time
+OPTIONS = ".options method=gear maxord=2 klu rshunt=1e10 reltol=2e-3"
 
 
 def level(bit, vdd):
