@@ -20,9 +20,24 @@ test: unit signoff
 unit:
 	python3 -m pytest -q tests
 
-# every configuration is signed off, even after one fails
+# every configuration is signed off, even after one fails; the drawn cells' runs share the cores
+# with the macro's, and print when the macro's run ends
+CELL_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
 signoff: layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	rm -f $(addprefix build/,$(notdir $(CELL_CONFIGS:.toml=.signoff.txt) $(CELL_CONFIGS:.toml=.signoff.status)))
+	status=0; \
+	for config in $(CELL_CONFIGS); do \
+	  name=build/$$(basename $$config .toml); \
+	  (signoff run $$config > $$name.signoff.txt 2>&1; echo $$? > $$name.signoff.status) & \
+	done; \
+	signoff run $(CONFIG) || status=1; \
+	wait; \
+	for config in $(CELL_CONFIGS); do \
+	  name=build/$$(basename $$config .toml); \
+	  cat $$name.signoff.txt; \
+	  [ "$$(cat $$name.signoff.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pending:

@@ -16,8 +16,11 @@ DATA_EDGE = 80e-12
 CLOCK_SOURCE = "1k"
 VCTL_SOURCE = "2k"
 
-# aimed sampling phases of the two segments, about the offsets seen in the lock runs
-PHASES = (-0.10, 0.15)
+# one PRBS7 segment at the eye centre; the detector gain is the UP1 current times a UI, read where UP1
+# runs alone after a quiet stretch, so that one segment gives the phase of zero charge
+PHASE = 0.0
+QUIET_BITS = 3
+PLATEAU = (0.15, 0.35)
 
 OFFSET_VECTORS = ["v(din)", "v(ck)", "v(ckb)", "v(up1)", "v(dn)", "v(up2)", "i(vpump)"]
 
@@ -133,19 +136,23 @@ def segment_charge(time, current, window):
     return measure.average(time, current, start, stop) * (stop - start)
 
 
-def zero_phase(phases, charges):
-    """Least-squares line through charge against phase: the phase of zero charge and the charge per UI."""
-    if len(phases) != len(charges) or len(phases) < 2:
-        raise MeasureError("need two or more phase steps")
-    mean_phase = sum(phases) / len(phases)
-    mean_charge = sum(charges) / len(charges)
-    spread = sum((p - mean_phase) ** 2 for p in phases)
-    if spread == 0:
-        raise MeasureError("phase steps are equal")
-    slope = sum((p - mean_phase) * (q - mean_charge) for p, q in zip(phases, charges)) / spread
-    if slope <= 0:
-        raise MeasureError(f"pump charge does not rise with phase ({slope:.3g} C/UI)")
-    return mean_phase - mean_charge / slope, slope
+def zero_phase(phase, charge, gain):
+    """Phase of zero charge on the detector's line through one measured point."""
+    if gain <= 0:
+        raise MeasureError(f"pump charge does not rise with phase ({gain:.3g} C/UI)")
+    return phase - charge / gain
+
+
+def up_current(time, current, transitions, window, quiet=QUIET_BITS * UI, plateau=PLATEAU):
+    """Mean pump current in the middle of UP1 after each transition in the window that follows a quiet stretch,
+    where UP1 runs alone."""
+    levels = []
+    for earlier, transition in zip(transitions, transitions[1:]):
+        if window[0] <= transition < window[1] and transition - earlier >= quiet:
+            levels.append(measure.average(time, current, transition + plateau[0] * UI, transition + plateau[1] * UI))
+    if len(levels) < 4:
+        raise MeasureError(f"{len(levels)} transitions after a quiet stretch, too few for the UP1 current")
+    return measure.mean(levels)
 
 
 def segment_phase(transitions, clock_rises, window):
@@ -229,7 +236,7 @@ def main():
     applied = ring["skew"] + args.skew * 1e-12
 
     first_rise = 2 * UI
-    starts, windows = segment_plan(PHASES, ring["delay"], first_rise)
+    starts, windows = segment_plan((PHASE,), ring["delay"], first_rise)
     count = len(starts) + 2
     transitions = clock_transitions(first_rise, count, [applied] * count)
     positive = "pwl(" + clock_pwl(transitions, ring["low"], ring["high"], ring["ramp"]) + ")"
@@ -237,26 +244,26 @@ def main():
     bits = (measure.prbs7(PATTERN_BITS) * 4)[:len(starts)]
     stop = windows[-1][1] + UI
     table = offset_run(corner, ring, (positive, negative), bits, starts, stop, cpu)
-    report(table, corner.vdd, windows, ring)
+    report(table, corner.vdd, windows[0], ring)
     print(f"applied_skew_ps = {applied * 1e12:.2f}")
     print(f"ring_cpu_s = {cpu[0]:.1f}")
     print(f"cpu_s = {sum(cpu):.1f}")
 
 
-def report(table, vdd, windows, ring):
+def report(table, vdd, window, ring):
     time = table["time"]
     half = vdd / 2
     transitions = measure.crossings(time, table["v(din)"], half, "both", 0.1 * vdd)
     clock = measure.crossings(time, table["v(ck)"], half, "rise", 0.1 * vdd)
     inverse = measure.crossings(time, table["v(ckb)"], half, "rise", 0.1 * vdd)
-    phases = [segment_phase(transitions, clock, window) for window in windows]
-    counts = [len([t for t in transitions if window[0] <= t < window[1]]) for window in windows]
-    charges = [segment_charge(time, table["i(vpump)"], window) / count for window, count in zip(windows, counts)]
-    offset, gain = zero_phase(phases, charges)
-    for phase, charge in zip(phases, charges):
-        print(f"phase {phase:+.4f} UI: {charge * 1e15:+.3f} fC a transition")
-    skew = measure.clock_skew([t for t in clock if windows[0][0] <= t < windows[-1][1]], inverse)
-    widths = {name: measure.mean(pulse_widths(time, table[f"v({name})"], half, windows[0])) for name in ("up1", "dn", "up2")}
+    phase = segment_phase(transitions, clock, window)
+    count = len([t for t in transitions if window[0] <= t < window[1]])
+    charge = segment_charge(time, table["i(vpump)"], window) / count
+    gain = up_current(time, table["i(vpump)"], transitions, window) * UI
+    offset = zero_phase(phase, charge, gain)
+    print(f"phase {phase:+.4f} UI: {charge * 1e15:+.3f} fC a transition")
+    skew = measure.clock_skew([t for t in clock if window[0] <= t < window[1]], inverse)
+    widths = {name: measure.mean(pulse_widths(time, table[f"v({name})"], half, window)) for name in ("up1", "dn", "up2")}
 
     print(f"offset_ui = {offset:.4f}")
     print(f"gain_c_per_ui = {gain:.4e}")
@@ -266,9 +273,8 @@ def report(table, vdd, windows, ring):
     print(f"ring_mhz = {ring['frequency'] / 1e6:.3f}")
     print(f"locked_vctl_v = {ring['locked_vctl']:.4f}")
     print(f"converter_delay_ps = {ring['delay'] * 1e12:.1f}")
-    # command widths at the first phase step against their ideals, and the offset that
-    # they alone would give; the rest is the pump's own
-    excess = {"up1": widths["up1"] - (0.5 + phases[0]) * UI, "dn": widths["dn"] - 0.5 * UI,
+    # command widths against their ideals, and the offset that they alone would give; the rest is the pump's own
+    excess = {"up1": widths["up1"] - (0.5 + phase) * UI, "dn": widths["dn"] - 0.5 * UI,
               "up2": widths["up2"] - 0.5 * UI}
     command = command_share(excess["up1"], excess["dn"], excess["up2"])
     for name in ("up1", "dn", "up2"):

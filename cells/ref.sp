@@ -3,11 +3,10 @@ xmp out in VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmn out in VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends ref_inv
 
-* the pmos never conducts at tap levels (vsg below threshold), the nmos carries the tap
-.subckt ref_tgate a b en enb VDD VSS
+* taps lie at 0.24 to 0.40 V, where a pmos would never conduct, so the mux is nmos only
+.subckt ref_pass a b en VSS
 xmn a en b VSS sg13_lv_nmos w=4u l=0.13u ; six in series stay near 1 kOhm each at ss
-xmp a enb b VDD sg13_lv_pmos w=0.5u l=0.13u
-.ends ref_tgate
+.ends ref_pass
 
 * rppd length for a resistance r at width w (260 ohm/sq, 35 ohm um at each end)
 .func ref_rppd_length(r, w) {(r - 70e-6/w)*(w + 12n)/260}
@@ -72,72 +71,72 @@ xih hold holdb VDD VSS ref_inv
 
 * tap mux
 * level 1, trim0
-xg1_0 t0 m1_0 trimb0 trim0 VDD VSS ref_tgate
-xg1_1 t1 m1_0 trim0 trimb0 VDD VSS ref_tgate
-xg1_2 t2 m1_1 trimb0 trim0 VDD VSS ref_tgate
-xg1_3 t3 m1_1 trim0 trimb0 VDD VSS ref_tgate
-xg1_4 t4 m1_2 trimb0 trim0 VDD VSS ref_tgate
-xg1_5 t5 m1_2 trim0 trimb0 VDD VSS ref_tgate
-xg1_6 t6 m1_3 trimb0 trim0 VDD VSS ref_tgate
-xg1_7 t7 m1_3 trim0 trimb0 VDD VSS ref_tgate
-xg1_8 t8 m1_4 trimb0 trim0 VDD VSS ref_tgate
-xg1_9 t9 m1_4 trim0 trimb0 VDD VSS ref_tgate
-xg1_10 t10 m1_5 trimb0 trim0 VDD VSS ref_tgate
-xg1_11 t11 m1_5 trim0 trimb0 VDD VSS ref_tgate
-xg1_12 t12 m1_6 trimb0 trim0 VDD VSS ref_tgate
-xg1_13 t13 m1_6 trim0 trimb0 VDD VSS ref_tgate
-xg1_14 t14 m1_7 trimb0 trim0 VDD VSS ref_tgate
-xg1_15 t15 m1_7 trim0 trimb0 VDD VSS ref_tgate
-xg1_16 t16 m1_8 trimb0 trim0 VDD VSS ref_tgate
-xg1_17 t17 m1_8 trim0 trimb0 VDD VSS ref_tgate
-xg1_18 t18 m1_9 trimb0 trim0 VDD VSS ref_tgate
-xg1_19 t19 m1_9 trim0 trimb0 VDD VSS ref_tgate
-xg1_20 t20 m1_10 trimb0 trim0 VDD VSS ref_tgate
-xg1_21 t21 m1_10 trim0 trimb0 VDD VSS ref_tgate
-xg1_22 t22 m1_11 trimb0 trim0 VDD VSS ref_tgate
-xg1_23 t23 m1_11 trim0 trimb0 VDD VSS ref_tgate
-xg1_24 t24 m1_12 trimb0 trim0 VDD VSS ref_tgate
-xg1_25 t25 m1_12 trim0 trimb0 VDD VSS ref_tgate
-xg1_26 t26 m1_13 trimb0 trim0 VDD VSS ref_tgate
-xg1_27 t27 m1_13 trim0 trimb0 VDD VSS ref_tgate
-xg1_28 t28 m1_14 trimb0 trim0 VDD VSS ref_tgate
-xg1_29 t29 m1_14 trim0 trimb0 VDD VSS ref_tgate
-xg1_30 t30 m1_15 trimb0 trim0 VDD VSS ref_tgate
-xg1_31 t31 m1_15 trim0 trimb0 VDD VSS ref_tgate
+xg1_0 t0 m1_0 trimb0 VSS ref_pass
+xg1_1 t1 m1_0 trim0 VSS ref_pass
+xg1_2 t2 m1_1 trimb0 VSS ref_pass
+xg1_3 t3 m1_1 trim0 VSS ref_pass
+xg1_4 t4 m1_2 trimb0 VSS ref_pass
+xg1_5 t5 m1_2 trim0 VSS ref_pass
+xg1_6 t6 m1_3 trimb0 VSS ref_pass
+xg1_7 t7 m1_3 trim0 VSS ref_pass
+xg1_8 t8 m1_4 trimb0 VSS ref_pass
+xg1_9 t9 m1_4 trim0 VSS ref_pass
+xg1_10 t10 m1_5 trimb0 VSS ref_pass
+xg1_11 t11 m1_5 trim0 VSS ref_pass
+xg1_12 t12 m1_6 trimb0 VSS ref_pass
+xg1_13 t13 m1_6 trim0 VSS ref_pass
+xg1_14 t14 m1_7 trimb0 VSS ref_pass
+xg1_15 t15 m1_7 trim0 VSS ref_pass
+xg1_16 t16 m1_8 trimb0 VSS ref_pass
+xg1_17 t17 m1_8 trim0 VSS ref_pass
+xg1_18 t18 m1_9 trimb0 VSS ref_pass
+xg1_19 t19 m1_9 trim0 VSS ref_pass
+xg1_20 t20 m1_10 trimb0 VSS ref_pass
+xg1_21 t21 m1_10 trim0 VSS ref_pass
+xg1_22 t22 m1_11 trimb0 VSS ref_pass
+xg1_23 t23 m1_11 trim0 VSS ref_pass
+xg1_24 t24 m1_12 trimb0 VSS ref_pass
+xg1_25 t25 m1_12 trim0 VSS ref_pass
+xg1_26 t26 m1_13 trimb0 VSS ref_pass
+xg1_27 t27 m1_13 trim0 VSS ref_pass
+xg1_28 t28 m1_14 trimb0 VSS ref_pass
+xg1_29 t29 m1_14 trim0 VSS ref_pass
+xg1_30 t30 m1_15 trimb0 VSS ref_pass
+xg1_31 t31 m1_15 trim0 VSS ref_pass
 * level 2, trim1
-xg2_0 m1_0 m2_0 trimb1 trim1 VDD VSS ref_tgate
-xg2_1 m1_1 m2_0 trim1 trimb1 VDD VSS ref_tgate
-xg2_2 m1_2 m2_1 trimb1 trim1 VDD VSS ref_tgate
-xg2_3 m1_3 m2_1 trim1 trimb1 VDD VSS ref_tgate
-xg2_4 m1_4 m2_2 trimb1 trim1 VDD VSS ref_tgate
-xg2_5 m1_5 m2_2 trim1 trimb1 VDD VSS ref_tgate
-xg2_6 m1_6 m2_3 trimb1 trim1 VDD VSS ref_tgate
-xg2_7 m1_7 m2_3 trim1 trimb1 VDD VSS ref_tgate
-xg2_8 m1_8 m2_4 trimb1 trim1 VDD VSS ref_tgate
-xg2_9 m1_9 m2_4 trim1 trimb1 VDD VSS ref_tgate
-xg2_10 m1_10 m2_5 trimb1 trim1 VDD VSS ref_tgate
-xg2_11 m1_11 m2_5 trim1 trimb1 VDD VSS ref_tgate
-xg2_12 m1_12 m2_6 trimb1 trim1 VDD VSS ref_tgate
-xg2_13 m1_13 m2_6 trim1 trimb1 VDD VSS ref_tgate
-xg2_14 m1_14 m2_7 trimb1 trim1 VDD VSS ref_tgate
-xg2_15 m1_15 m2_7 trim1 trimb1 VDD VSS ref_tgate
+xg2_0 m1_0 m2_0 trimb1 VSS ref_pass
+xg2_1 m1_1 m2_0 trim1 VSS ref_pass
+xg2_2 m1_2 m2_1 trimb1 VSS ref_pass
+xg2_3 m1_3 m2_1 trim1 VSS ref_pass
+xg2_4 m1_4 m2_2 trimb1 VSS ref_pass
+xg2_5 m1_5 m2_2 trim1 VSS ref_pass
+xg2_6 m1_6 m2_3 trimb1 VSS ref_pass
+xg2_7 m1_7 m2_3 trim1 VSS ref_pass
+xg2_8 m1_8 m2_4 trimb1 VSS ref_pass
+xg2_9 m1_9 m2_4 trim1 VSS ref_pass
+xg2_10 m1_10 m2_5 trimb1 VSS ref_pass
+xg2_11 m1_11 m2_5 trim1 VSS ref_pass
+xg2_12 m1_12 m2_6 trimb1 VSS ref_pass
+xg2_13 m1_13 m2_6 trim1 VSS ref_pass
+xg2_14 m1_14 m2_7 trimb1 VSS ref_pass
+xg2_15 m1_15 m2_7 trim1 VSS ref_pass
 * level 3, trim2
-xg3_0 m2_0 m3_0 trimb2 trim2 VDD VSS ref_tgate
-xg3_1 m2_1 m3_0 trim2 trimb2 VDD VSS ref_tgate
-xg3_2 m2_2 m3_1 trimb2 trim2 VDD VSS ref_tgate
-xg3_3 m2_3 m3_1 trim2 trimb2 VDD VSS ref_tgate
-xg3_4 m2_4 m3_2 trimb2 trim2 VDD VSS ref_tgate
-xg3_5 m2_5 m3_2 trim2 trimb2 VDD VSS ref_tgate
-xg3_6 m2_6 m3_3 trimb2 trim2 VDD VSS ref_tgate
-xg3_7 m2_7 m3_3 trim2 trimb2 VDD VSS ref_tgate
+xg3_0 m2_0 m3_0 trimb2 VSS ref_pass
+xg3_1 m2_1 m3_0 trim2 VSS ref_pass
+xg3_2 m2_2 m3_1 trimb2 VSS ref_pass
+xg3_3 m2_3 m3_1 trim2 VSS ref_pass
+xg3_4 m2_4 m3_2 trimb2 VSS ref_pass
+xg3_5 m2_5 m3_2 trim2 VSS ref_pass
+xg3_6 m2_6 m3_3 trimb2 VSS ref_pass
+xg3_7 m2_7 m3_3 trim2 VSS ref_pass
 * level 4, trim3
-xg4_0 m3_0 m4_0 trimb3 trim3 VDD VSS ref_tgate
-xg4_1 m3_1 m4_0 trim3 trimb3 VDD VSS ref_tgate
-xg4_2 m3_2 m4_1 trimb3 trim3 VDD VSS ref_tgate
-xg4_3 m3_3 m4_1 trim3 trimb3 VDD VSS ref_tgate
+xg4_0 m3_0 m4_0 trimb3 VSS ref_pass
+xg4_1 m3_1 m4_0 trim3 VSS ref_pass
+xg4_2 m3_2 m4_1 trimb3 VSS ref_pass
+xg4_3 m3_3 m4_1 trim3 VSS ref_pass
 * level 5, trim4
-xg5_0 m4_0 tap trimb4 trim4 VDD VSS ref_tgate
-xg5_1 m4_1 tap trim4 trimb4 VDD VSS ref_tgate
+xg5_0 m4_0 tap trimb4 VSS ref_pass
+xg5_1 m4_1 tap trim4 VSS ref_pass
 
 * selector
 xsn tap hold vctl VSS sg13_lv_nmos w=8u l=0.13u ; forcing time constant 0.62 us at ss

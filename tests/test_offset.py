@@ -75,28 +75,49 @@ def test_data_pwl_garbled_inputs_fail():
 
 def test_zero_phase_of_known_line():
     gain = 64e-15
-    phases = [-0.1, 0.15]
-    charges = [gain * (p - 0.03) for p in phases]
-    zero, slope = offset.zero_phase(phases, charges)
-    assert zero == pytest.approx(0.03)
-    assert slope == pytest.approx(gain)
-    reverse = offset.zero_phase(phases[::-1], charges[::-1])
-    assert reverse == pytest.approx((0.03, gain))
-
-
-def test_zero_phase_negative_offset_and_three_points():
-    phases = [-0.2, 0.0, 0.2]
-    charges = [32e-15 * (p + 0.05) for p in phases]
-    assert offset.zero_phase(phases, charges)[0] == pytest.approx(-0.05)
+    assert offset.zero_phase(0.0, gain * (0.0 - 0.03), gain) == pytest.approx(0.03)
+    assert offset.zero_phase(0.1, gain * (0.1 + 0.05), gain) == pytest.approx(-0.05)
+    assert offset.zero_phase(0.0, -2e-15, 32e-15) == pytest.approx(2 * offset.zero_phase(0.0, -2e-15, 64e-15))
 
 
 def test_zero_phase_falling_charge_fails():
     with pytest.raises(MeasureError):
-        offset.zero_phase([-0.1, 0.1], [1e-15, -1e-15])
+        offset.zero_phase(0.0, 1e-15, -64e-15)
     with pytest.raises(MeasureError):
-        offset.zero_phase([0.1, 0.1], [1e-15, 2e-15])
+        offset.zero_phase(0.0, 1e-15, 0.0)
+
+
+def pump_current(transitions, up=10e-6, crowded=6e-6, step=10e-12, stop=None):
+    """UP1 pulses of half a UI after each transition, lower where the previous transition is under 3 UI before."""
+    stop = stop or transitions[-1] + 2 * UI
+    time = [index * step for index in range(int(stop / step))]
+    current = [0.0] * len(time)
+    for earlier, transition in zip([-1.0] + transitions, transitions):
+        level = up if transition - earlier >= 3 * UI else crowded
+        for index, t in enumerate(time):
+            if transition <= t < transition + 0.5 * UI:
+                current[index] = level
+    return time, current
+
+
+def test_up_current_reads_quiet_transitions_only():
+    transitions = [index * UI for index in (2, 6, 7, 11, 12, 13, 17, 21, 22, 26, 30)]
+    time, current = pump_current(transitions)
+    window = (0.0, 40 * UI)
+    assert offset.up_current(time, current, transitions, window) == pytest.approx(10e-6, rel=1e-3)
+    time, current = pump_current(transitions, up=20e-6)
+    assert offset.up_current(time, current, transitions, window) == pytest.approx(20e-6, rel=1e-3)
+
+
+def test_up_current_needs_quiet_transitions():
+    transitions = [index * UI for index in range(2, 30)]
+    time, current = pump_current(transitions)
     with pytest.raises(MeasureError):
-        offset.zero_phase([0.1], [1e-15])
+        offset.up_current(time, current, transitions, (0.0, 40 * UI))
+    spaced = [index * UI for index in (2, 6, 10, 14, 18)]
+    time, current = pump_current(spaced)
+    with pytest.raises(MeasureError):
+        offset.up_current(time, current, spaced, (30 * UI, 40 * UI))
 
 
 def test_segment_charge_of_pulses():
