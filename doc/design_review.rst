@@ -162,3 +162,43 @@ The plan was reviewed before design work by hand calculation and small loop mode
      - minor
      - The power-up benches power up with the code that the trim search picks at the run's corner, every PWL time has ten digits, and ngspice's warning of non-increasing PWL points fails a run.
      - startup, por and powerup benches; the power-up record at tt (the record at ss is not made yet).
+
+Review of the current-steering pump
+-----------------------------------
+
+The switched-source pump leaves a tail charge on each event that depends on the time since the last one (design notes, the pump entries). The proposed change keeps every current source on and steers its current with a switch pair, either into or out of vctl or into or out of a dump node that a unity-gain follower holds at vctl. One reviewer read the specification and a description of the change, with no netlist, and accepted it with conditions, from hand estimates that assumed a threshold near 0.5 V and about 10 fF on each steered node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - Case
+     - Concern
+     - Severity
+     - Check that settles it
+   * - P1
+     - PMOS steering switches can't pass current into vctl at 0.2 to 0.4 V with ss devices at 1.08 V and 0 C, so every pair must be NMOS, with one driver cell, DN built of two unit pairs and a switch copy in the replica.
+     - serious
+     - UP current within 1% and the DN-to-UP ratio within 1% of 2 over vctl from 0.2 to 0.4 V at that corner.
+   * - P2
+     - The dump node carries about 32 fC of triwave a transition, which a 10 uA follower can't track, so it needs about 3 pF and a single-stage follower.
+     - serious
+     - Phase margin of at least 60 degrees at every corner on the real netlist, and the dump within 10 mV of vctl at every steering edge while locked to PRBS7.
+   * - P3
+     - A PMOS-input follower keeps about 0.13 V across its tail at the slow corner.
+     - minor
+     - DC error within 2 mV from 0.15 to 0.45 V at both extreme crossings.
+   * - P4
+     - While both switches of a pair conduct, the follower's offset leaks into vctl, and a pair that breaks before it makes brings the tails back.
+     - minor
+     - Summed pair current above 0.9 Icp at both extreme crossings, with the follower in the mismatch runs.
+   * - P5
+     - The residual switch injection has the same sign in every branch, so the 1:2:1 weights don't cancel it (about 0.006 UI estimated).
+     - minor
+     - Systematic offset within 0.02 UI at both extreme crossings.
+   * - P6
+     - With hold high the follower sinks the current mismatch, so its bias must not come from the V-to-I converter.
+     - minor
+     - Dump within 10 mV of vctl before hold falls in the power-up and loss-and-return runs at every corner.
+
+The reviewer found no simpler change that meets the figures: a fixed dump voltage leaves up to 0.1 V between the dump and vctl across corners (about 0.06 UI), and a larger Icp cuts the tail's share only as its square root.
