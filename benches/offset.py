@@ -16,11 +16,12 @@ DATA_EDGE = 80e-12
 CLOCK_SOURCE = "1k"
 VCTL_SOURCE = "2k"
 
-# one PRBS7 segment at the eye centre; the detector gain is the UP1 current times a UI, read where UP1
-# runs alone after a quiet stretch, so that one segment gives the phase of zero charge
+# one PRBS7 segment at the eye centre; the detector gain is the UP1 current times a UI, read just before
+# UP1 ends after a quiet stretch, where a phase step moves its edge, so that one segment gives the phase
+# of zero charge. The switched-source UP current takes about 2 ns to rise, so its start is no guide.
 PHASE = 0.0
 QUIET_BITS = 3
-PLATEAU = (0.15, 0.35)
+BEFORE_END = (0.15, 0.03)
 
 OFFSET_VECTORS = ["v(din)", "v(ck)", "v(ckb)", "v(up1)", "v(dn)", "v(up2)", "i(vpump)"]
 
@@ -143,13 +144,17 @@ def zero_phase(phase, charge, gain):
     return phase - charge / gain
 
 
-def up_current(time, current, transitions, window, quiet=QUIET_BITS * UI, plateau=PLATEAU):
-    """Mean pump current in the middle of UP1 after each transition in the window that follows a quiet stretch,
-    where UP1 runs alone."""
+def up_current(time, current, transitions, up_falls, window, quiet=QUIET_BITS * UI, before=BEFORE_END):
+    """Mean pump current just before the end of UP1, after each transition in the window that follows a
+    quiet stretch, where UP1 runs alone."""
     levels = []
     for earlier, transition in zip(transitions, transitions[1:]):
-        if window[0] <= transition < window[1] and transition - earlier >= quiet:
-            levels.append(measure.average(time, current, transition + plateau[0] * UI, transition + plateau[1] * UI))
+        if not (window[0] <= transition < window[1] and transition - earlier >= quiet):
+            continue
+        end = next((fall for fall in up_falls if fall > transition), None)
+        if end is None or end - transition < before[0] * UI:
+            raise MeasureError(f"no UP1 pulse after the transition at {transition * 1e9:.2f} ns")
+        levels.append(measure.average(time, current, end - before[0] * UI, end - before[1] * UI))
     if len(levels) < 4:
         raise MeasureError(f"{len(levels)} transitions after a quiet stretch, too few for the UP1 current")
     return measure.mean(levels)
@@ -259,7 +264,8 @@ def report(table, vdd, window, ring):
     phase = segment_phase(transitions, clock, window)
     count = len([t for t in transitions if window[0] <= t < window[1]])
     charge = segment_charge(time, table["i(vpump)"], window) / count
-    gain = up_current(time, table["i(vpump)"], transitions, window) * UI
+    up_falls = measure.crossings(time, table["v(up1)"], half, "fall", 0.1 * vdd)
+    gain = up_current(time, table["i(vpump)"], transitions, up_falls, window) * UI
     offset = zero_phase(phase, charge, gain)
     print(f"phase {phase:+.4f} UI: {charge * 1e15:+.3f} fC a transition")
     skew = measure.clock_skew([t for t in clock if window[0] <= t < window[1]], inverse)

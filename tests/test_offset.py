@@ -87,37 +87,40 @@ def test_zero_phase_falling_charge_fails():
         offset.zero_phase(0.0, 1e-15, 0.0)
 
 
-def pump_current(transitions, up=10e-6, crowded=6e-6, step=10e-12, stop=None):
-    """UP1 pulses of half a UI after each transition, lower where the previous transition is under 3 UI before."""
-    stop = stop or transitions[-1] + 2 * UI
+def pump_current(transitions, up=10e-6, crowded=6e-6, delay=2e-9, step=10e-12):
+    """UP1 pulses of half a UI after each transition whose current ramps up over delay, lower where the
+    previous transition is under 3 UI before, and the UP1 falls."""
+    stop = transitions[-1] + 2 * UI
     time = [index * step for index in range(int(stop / step))]
     current = [0.0] * len(time)
     for earlier, transition in zip([-1.0] + transitions, transitions):
         level = up if transition - earlier >= 3 * UI else crowded
         for index, t in enumerate(time):
             if transition <= t < transition + 0.5 * UI:
-                current[index] = level
-    return time, current
+                current[index] = level * min(1.0, (t - transition) / delay)
+    return time, current, [t + 0.5 * UI for t in transitions]
 
 
-def test_up_current_reads_quiet_transitions_only():
+def test_up_current_reads_the_end_of_quiet_pulses():
     transitions = [index * UI for index in (2, 6, 7, 11, 12, 13, 17, 21, 22, 26, 30)]
-    time, current = pump_current(transitions)
+    time, current, falls = pump_current(transitions)
     window = (0.0, 40 * UI)
-    assert offset.up_current(time, current, transitions, window) == pytest.approx(10e-6, rel=1e-3)
-    time, current = pump_current(transitions, up=20e-6)
-    assert offset.up_current(time, current, transitions, window) == pytest.approx(20e-6, rel=1e-3)
+    assert offset.up_current(time, current, transitions, falls, window) == pytest.approx(10e-6, rel=1e-3)
+    time, current, falls = pump_current(transitions, up=20e-6)
+    assert offset.up_current(time, current, transitions, falls, window) == pytest.approx(20e-6, rel=1e-3)
 
 
-def test_up_current_needs_quiet_transitions():
+def test_up_current_needs_quiet_transitions_and_their_pulses():
     transitions = [index * UI for index in range(2, 30)]
-    time, current = pump_current(transitions)
+    time, current, falls = pump_current(transitions)
     with pytest.raises(MeasureError):
-        offset.up_current(time, current, transitions, (0.0, 40 * UI))
+        offset.up_current(time, current, transitions, falls, (0.0, 40 * UI))
     spaced = [index * UI for index in (2, 6, 10, 14, 18)]
-    time, current = pump_current(spaced)
+    time, current, falls = pump_current(spaced)
     with pytest.raises(MeasureError):
-        offset.up_current(time, current, spaced, (30 * UI, 40 * UI))
+        offset.up_current(time, current, spaced, falls, (30 * UI, 40 * UI))
+    with pytest.raises(MeasureError):
+        offset.up_current(time, current, spaced, falls[:2], (0.0, 40 * UI))
 
 
 def test_segment_charge_of_pulses():
