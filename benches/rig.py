@@ -19,10 +19,14 @@ KICK_DENSITY = 7.6e-12
 KICK_STEP = 50e-12
 KICK_SPAN = 15e-9
 
-# rshunt puts 10 Gohm from every node to ground: the whole macro's operating point with the extracted
-# vco_core failed at ss near 1.065 V, and at tt with 1 Tohm, and it draws only 100 pA a volt.
-# reltol of 2e-3 moves the settled ring frequency by 0.04% and takes 22% off the VCO subset's CPU time
+# rshunt puts 10 Gohm from every node to ground, which draws only 100 pA a volt. reltol of 2e-3 moves
+# the settled ring frequency by 0.04% and takes 22% off the VCO subset's CPU time
 OPTIONS = ".options method=gear maxord=2 klu rshunt=1e10 reltol=2e-3"
+
+# The whole macro's operating point blows up to nan in the first Newton step at some corners and not
+# at others, whatever rshunt of 1 Tohm to 1 Gohm. With 100 Mohm it converges everywhere but moves the
+# tap by 1%, so the macro benches take its node voltages as a .nodeset for the real run.
+GUESS_OPTIONS = OPTIONS.replace("rshunt=1e10", "rshunt=1e8")
 
 
 def level(bit, vdd):

@@ -149,5 +149,44 @@ def check_output(text, deck):
             raise MeasureError(f"{deck}: {line.strip()}")
 
 
+NODE_VOLTAGE = re.compile(r"^\s*([a-z0-9_.]+) = (\S+)\s*$", re.IGNORECASE)
+
+
+def node_voltages(text):
+    """Node voltages from the lines that `print all` writes after an operating point, without the
+    models' internal nodes and the branch currents."""
+    voltages = {}
+    for line in text.splitlines():
+        match = NODE_VOLTAGE.match(line)
+        if not match or match.group(1).lower().endswith("branch"):
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"operating point: {line.strip()}") from None
+        if value != value or abs(value) > 100:
+            raise MeasureError(f"operating point: {line.strip()}")
+        voltages[match.group(1).lower()] = value
+    if not voltages:
+        raise MeasureError("operating point: no node voltage printed")
+    return voltages
+
+
+def nodeset(voltages, per_line=6):
+    """A .nodeset card for every node inside a subcircuit, continued over lines."""
+    items = [f"v({node})={value:.6g}" for node, value in sorted(voltages.items()) if "." in node]
+    if not items:
+        raise MeasureError("operating point: no node inside a subcircuit")
+    lines = [" ".join(items[index:index + per_line]) for index in range(0, len(items), per_line)]
+    return ".nodeset " + "\n+ ".join(lines) + "\n"
+
+
+def guess(corner, name, body, cpu=None):
+    """Node voltages of a deck's operating point, solved with the options in body, as a .nodeset for the run
+    that follows."""
+    log = run(corner, name, body + ".control\nop\nprint all\n.endc\n", cpu=cpu)
+    return nodeset(node_voltages(log.read_text()))
+
+
 def waves(corner, name, vectors, scale="time"):
     return read_table(corner.folder / f"{name}.txt", vectors, scale)

@@ -1,0 +1,42 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import spice  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PRINTED = """Doing analysis at TEMP = 0.000000 and TNOM = 27.000000
+din = 2.1781848251e-09
+vsup#branch = -6.2717900000e-04
+xdut.vctl = 2.8425541334e-01
+xdut.xvco.vp = 5.0580000000e-01
+n.xdut.xvco.x110.nr1#i1 = 4.0000000000e-01
+xdut.hold = 1.0795000000e+00
+"""
+
+
+def test_node_voltages_of_printed_operating_point():
+    voltages = spice.node_voltages(PRINTED)
+    assert voltages == {"din": pytest.approx(2.1781848251e-09), "xdut.vctl": pytest.approx(0.28425541334),
+                        "xdut.xvco.vp": pytest.approx(0.5058), "xdut.hold": pytest.approx(1.0795)}
+
+
+def test_node_voltages_fail_on_nan_garbled_and_empty():
+    with pytest.raises(MeasureError):
+        spice.node_voltages(PRINTED + "xdut.ck = nan\n")
+    with pytest.raises(MeasureError):
+        spice.node_voltages(PRINTED + "xdut.ck = 1.2e+05\n")
+    with pytest.raises(MeasureError):
+        spice.node_voltages(PRINTED + "xdut.ck = 0.3V\n")
+    with pytest.raises(MeasureError):
+        spice.node_voltages("DC solution failed -\n")
+
+
+def test_nodeset_holds_inner_nodes_only():
+    card = spice.nodeset(spice.node_voltages(PRINTED), per_line=2)
+    assert card.startswith(".nodeset v(xdut.hold)=1.0795 v(xdut.vctl)=0.284255\n+ v(xdut.xvco.vp)=0.5058")
+    assert "v(din)" not in card and card.endswith("\n")
+    with pytest.raises(MeasureError):
+        spice.nodeset({"din": 0.0, "vdd": 1.2})
