@@ -108,11 +108,17 @@ The charge comes late from the UP sources. When the source switch opens, the sou
 
 **Mismatch draws of the holdover subset.** The trim search runs on cells/vco_subset.sp and the lock bench on the whole macro. Both instantiate vco_core, the two converters, ref and lf first and in the same order, so that a mismatch sample draws the same values for them. An operating point of both netlists with mos_tt_mismatch and seed 3 gave the same vp, vcl, vctl, vsw and ring outputs within 2 uV, with 6 mV of ring offset showing that the draws were active. The lone tail copy that the holdover bench places after the subset, for its tail margin, leaves the same values unchanged within 1 nV.
 
+**Sign-off over its time.** The CI run of commit 3d6a6d5 took 87 minutes on 8 cores, against 60. The options and the netlist were measured on a 250 ns piece of the lock run at tt and on the trim deck. A longer maximum step (100 or 200 ps) and a larger trtol were slower, because more steps were rejected, and trapezoidal integration changed the result. reltol of 2e-3 took 7% off the whole macro and 22% off the VCO subset, and moved the settled ring frequency by 0.04% (156.41 against 156.47 MHz at code 14). The trim mux had 62 PMOS devices that never conduct at tap voltages of 0.24 to 0.40 V; they are gone, which takes 62 of the macro's 627 transistors and 62 of the VCO subset's 374 out of every time point. The offset bench now takes one PRBS7 segment instead of two (below). The configurations are signed off side by side, and the longest benches are listed first.
+
+**Offset bench with one segment.** The detector gain is the UP1 current times a UI, since a phase step only moves the end of UP1. The bench reads the pump current over the last 0.15 to 0.03 UI of UP1 after every transition that follows three quiet bits, where UP1 runs alone, and takes the offset from one PRBS7 segment at the eye centre. The middle of UP1 is no guide: the switched-source UP current starts about 1 ns after UP1 and takes another ns to reach its full 11.3 uA at tt, so a first cut that read the middle gave half the gain. At tt and ff the one-segment offset was +0.008 and -0.040 UI, against +0.010 and -0.038 from two segments, at 216 and 223 CPU seconds against 445 to 520.
+
 **Whole macro at 510 to 670 CPU seconds per simulated microsecond.** The plan assumed 200. The first whole-macro transient (100 ns in holdover at tt) ran at 610, and the lock runs of the sign-off run at 510 to 565. The PSP model costs about 30 us per device and time point, and the clock edges hold the step near 30 ps. KLU cut the time by a quarter, and the holdover subset leaves out the detector and the pump (their clock-input capacitance stands in), which brings it to about 150 seconds per microsecond. The lock bench runs 1.4 us of PRBS7 and goes on only while lock is undecided.
 
 **Holdover frequency read before the clamp loop settled.** Each held point starts the ring from its operating point, and at 85 C the clamp loop rings for about 100 ns after the ring starts. The holdover bench measured from 40 to 110 ns and read 152.90 MHz at tt, 1.08 V and 85 C (schematic, signoff sim), against 153.31 MHz from a 400 ns run of the same point, and 4.44 %/V of pushing against about 4.34. The held points are now measured from 100 to 150 ns, within 0.02% of the settled frequency at 0 and 85 C. The trim decisions at 27 C are measured from 50 to 95 ns, within 0.03%. With the clamp loop's larger compensation capacitor and the extracted ring, the loop settles in about 100 ns at tt and much more slowly at ss, where its crossover is about 1 MHz. At tt, 1.2 V and 27 C the old trim window read 156.05 MHz at code 13 against a settled 154.23 MHz, so the search chose a code 1.2% too low and the holdover error at 85 C and 1.08 V read 3.22% (signoff sim of the holdover bench, extracted vco_core). The trim windows now run from 100 to 145 ns and the held points from 150 to 200 ns, within 0.03% at tt (development runs of 300 to 600 ns). At ss both windows still read about 0.8% under the settled frequency, an error that mostly cancels between the trim and the held point.
 
 **Operating point of the whole macro failed at ss.** With the extracted vco_core, the jitter bench at ss (supply ripple starting at 1.065 V) stopped with 'timestep too small' at the operating point, after singular-matrix warnings on an internal node of an rppd segment of Rvi. The same deck at 1.08 V converged only after gmin and source stepping. More gmin and source steps did not help, and 1 Tohm from every node to ground (the ngspice option rshunt) let it converge at once. In the CI run of commit 7bbfa64 the lock bench's operating point at tt still failed the same way with 1 Tohm, and converged with 10 Gohm, which every bench now sets. It draws 100 pA per volt from each node, under 0.01% of the smallest bias current that charges a timer or the loop filter.
+
+**Operating point of the whole macro still failed with 10 Gohm.** After the trim mux lost its PMOS devices and reltol went to 2e-3, the jitter bench at ss failed its operating point again (`signoff sim signoff/sevlock.toml jitter --corner ss_1p08V_0C`, commit e855a33). Operating points of the whole macro taken alone at every corner and sample of CI, with and without ripple, showed the cause: the first Newton step from zero puts nan on every node, and gmin stepping, source stepping and the transient operating point then fail. Whether it happens changes from deck to deck with rshunt (1 Gohm failed at tt with ripple and passed at ss with ripple, 10 Gohm the other way round), so no shunt of 1 Gohm or more is safe. With 100 Mohm every one of the 11 decks converged, but the shunt currents moved vctl in hold by 3 mV (1%, about 1% of holdover frequency). The macro benches (lock and jitter) therefore solve the operating point once with 100 Mohm and pass every inner node's voltage as a .nodeset to the run itself, which keeps 10 Gohm. With the nodeset the failing decks converged without gmin stepping, to the same vctl within 0.1 uV.
 
 **Noise source times collided past 1 us.** The start-up noise source wrote its times with five significant digits, so its 50 ps steps fell on equal times in runs that start it late, and ngspice went on with only a warning of non-increasing PWL points. Every PWL time is now written with ten digits, and the benches stop on that warning.
 
