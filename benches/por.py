@@ -15,6 +15,10 @@ HELD = 0.3e-6
 VALID = 0.95
 VECTORS = ["v(vdd)", "v(hold)"]
 
+# without the VCO the trim code only picks the tap that the selector puts on vctl, which los never sees,
+# so the bench holds the middle code and runs no trim search
+CODE = 16
+
 
 def hold_after_valid(time, supply, hold, vdd, valid=VALID):
     """From the supply's first rise through valid x vdd to the last release of hold, which must stay released."""
@@ -41,11 +45,10 @@ def released(table, vdd, held=HELD):
 def main():
     corner = spice.Corner()
     cpu = []
-    code = rig.trim_search(corner, cpu)
     sent = measure.prbs7(int(STOP / UI))
     driver = f"vdin dsrc 0 pwl({rig.data_pwl(sent, 0.0, corner.vdd, first=0, ramp=RAMP)})\nrdin dsrc din 500\n"
     body = (rig.OPTIONS + "\n" + f"vsup vsrc 0 pwl(0 0 {RAMP} {corner.vdd})\nrsup vsrc vdd 1\n"
-            + rig.bandgap(corner.vbg, corner.rbg) + rig.pins(code, corner.vdd, 0, ramp=RAMP) + driver
+            + rig.bandgap(corner.vbg, corner.rbg) + rig.pins(CODE, corner.vdd, 0, ramp=RAMP) + driver
             + rig.LOS_WITH_REF)
 
     # pause every 0.5 us from 6 us and end once hold has stayed released for 0.3 us; 16 us bounds the run
@@ -57,7 +60,6 @@ def main():
                           lambda: released(spice.waves(corner, "por", VECTORS), corner.vdd))
     table = spice.waves(corner, "por", VECTORS)
     after = hold_after_valid(table["time"], table["v(vdd)"], table["v(hold)"], corner.vdd)
-    print(f"trim_code = {code}")
     print(f"hold_us = {after * 1e6:.3f}")
     print(f"cpu_s_per_us = {sum(cpu[before:]) / (table['time'][-1] * 1e6):.1f}")
 

@@ -160,8 +160,8 @@ The plan was reviewed before design work by hand calculation and small loop mode
    * - m10
      - The power-up benches used code 16 at every corner, and the start-up noise wrote its times with five digits, so its steps collided past about 1 us.
      - minor
-     - The power-up benches power up with the code that the trim search picks at the run's corner, every PWL time has ten digits, and ngspice's warning of non-increasing PWL points fails a run.
-     - startup, por and powerup benches; the power-up record at tt (the record at ss is not made yet).
+     - The power-up benches that hold the VCO power up with the code that the trim search picks at the run's corner, every PWL time has ten digits, and ngspice's warning of non-increasing PWL points fails a run. The por bench has no VCO, so its code only picks the tap on vctl, and it holds code 16.
+     - startup and powerup benches; the power-up record at tt (the record at ss is not made yet).
 
 Review of the current-steering pump
 -----------------------------------
