@@ -77,7 +77,9 @@ The los bench at ss, 1.32 V and 0 C first stopped at its 5 minute time-out on a 
 
 ## Static phase offset and clock skew
 
-The offset bench (benches/offset.py) measures the static sampling-phase offset of the two converters, the detector and the pump. A first run of 110 ns starts the ring at vctl = 0.30 V with the converters, lf, pd and cp as its loads, and takes from it the ring's duty error at ringp and ringn, its levels and ramp time, the converter delay, the ring frequency and the bias voltages of ref and vco_core. The locked vctl is 0.30 V scaled by the bit rate over that frequency, since the ring is linear in vctl. A second run drives the converters through 1 kOhm from two complementary ramps at exactly the bit rate, with the measured levels and ramp time and the ring's own duty error, holds vctl at the locked value through 2 kOhm, and takes the converter bias and the pump reference from the macro's own sink and mirror devices biased at the first run's voltages. PRBS7 is sent at two data phases for one pattern period each. The offset is the phase of zero net pump charge on the line through the two points, in the sign convention of the lock bench (positive when ck samples late), and the slope is the detector gain. Because each sample's clock carries that sample's ring skew and the converters, detector and pump carry their own mismatch, the offset of a mismatch sample is its whole static offset, and offset_total takes 3 sigma of it about the mean.
+The offset bench (benches/offset.py) measures the static sampling-phase offset of the two converters, the detector and the pump. A first run of 110 ns starts the ring at vctl = 0.30 V with the converters, lf, pd and cp as its loads, and takes from it the ring's duty error at ringp and ringn, its levels and ramp time, the converter delay, the ring frequency and the bias voltages of ref and vco_core. The locked vctl is 0.30 V scaled by the bit rate over that frequency, since the ring is linear in vctl. A second run drives the converters through 1 kOhm from two complementary ramps at exactly the bit rate, with the measured levels and ramp time and the ring's own duty error, holds vctl at the locked value through 2 kOhm, and takes the converter bias and the pump reference from the macro's own sink and mirror devices biased at the first run's voltages. One PRBS7 period is sent with its transitions at the eye centre. The detector gain is the UP1 current just before UP1 ends, times a UI, read after every transition that follows three quiet bits, and the offset is the phase of zero net pump charge on the line of that slope through the measured point, in the sign convention of the lock bench (positive when ck samples late). Because each sample's clock carries that sample's ring skew and the converters, detector and pump carry their own mismatch, the offset of a mismatch sample is its whole static offset, and offset_total takes 3 sigma of it about the mean.
+
+Until commit 338820c the bench sent PRBS7 at two phases and took the slope between them, at twice the CPU. At tt and ff on the extracted vco_core the two methods agree within 0.003 UI (+0.008 against +0.010 UI, -0.040 against -0.038 UI).
 
 ### Without mismatch
 
