@@ -20,15 +20,15 @@ RIPPLE = (0.030, 10e6)
 VECTORS = ["v(din)", "v(xdut.ck)", "v(xdut.ckb)", "v(rclk)", "v(rdata)", "v(xdut.vctl)", "v(vdd)", "i(vsup)"]
 
 
-def macro_body(corner, code, bits, start, rest, ripple, options=rig.OPTIONS):
-    return (options + "\n" + rig.supply(corner.vdd, ripple) + rig.bandgap(corner.vbg, corner.rbg)
+def macro_body(corner, code, bits, start, rest, ripple):
+    return (rig.OPTIONS + "\n" + rig.supply(corner.vdd, ripple) + rig.bandgap(corner.vbg, corner.rbg)
             + rig.pins(code, corner.vdd, 0) + rig.data(bits, start, corner.vdd, rest)
             + rig.MACRO + rig.kick("xdut.ringp", corner.seed))
 
 
-def start_phase(corner, code, rest, ripple, guess, cpu):
+def start_phase(corner, code, rest, ripple, cpu):
     """Run holdover alone and place the first transition 0.45 UI from a sampling edge, on the side that adds to the frequency error."""
-    body = (guess + macro_body(corner, code, [], 0, rest, ripple) + ".control\nsave v(xdut.ck)\n"
+    body = (macro_body(corner, code, [], 0, rest, ripple) + ".control\nsave v(xdut.ck)\n"
             + f"tran 20p {HOLD_STOP:.9e} 0 50p\nwrdata holdover_phase.txt v(xdut.ck)\n.endc\n")
     spice.run(corner, "holdover_phase", body, cpu=cpu)
     table = spice.waves(corner, "holdover_phase", ["v(xdut.ck)"])
@@ -54,8 +54,7 @@ def main():
     trim_cpu = sum(cpu)
     ripple = RIPPLE if args.ripple else None
     rest = 1 - measure.prbs7(1)[0]
-    guess = spice.guess(corner, "guess", macro_body(corner, code, [], 0, rest, ripple, rig.GUESS_OPTIONS), cpu)
-    held, phase, start = start_phase(corner, code, rest, ripple, guess, cpu)
+    held, phase, start = start_phase(corner, code, rest, ripple, cpu)
 
     # on past the first stop only while lock is undecided; the jitter window follows the PRBS7 period
     # that decides lock, because the phase still settles for about 0.5 us after lock
@@ -65,7 +64,7 @@ def main():
         stops = [start + LOCK_FIRST, start + LOCK_LIMIT + (PERIOD + LATENCY) * UI]
     sent = measure.prbs7(math.ceil((stops[-1] - start) / UI))
     before = len(cpu)
-    with spice.Session(corner, "lock", guess + macro_body(corner, code, sent, start, rest, ripple), cpu=cpu) as session:
+    with spice.Session(corner, "lock", macro_body(corner, code, sent, start, rest, ripple), cpu=cpu) as session:
         session.command("save " + " ".join(VECTORS))
         session.transient(f"tran 20p {stops[-1]:.9e} 0 50p", stops, "wrdata lock.txt " + " ".join(VECTORS),
                           lambda: decided(spice.waves(corner, "lock", VECTORS), corner.vdd, sent, start, args.ripple))

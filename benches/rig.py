@@ -23,11 +23,6 @@ KICK_SPAN = 15e-9
 # the settled ring frequency by 0.04% and takes 22% off the VCO subset's CPU time
 OPTIONS = ".options method=gear maxord=2 klu rshunt=1e10 reltol=2e-3"
 
-# The whole macro's operating point blows up to nan in the first Newton step at some corners and not
-# at others, whatever rshunt of 1 Tohm to 1 Gohm. With 100 Mohm it converges everywhere but moves the
-# tap by 1%, so the macro benches take its node voltages as a .nodeset for the real run.
-GUESS_OPTIONS = OPTIONS.replace("rshunt=1e10", "rshunt=1e8")
-
 
 def level(bit, vdd):
     return vdd if bit else 0.0

@@ -59,11 +59,13 @@ def write_deck(corner, name, body, temp=None):
     return deck
 
 
-def run(corner, name, body, temp=None, cpu=None):
+def run(corner, name, body, temp=None, cpu=None, guess=True):
     """Run one deck in batch mode and fail on any ngspice error."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if guess:
+        body = guessed(corner, name, body, temp) + body
     deck = write_deck(corner, name, body, temp)
     log = corner.folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -82,10 +84,10 @@ class Session:
     MARK = "@@sevlock step done"
 
     def __init__(self, corner, name, body, temp=None, cpu=None):
-        self.deck = write_deck(corner, name, body, temp)
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.deck = write_deck(corner, name, guessed(corner, name, body, temp) + body, temp)
         self.log = (corner.folder / f"{name}.log").open("w")
         self.cpu = cpu
-        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=corner.folder, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
 
@@ -173,18 +175,27 @@ def node_voltages(text):
 
 
 def nodeset(voltages, per_line=6):
-    """A .nodeset card for every node inside a subcircuit, continued over lines."""
-    items = [f"v({node})={value:.6g}" for node, value in sorted(voltages.items()) if "." in node]
-    if not items:
-        raise MeasureError("operating point: no node inside a subcircuit")
+    """A .nodeset card for every node, continued over lines."""
+    items = [f"v({node})={value:.6g}" for node, value in sorted(voltages.items())]
     lines = [" ".join(items[index:index + per_line]) for index in range(0, len(items), per_line)]
     return ".nodeset " + "\n+ ".join(lines) + "\n"
 
 
-def guess(corner, name, body, cpu=None):
-    """Node voltages of a deck's operating point, solved with the options in body, as a .nodeset for the run
-    that follows."""
-    log = run(corner, name, body + ".control\nop\nprint all\n.endc\n", cpu=cpu)
+# The first Newton step of the macro's operating point from zero blows up to nan at some corners and
+# not at others, whatever the shunt of 1 Tohm to 1 Gohm. With 100 Mohm on every node it converges
+# everywhere, but moves the trim tap by 1%. Every deck therefore starts from a .nodeset of its own
+# operating point solved with 100 Mohm, and runs with the shunt of its options.
+SHUNT = "rshunt=1e10"
+GUESS_SHUNT = "rshunt=1e8"
+CONTROL = re.compile(r"^\.control$.*?^\.endc$\n?", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+
+
+def guessed(corner, name, body, temp=None):
+    """A .nodeset of the deck's operating point with the guess shunt, control lines left out."""
+    if body.count(SHUNT) != 1:
+        raise MeasureError(f"{name}: the deck's options must set {SHUNT} once")
+    deck = CONTROL.sub("", body).replace(SHUNT, GUESS_SHUNT) + ".control\nop\nprint all\n.endc\n"
+    log = run(corner, f"{name}_guess", deck, temp, guess=False)
     return nodeset(node_voltages(log.read_text()))
 
 

@@ -64,7 +64,7 @@ def main():
     corner = spice.Corner()
     margins = []
     for name in LOOPS:
-        spice.run(corner, name, loop_deck(corner, name))
+        spice.run(corner, name, loop_deck(corner, name), guess=False)
         table = spice.waves(corner, name, ["mag_t", "ph_t"], scale="frequency")
         try:
             margin, unity = phase_margin(table["frequency"], table["mag_t"], table["ph_t"])

@@ -47,7 +47,7 @@ def main():
             + rig.hold_on(corner.vdd)
             + "xref vdd 0 vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor biasx biasx ref\n"
             + "xlf vctl 0 lf\n" + LOADS + "\n".join(control) + "\n")
-    log = spice.run(corner, "taps", body)
+    log = spice.run(corner, "taps", body, guess=False)
     taps = read_taps(log.read_text())
     steps = steps_pct(taps)
     print(f"tap0_v = {taps[0]:.4f}")

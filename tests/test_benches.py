@@ -357,7 +357,7 @@ class FakeCorner:
         self.netlist.write_text("* no cells\n")
 
 
-RC = "vin in 0 pulse(0 1 1n 10p 10p 5n 10n)\nr1 in out 1k\nc1 out 0 1p\n"
+RC = ".options klu rshunt=1e10\nvin in 0 pulse(0 1 1n 10p 10p 5n 10n)\nr1 in out 1k\nc1 out 0 1p\n"
 
 
 def test_session_steps_keep_one_process(tmp_path):

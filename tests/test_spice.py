@@ -5,6 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import spice  # noqa: E402
+from test_benches import FakeCorner  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 PRINTED = """Doing analysis at TEMP = 0.000000 and TNOM = 27.000000
@@ -34,9 +35,22 @@ def test_node_voltages_fail_on_nan_garbled_and_empty():
         spice.node_voltages("DC solution failed -\n")
 
 
-def test_nodeset_holds_inner_nodes_only():
+def test_nodeset_card_of_every_node():
     card = spice.nodeset(spice.node_voltages(PRINTED), per_line=2)
-    assert card.startswith(".nodeset v(xdut.hold)=1.0795 v(xdut.vctl)=0.284255\n+ v(xdut.xvco.vp)=0.5058")
-    assert "v(din)" not in card and card.endswith("\n")
+    assert card == (".nodeset v(din)=2.17818e-09 v(xdut.hold)=1.0795\n"
+                    "+ v(xdut.vctl)=0.284255 v(xdut.xvco.vp)=0.5058\n")
+
+
+def test_guess_needs_the_shunt_option_once(tmp_path):
+    corner = FakeCorner(tmp_path)
     with pytest.raises(MeasureError):
-        spice.nodeset({"din": 0.0, "vdd": 1.2})
+        spice.guessed(corner, "rc", "vin in 0 dc 1\nr1 in 0 1k\n")
+    with pytest.raises(MeasureError):
+        spice.guessed(corner, "rc", ".options rshunt=1e10\n.options rshunt=1e10\nvin in 0 dc 1\nr1 in 0 1k\n")
+
+
+def test_guess_solves_the_deck_without_its_control_lines(tmp_path):
+    deck = (".options klu rshunt=1e10\nvin in 0 dc 1\nr1 in mid 1k\nr2 mid 0 1k\n"
+            ".control\ntran 1n 10n\nquit 1\n.endc\n")
+    card = spice.guessed(FakeCorner(tmp_path), "divider", deck)
+    assert card.startswith(".nodeset v(in)=1 v(mid)=0.49999")
