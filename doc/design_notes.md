@@ -118,7 +118,7 @@ The charge comes late from the UP sources. When the source switch opens, the sou
 
 **Operating point of the whole macro failed at ss.** With the extracted vco_core, the jitter bench at ss (supply ripple starting at 1.065 V) stopped with 'timestep too small' at the operating point, after singular-matrix warnings on an internal node of an rppd segment of Rvi. The same deck at 1.08 V converged only after gmin and source stepping. More gmin and source steps did not help, and 1 Tohm from every node to ground (the ngspice option rshunt) let it converge at once. In the CI run of commit 7bbfa64 the lock bench's operating point at tt still failed the same way with 1 Tohm, and converged with 10 Gohm, which every bench now sets. It draws 100 pA per volt from each node, under 0.01% of the smallest bias current that charges a timer or the loop filter.
 
-**Operating point of the whole macro still failed with 10 Gohm.** After the trim mux lost its PMOS devices and reltol went to 2e-3, the jitter bench at ss failed its operating point again (`signoff sim signoff/sevlock.toml jitter --corner ss_1p08V_0C`, commit e855a33). Operating points of the whole macro taken alone at every corner and sample of CI, with and without ripple, showed the cause: the first Newton step from zero puts nan on every node, and gmin stepping, source stepping and the transient operating point then fail. Whether it happens changes from deck to deck with rshunt (1 Gohm failed at tt with ripple and passed at ss with ripple, 10 Gohm the other way round), so no shunt of 1 Gohm or more is safe. With 100 Mohm every one of the 11 decks converged, but the shunt currents moved vctl in hold by 3 mV (1%, about 1% of holdover frequency). The macro benches (lock and jitter) therefore solve the operating point once with 100 Mohm and pass every inner node's voltage as a .nodeset to the run itself, which keeps 10 Gohm. With the nodeset the failing decks converged without gmin stepping, to the same vctl within 0.1 uV.
+**Operating point of the whole macro still failed with 10 Gohm.** After the trim mux lost its PMOS devices and reltol went to 2e-3, the jitter bench at ss failed its operating point again (`signoff sim signoff/sevlock.toml jitter --corner ss_1p08V_0C`, commit e855a33). Operating points of the whole macro taken alone at every corner and sample of CI, with and without ripple, showed the cause: the first Newton step from zero puts nan on every node, and gmin stepping, source stepping and the transient operating point then fail. Whether it happens changes from deck to deck with rshunt (1 Gohm failed at tt with ripple and passed at ss with ripple, 10 Gohm the other way round), so no shunt of 1 Gohm or more is safe. With 100 Mohm every one of the 11 decks converged, but the shunt currents moved vctl in hold by 3 mV (1%, about 1% of holdover frequency). The offset bench's ring run failed the same way at ss. Every deck with the common options therefore first solves its own operating point with 100 Mohm and passes every node's voltage as a .nodeset to the run itself, which keeps 10 Gohm (benches/spice.py). The stability and taps decks, which set no shunt and never failed, are run as they were. With the nodeset the failing macro decks converged without gmin stepping, to the same vctl within 0.1 uV.
 
 **Noise source times collided past 1 us.** The start-up noise source wrote its times with five significant digits, so its 50 ps steps fell on equal times in runs that start it late, and ngspice went on with only a warning of non-increasing PWL points. Every PWL time is now written with ten digits, and the benches stop on that warning.
 
