@@ -54,7 +54,14 @@ The same run at ss was started beside it and stopped by hand after 90 CPU minute
 
 ## Supply ripple at ss and ff
 
-The jitter bench (the lock bench with a 30 mVpp, 10 MHz square ripple on the supply) was started once at ss and once at ff on the extracted vco_core (`signoff sim signoff/sevlock.toml jitter --corner CORNER --samples 0`). Both runs stopped at the bench's 45 minute time-out, on a machine that was also running the sign-off run and a power-up record, before they printed a figure. At ss the first attempt had also stopped earlier at the whole macro's operating point with the ripple source at 1.065 V, which the shunt of 1 Tohm on every node now lets converge. The ripple figures at ss and ff are therefore not recorded yet. The jitter row at tt is signed off in CI.
+The jitter bench (the lock bench with a 30 mVpp, 10 MHz square ripple on the supply) was run once at ss and once at ff on the extracted vco_core with the switched-source pump (`signoff sim signoff/sevlock.toml jitter --corner CORNER --samples 0`). The jitter row holds at tt only, and the figures below are kept as records. The jitter is the peak-to-peak spread of the retimed clock's edges against an ideal clock over 1 us after the PRBS7 period that decides lock, and the phase wander is the peak-to-peak sampling phase over the same window.
+
+| Corner | Commit | Trim code | Jitter, peak-to-peak (UI) | Phase wander with ripple (UI) | Phase wander without ripple (UI, CI run of 7bbfa64) | CPU per simulated us (s) |
+|---|---|---|---|---|---|---|
+| ss, 1.08 V, 0 C | 4319efe | 22 | 0.072 | 0.066 | 0.027 | 418 |
+| ff, 1.32 V, 85 C | e855a33 | 6 | 0.153 | 0.139 | 0.095 | 542 |
+
+At ff the wander without ripple already uses the whole 0.1 UI budget, and the ripple adds about 0.05 UI to it. The wander is the switched-source pump's pattern-dependent tail charge (design notes, charge pump). Earlier attempts at ss and ff had stopped at the bench's 45 minute time-out on a loaded machine, and at ss at the whole macro's operating point, which the nodeset of each deck's own operating point now solves (design notes, simulation).
 
 ## Crossings of the ranges
 
