@@ -104,15 +104,15 @@ Before that change the bench gave +0.0267 UI at tt and +0.0455 UI at ss, against
 
 ### Over mismatch
 
-`make offset-records` runs both benches over 20 mismatch samples at ss and ff. Its skew half was run once, and the table also holds the 20 samples at tt that the row clock_skew runs in CI (`signoff sim signoff/sevlock.toml skew --corner CORNER --samples 20`, schematic). The skew bench runs the VCO subset in hold at the trim code that the lock bench picks at that process corner (17, 26 and 7), so the ring draws as in the macro.
+`make offset-records` runs both benches over 20 mismatch samples at ss and ff. The skew half was run on the extracted vco_core at commit 338820c (`signoff sim signoff/sevlock.toml skew --corner CORNER --samples 20`), and the tt figure is the row clock_skew of the CI run of commit 7bbfa64. The skew bench runs the VCO subset in hold at the trim code that the holdover bench picks on the extraction at that process corner (14, 22 and 6), so the ring draws as in the macro.
 
-| Corner | ck-to-ckb skew, mean (ps) | ck-to-ckb skew, sigma (ps) | Ring share at ringp and ringn, sigma (ps) | CPU per sample (s) |
+| Corner | ck-to-ckb skew, least to largest (ps) | ck-to-ckb skew, sigma (ps) | Ring share at ringp and ringn, sigma (ps) | CPU per sample (s) |
 |---|---|---|---|---|
-| tt, 1.20 V, 27 C | +4.8 | 35.5 | 30.5 | 21 to 38 |
-| ss, 1.08 V, 0 C | -8.8 | 45.7 | 31.3 | 21 to 33 |
-| ff, 1.32 V, 85 C | +22.5 | 40.3 | 33.3 | 22 to 36 |
+| tt, 1.20 V, 27 C | | 27.2 | | |
+| ss, 1.08 V, 0 C | -35.9 to +57.4 | 27.4 | 28.4 | 31 to 46 |
+| ff, 1.32 V, 85 C | -88.6 to +44.3 | 38.2 | 37.5 | 25 to 52 |
 
-The row clock_skew (35 ps sigma) is missed at every corner. At ff the ring does not reach its clamp level on every cycle, so its peaks differ from cycle to cycle and the ramp time that the skew bench prints there is not meaningful.
+The row clock_skew (35 ps sigma) holds at tt, where CI runs it, and is met at ss. At ff it is missed by 3 ps, and most of the spread is the ring's own duty error. Before the layout, on the schematic, the same bench gave 35.5, 45.7 and 40.3 ps.
 
 Two samples of the offset bench at tt (`signoff sim signoff/sevlock.toml offset --corner tt_1p20V_27C --samples 2`) gave +0.011 UI with 3 ps of ring skew and 34 ps of ck-to-ckb skew, and +0.047 UI with 51 ps of ring skew and 59 ps of ck-to-ckb skew, at 405 and 453 CPU seconds. The offset half of `make offset-records` has not been run. At 360 to 450 CPU seconds a sample it needs about 280 CPU minutes for the two corners. Until it is, the offset at 3 sigma is estimated from the figures above as the offset without mismatch plus 3 sigma of two independent shares: the ck-to-ckb skew times 0.00045 UI/ps, and 0.013 UI for the pump and detector, which is the plan's figure and has not been measured here.
 
