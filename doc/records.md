@@ -90,17 +90,15 @@ Until commit 338820c the bench sent PRBS7 at two phases and took the slope betwe
 
 ### Without mismatch
 
-`signoff sim signoff/sevlock.toml offset --corner CORNER --samples 0`, schematic, after q3 was given the load of a second command input.
+`signoff sim signoff/sevlock.toml offset --corner CORNER --samples 0`, extracted vco_core, one-segment bench, commits 338820c (tt, ff) and df3de55 (ss).
 
 | Corner | Offset (UI) | Command share (UI) | Pump share (UI) | Gain (fC/UI a transition) | Locked vctl (V) | Converter delay (ps) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 27 C | +0.0200 | +0.0024 | +0.0176 | 74.0 | 0.302 | 1193 | 494 |
-| ss, 1.08 V, 0 C | +0.0331 | -0.0018 | +0.0349 | 63.6 | 0.344 | 1534 | 405 |
-| ff, 1.32 V, 85 C | -0.0233 | +0.0049 | -0.0282 | 83.5 | 0.265 | 1043 | 444 |
+| tt, 1.20 V, 27 C | +0.0080 | -0.0031 | +0.0111 | 70.7 | 0.285 | 1189 | 216 |
+| ss, 1.08 V, 0 C | +0.0392 | -0.0051 | +0.0443 | 60.8 | 0.325 | 1524 | 185 |
+| ff, 1.32 V, 85 C | -0.0399 | -0.0029 | -0.0371 | 79.5 | 0.254 | 1039 | 223 |
 
-The ff row is from the bench before its ring run was moved to the corner's trim tap. That move changed the offset by -0.0012 UI at tt and -0.0017 UI at ss.
-
-Before that change the bench gave +0.0267 UI at tt and +0.0455 UI at ss, against +0.029 and +0.054 UI for the locked whole macro. The lock bench at tt after the change (`signoff sim signoff/sevlock.toml lock --corner tt_1p20V_27C --samples 0`) settles at +0.0214 UI, against +0.0200 UI from the offset bench, with a lock time of 0.077 us, no retiming error in the last PRBS7 period, 0.042 UI of phase peak-to-peak, 0.83 mW and vctl at 0.303 V. The offset's sensitivity to ck-to-ckb skew is 0.00045 UI/ps at tt (`signoff sim signoff/sevlock.toml offset_skew --corner tt_1p20V_27C --samples 0`, 50 ps added to the clock's duty error, +0.0442 UI), which is 2.9 times the skew in UI.
+The command share is the offset that the widths of UP1, DN and UP2 alone would give at weights 1, 2 and 1, and the pump share is the rest. The lock bench at tt (`signoff sim signoff/sevlock.toml lock --corner tt_1p20V_27C --samples 0`, commit 4319efe) settles at +0.0155 UI, with a lock time of 0.232 us, no retiming error in the last PRBS7 period, 0.033 UI of phase peak-to-peak and 0.80 mW. On the schematic before the layout, the offset's sensitivity to ck-to-ckb skew was 0.00045 UI/ps at tt (`signoff sim signoff/sevlock.toml offset_skew --corner tt_1p20V_27C --samples 0`, 50 ps added to the clock's duty error), 2.9 times the skew in UI.
 
 ### Over mismatch
 
