@@ -27,7 +27,7 @@ The extracted ring runs 15% below its schematic, because the ring nodes carry 22
 
 ## Power-up with PRBS7 present
 
-`make powerup` ramps the supply and the bandgap of the whole macro from 0 in 2 us with PRBS7 on DIN from the start of the ramp, at tt and 27 C, and runs 14 us. TRIM[4:0] holds the code that the trim search gives at the run's corner. It reports the power-on hold after the supply passes 90% of its final value, the time at which ck first runs continuously, the lock time after hold releases, and the retimed bit errors over the last PRBS7 period.
+`make powerup` ramps the supply and the bandgap of the whole macro from 0 in 2 us with PRBS7 on DIN from the start of the ramp, at tt and at ss. TRIM[4:0] holds the code that the trim search gives at the run's corner. The run pauses every microsecond from 10 us and ends once the loop has held lock for a PRBS7 period after hold releases, or at 20 us. It reports the power-on hold after the supply passes 90% of its final value, the time at which ck first runs continuously, the lock time after hold releases, and the retimed bit errors over the last PRBS7 period.
 
 `make powerup-start` runs the same bench for the first 3 us only. At tt, before the bench took the trimmed code and with TRIM[4:0] at 16, it gave the following, with hold still high 1.2 us after the supply became valid, as it must be.
 
@@ -50,7 +50,19 @@ The full 14 us run was made once at tt on the extracted vco_core (`signoff sim s
 | ck frequency at the end, locked | 155.46 MHz |
 | vctl at the end | 0.289 V |
 
-The same run at ss was started beside it and stopped by hand after 90 CPU minutes to free the machine for the sign-off run. At ss the power-on hold is about 12.9 us, so a 14 us run would have ended before the release in any case. A power-up record at ss needs a longer run, which is not made yet. The power-on hold with PRBS7 present is shown at every corner by the por bench (los with ref), and the start of the ring from an empty filter by the startup bench.
+The run at ss, 1.08 V and 0 C was made on the extracted vco_core at commit e855a33 (`signoff sim signoff/sevlock.toml powerup --corner ss_1p08V_0C --samples 0`, 308 CPU seconds per simulated microsecond). It ended at 16 us, the first pause after lock had held a PRBS7 period.
+
+| Figure | Value |
+|---|---|
+| trim code | 22 |
+| ring at full swing from | 1.828 us |
+| power-on hold after the supply is valid | 12.72 us |
+| lock after hold releases | 0.034 us |
+| retimed bit errors over the last PRBS7 period | 0 |
+| ck frequency at the end, locked | 155.48 MHz |
+| vctl at the end | 0.313 V |
+
+The power-on hold with PRBS7 present is also shown at every corner by the por bench (los with ref), and the start of the ring from an empty filter by the startup bench.
 
 ## Supply ripple at ss and ff
 
