@@ -36,7 +36,7 @@ The plan was reviewed before design work by hand calculation and small loop mode
      - At power-up with data present, vctl, the V-to-I current and the pump current all start at zero and LOS never asserts, so the loop never starts.
      - serious
      - Power-on timer holds hold high for at least 6 us whatever DIN does.
-     - startup bench; por_hold row; the first 3 us of a whole-macro power-up with PRBS7 recorded at typical (the 14 us record to the hold release is not run yet).
+     - startup bench; por_hold row; whole-macro power-ups with PRBS7 recorded at tt and ss through the hold release to lock.
    * - R6
      - Small pump devices give sigma(dI/I) near 6% and an uncascoded UP source adds 0.04 UI, against a 0.1 UI offset limit that the triwave makes twice as sensitive.
      - serious
@@ -161,7 +161,7 @@ The plan was reviewed before design work by hand calculation and small loop mode
      - The power-up benches used code 16 at every corner, and the start-up noise wrote its times with five digits, so its steps collided past about 1 us.
      - minor
      - The power-up benches that hold the VCO power up with the code that the trim search picks at the run's corner, every PWL time has ten digits, and ngspice's warning of non-increasing PWL points fails a run. The por bench has no VCO, so its code only picks the tap on vctl, and it holds code 16.
-     - startup and powerup benches; the power-up record at tt (the record at ss is not made yet).
+     - startup and powerup benches; the power-up records at tt and ss.
 
 Review of the current-steering pump
 -----------------------------------
