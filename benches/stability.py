@@ -13,6 +13,7 @@ LOOPS = {
     "vco_core_vi": ("visense", "vifb"),
     "vco_core_clamp": ("clreplica", "clampfb"),
     "cp_replica": ("cpy", "cpyfb"),
+    "cp_dump": ("cpdump", "cpdumpfb"),
     "ref_bias": ("biasx", "biasfb"),
 }
 
@@ -34,7 +35,7 @@ def circuit(opened):
             "xref vdd 0 vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor"
             " biasx {biasfb} ref\n"
             "xlf vctl 0 lf\n"
-            "xcp vdd 0 0 0 0 hold icp vctl cpy {cpyfb} cp\n"
+            "xcp vdd 0 0 0 0 hold icp vctl cpy {cpyfb} cpdump {cpdumpfb} cp\n"
             "xlosbias ib_los ib_los vdd vdd sg13_lv_pmos w=2u l=2u\n").format(**nodes) + HELD
 
 

@@ -206,6 +206,17 @@ def test_phase_margin_needs_a_crossing():
         stability.phase_margin(*two_pole(0.5, 1e4, 1e8))
 
 
+def test_pump_loops_opened_at_their_ports():
+    import stability
+    cell = (Path(__file__).resolve().parents[1] / "cells" / "cp.sp").read_text()
+    ports = next(line for line in cell.splitlines() if line.startswith(".subckt cp ")).split()[2:]
+    for opened, expected in [("cp_dump", {"y": "cpy", "yfb": "cpy", "dump": "cpdump", "dumpfb": "cpdumpfb"}),
+                             ("cp_replica", {"y": "cpy", "yfb": "cpyfb", "dump": "cpdump", "dumpfb": "cpdump"})]:
+        line = next(line for line in stability.circuit(opened).splitlines() if line.startswith("xcp "))
+        joined = dict(zip(ports, line.split()[1:-1]))
+        assert {port: joined[port] for port in expected} == expected
+
+
 # trim taps
 
 def test_taps_steps_and_order():
