@@ -21,8 +21,8 @@ xoff n on off VDD VSS cp_nand wn=0.3u wp=1.2u
 
 * one unit steered from com into out or the dump, nmos on both sides
 .subckt cp_pair com on off out dump VSS
-xon com on out VSS sg13_lv_nmos w=4u l=0.13u $ 1 um saturates under icp at ss with vctl at 0.4 V, 4 um keeps the common node within 60 mV as the pair crosses
-xoff com off dump VSS sg13_lv_nmos w=4u l=0.13u
+xon com on out VSS sg13_lv_nmos w=1.6u l=0.13u $ 1 um saturates under icp at ss with vctl at 0.4 V, and each um on the common node moves the offset by -0.006 UI at ff
+xoff com off dump VSS sg13_lv_nmos w=1.6u l=0.13u
 .ends cp_pair
 
 * up source of icp, always on
@@ -59,8 +59,8 @@ xup2pair up2com up2on up2off vctl dump VSS cp_pair
 xrep1 pbias pcas x VDD cp_upsource
 xrep2 pbias pcas x VDD cp_upsource
 xncas x va y VSS sg13_lv_nmos w=20u l=1u $ wide for a small gate-source drop at low vctl
-xnrepsw1 y VDD repdrain VSS sg13_lv_nmos w=4u l=0.13u $ copies of the two dn switches, always on
-xnrepsw2 y VDD repdrain VSS sg13_lv_nmos w=4u l=0.13u
+xnrepsw1 y VDD repdrain VSS sg13_lv_nmos w=1.6u l=0.13u $ copies of the two dn switches, always on
+xnrepsw2 y VDD repdrain VSS sg13_lv_nmos w=1.6u l=0.13u
 * 20 um2 for 0.9 mV sigma vt
 xnrep repdrain x VSS VSS sg13_lv_nmos w=5u l=4u
 xxcap VSS x VSS VSS sg13_lv_nmos w=20u l=10u $ 200 um2 gate holds the dn bias while dn switches

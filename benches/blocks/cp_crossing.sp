@@ -21,7 +21,7 @@ vset vctl 0 {vc}
 vcmd cmdb 0 pulse({vdd} 0 10n {e} {e} 2n 10n)
 xcmd cmdb cmd vdd 0 cp_inv
 
-* one up unit and one dn unit pair on copies of the cell's devices, each beside a copy whose source is
+* one up unit and the dn pairs on copies of the cell's devices, each beside a copy whose source is
 * off, so that the difference of the two is the conducted current without the gate coupling
 xupsource xcp.pbias xcp.pcas upcom vdd cp_upsource
 xupsteer cmd holdb upon upoff vdd 0 cp_steer
@@ -32,12 +32,16 @@ xupsteerz cmd holdb uponz upoffz vdd 0 cp_steer
 xuppairz upcomz uponz upoffz upoutz upoutz 0 cp_pair
 vupoutz upoutz vctl 0
 xdnsink dncom xcp.x 0 0 sg13_lv_nmos w=5u l=4u
-xdnsteer cmd holdb dnon dnoff vdd 0 cp_steer
-xdnpair dncom dnon dnoff dnout dnout 0 cp_pair
+xdnsteer1 cmd holdb dnon1 dnoff1 vdd 0 cp_steer
+xdnpair1 dncom dnon1 dnoff1 dnout dnout 0 cp_pair
+xdnsteer2 cmd holdb dnon2 dnoff2 vdd 0 cp_steer
+xdnpair2 dncom dnon2 dnoff2 dnout dnout 0 cp_pair
 vdnout dnout vctl 0
 xdnsinkz dncomz 0 0 0 sg13_lv_nmos w=5u l=4u
-xdnsteerz cmd holdb dnonz dnoffz vdd 0 cp_steer
-xdnpairz dncomz dnonz dnoffz dnoutz dnoutz 0 cp_pair
+xdnsteerz1 cmd holdb dnonz1 dnoffz1 vdd 0 cp_steer
+xdnpairz1 dncomz dnonz1 dnoffz1 dnoutz dnoutz 0 cp_pair
+xdnsteerz2 cmd holdb dnonz2 dnoffz2 vdd 0 cp_steer
+xdnpairz2 dncomz dnonz2 dnoffz2 dnoutz dnoutz 0 cp_pair
 vdnoutz dnoutz vctl 0
 
 .options method=gear maxord=2 reltol=1e-4
@@ -45,7 +49,6 @@ vdnoutz dnoutz vctl 0
 tran 2p 25n 0 5p
 let upsum = i(vupout)-i(vupoutz)
 let dnsum = -(i(vdnout)-i(vdnoutz))
-let ipump = i(vset)
 meas tran iup avg upsum from=5n to=9n
 meas tran idn avg dnsum from=5n to=9n
 meas tran upon_min min upsum from=19.5n to=21n
@@ -66,15 +69,12 @@ let dn_on_peak = dnon_max/idn
 let dn_off_peak = dnoff_max/idn
 print iup idn up_on up_off dn_on dn_off
 print up_on_peak up_off_peak dn_on_peak dn_off_peak
-meas tran vpbias avg v(xcp.pbias) from=5n to=9n
-meas tran vpcas avg v(xcp.pcas) from=5n to=9n
-meas tran vicp avg v(icp) from=5n to=9n
-meas tran vupcom avg v(upcom) from=5n to=9n
-meas tran vx avg v(xcp.x) from=5n to=9n
-meas tran vdump avg v(dump) from=5n to=9n
-meas tran vupcommin min v(upcom) from=19.5n to=23n
-meas tran vupcommax max v(upcom) from=19.5n to=23n
-meas tran vdncommin min v(dncom) from=19.5n to=23n
-meas tran vdncommax max v(dncom) from=19.5n to=23n
+
+* common nodes while the pairs cross
+meas tran upcom_min min v(upcom) from=19.5n to=23n
+meas tran upcom_max max v(upcom) from=19.5n to=23n
+meas tran dncom_min min v(dncom) from=19.5n to=23n
+meas tran dncom_max max v(dncom) from=19.5n to=23n
+meas tran dump avg v(dump) from=5n to=9n
 .endc
 .end
