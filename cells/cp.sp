@@ -21,7 +21,7 @@ xoff n on off VDD VSS cp_nand wn=0.3u wp=1.2u
 
 * one unit steered from com into out or the dump, nmos on both sides
 .subckt cp_pair com on off out dump VSS
-xon com on out VSS sg13_lv_nmos w=1.6u l=0.13u $ 1 um saturates under icp at ss with vctl at 0.4 V, and each um on the common node moves the offset by -0.006 UI at ff
+xon com on out VSS sg13_lv_nmos w=1.6u l=0.13u $ 1 um saturates under icp at ss with vctl at 0.4 V; each further um adds -0.006 UI of offset at ff
 xoff com off dump VSS sg13_lv_nmos w=1.6u l=0.13u
 .ends cp_pair
 
@@ -72,12 +72,15 @@ xdnpair2 dncom dnon2 dnoff2 vctl dump VSS cp_pair
 
 * dump follower on a bias of its own, so that it holds the dump before icp has started
 xfref fbias fbias VDD VDD sg13_lv_pmos w=2u l=2u
-xrfbias fbias VSS VSS rppd w=0.5u l=400u $ 200 kOhm, 2 to 4 uA over corners
+xrfbias fbias VSS VSS rppd w=0.5u l=400u $ 200 kOhm, 2 to 5 uA over corners
 xftail ftail fbias VDD VDD sg13_lv_pmos w=2u l=2u
 xfin1 f1 vctl ftail VDD sg13_lv_pmos w=4u l=1u $ pmos input works at vctl down to 0.2 V
 xfin2 dump dumpfb ftail VDD sg13_lv_pmos w=4u l=1u
 xfload1 f1 f1 VSS VSS sg13_lv_nmos w=1u l=2u
 xfload2 dump f1 VSS VSS sg13_lv_nmos w=1u l=2u
+* 1 MOhm ties the dump to vctl, because without it the macro's operating point failed at ss for some
+* switch widths; it carries only the follower's offset, a few nA
+xrdumptie dump vctl VSS rhigh w=0.5u l=368u
 * 3 pF takes the dump's triwave within about 10 mV and sets the follower's dominant pole
 xdumpcap dump VSS cap_cmim w=44u l=44u
 
