@@ -23,6 +23,10 @@ LOOPS = {
 # their clamps, as they do while it runs.
 HELD = "eheld heldp 0 vsw 0 1\nrheldp heldp ringp 100\nrheldn ringn 0 100\n"
 
+# The dump follower's output is a high-impedance node, about 100 kOhm at dc, against which a 1 H opening
+# (6 kOhm at 1 kHz) closes the loop again; 1 GH is open over the whole sweep.
+OPENING_HENRY = 1e9
+
 
 def circuit(opened):
     """The blocks around the loops as the macro joins them, in hold, with one loop opened."""
@@ -44,7 +48,7 @@ def loop_deck(corner, name):
     return (rig.supply(corner.vdd) + rig.bandgap(corner.vbg, corner.rbg) + rig.pins(16, corner.vdd, 1)
             + rig.hold_on(corner.vdd) + circuit(name)
             + "* opening: dc closed through the inductor, ac driven through the capacitor\n"
-            + f"lopen {feedback} {amplifier} 1\ncopen {amplifier} inject 1\nvinject inject 0 dc 0 ac 1\n"
+            + f"lopen {feedback} {amplifier} {OPENING_HENRY:g}\ncopen {amplifier} inject 1\nvinject inject 0 dc 0 ac 1\n"
             + ".control\nop\nac dec 40 1k 3g\n"
             + f"let t = -v({feedback})/v({amplifier})\nlet mag_t = mag(t)\nlet ph_t = cph(t)\n"
             + f"wrdata {name}.txt mag_t ph_t\n.endc\n")

@@ -73,11 +73,11 @@ xdnpair2 dncom dnon2 dnoff2 vctl dump VSS cp_pair
 * dump follower on a bias of its own, so that it holds the dump before icp has started
 xfref fbias fbias VDD VDD sg13_lv_pmos w=2u l=2u
 xrfbias fbias VSS VSS rppd w=0.5u l=400u $ 200 kOhm, 2 to 5 uA over corners
-xftail ftail fbias VDD VDD sg13_lv_pmos w=2u l=2u
-xfin1 f1 vctl ftail VDD sg13_lv_pmos w=4u l=1u $ pmos input works at vctl down to 0.2 V
-xfin2 dump dumpfb ftail VDD sg13_lv_pmos w=4u l=1u
-xfload1 f1 f1 VSS VSS sg13_lv_nmos w=1u l=2u
-xfload2 dump f1 VSS VSS sg13_lv_nmos w=1u l=2u
+xftail ftail fbias VDD VDD sg13_lv_pmos w=8u l=2u $ four times the reference, the dn sink loads the dump with 10 to 50 uS
+xfin1 f1 vctl ftail VDD sg13_lv_pmos w=8u l=1u $ pmos input works at vctl down to 0.2 V
+xfin2 dump dumpfb ftail VDD sg13_lv_pmos w=8u l=1u
+xfload1 f1 f1 VSS VSS sg13_lv_nmos w=2u l=2u
+xfload2 dump f1 VSS VSS sg13_lv_nmos w=2u l=2u
 * 1 MOhm ties the dump to vctl, because without it the macro's operating point failed at ss for some
 * switch widths; it carries only the follower's offset, a few nA
 xrdumptie dump vctl VSS rhigh w=0.5u l=368u

@@ -206,6 +206,13 @@ def test_phase_margin_needs_a_crossing():
         stability.phase_margin(*two_pole(0.5, 1e4, 1e8))
 
 
+def test_opening_stays_open_against_a_high_impedance_output():
+    import stability
+    first = 1e3
+    follower_output = 100e3
+    assert 2 * math.pi * first * stability.OPENING_HENRY > 1000 * follower_output
+
+
 def test_pump_loops_opened_at_their_ports():
     import stability
     cell = (Path(__file__).resolve().parents[1] / "cells" / "cp.sp").read_text()
