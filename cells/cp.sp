@@ -81,7 +81,7 @@ xfload2 dump f1 VSS VSS sg13_lv_nmos w=2u l=2u
 * 1 MOhm ties the dump to vctl, because without it the macro's operating point failed at ss for some
 * switch widths; it carries only the follower's offset, a few nA
 xrdumptie dump vctl VSS rhigh w=0.5u l=368u
-* 3 pF takes the dump's triwave within about 10 mV and sets the follower's dominant pole
+* 3 pF holds the dump's own triwave to about 20 mV and sets the follower's dominant pole
 xdumpcap dump VSS cap_cmim w=44u l=44u
 
 * replica amplifier, y follows vctl
