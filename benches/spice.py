@@ -182,21 +182,27 @@ def nodeset(voltages, per_line=6):
 
 
 # The first Newton step of the macro's operating point from zero blows up to nan at some corners and
-# not at others, whatever the shunt of 1 Tohm to 1 Gohm. With 100 Mohm on every node it converges
-# everywhere, but moves the trim tap by 1%. Every deck therefore starts from a .nodeset of its own
-# operating point solved with 100 Mohm, and runs with the shunt of its options.
+# not at others, whatever the shunt from every node to ground. Every deck therefore starts from a
+# .nodeset of its own operating point solved with a larger shunt, the first of these that converges,
+# and runs with the 10 Gohm of its options, which keeps the shunt currents under 0.01% of the taps.
 SHUNT = "rshunt=1e10"
-GUESS_SHUNT = "rshunt=1e8"
+GUESS_SHUNTS = ("rshunt=1e8", "rshunt=3e8", "rshunt=3e7", "rshunt=1e9")
 CONTROL = re.compile(r"^\.control$.*?^\.endc$\n?", re.IGNORECASE | re.MULTILINE | re.DOTALL)
 
 
-def guessed(corner, name, body, temp=None):
-    """A .nodeset of the deck's operating point with the guess shunt, control lines left out."""
+def guessed(corner, name, body, temp=None, shunts=GUESS_SHUNTS):
+    """A .nodeset of the deck's operating point with the first guess shunt that converges, control lines left out."""
     if body.count(SHUNT) != 1:
         raise MeasureError(f"{name}: the deck's options must set {SHUNT} once")
-    deck = CONTROL.sub("", body).replace(SHUNT, GUESS_SHUNT) + ".control\nop\nprint all\n.endc\n"
-    log = run(corner, f"{name}_guess", deck, temp, guess=False)
-    return nodeset(node_voltages(log.read_text()))
+    failures = []
+    for index, shunt in enumerate(shunts):
+        deck = CONTROL.sub("", body).replace(SHUNT, shunt) + ".control\nop\nprint all\n.endc\n"
+        try:
+            log = run(corner, f"{name}_guess{index}", deck, temp, guess=False)
+            return nodeset(node_voltages(log.read_text()))
+        except MeasureError as error:
+            failures.append(f"{shunt}: {error}")
+    raise MeasureError(f"{name}: no operating point with any guess shunt; " + "; ".join(failures))
 
 
 def waves(corner, name, vectors, scale="time"):

@@ -54,3 +54,12 @@ def test_guess_solves_the_deck_without_its_control_lines(tmp_path):
             ".control\ntran 1n 10n\nquit 1\n.endc\n")
     card = spice.guessed(FakeCorner(tmp_path), "divider", deck)
     assert card.startswith(".nodeset v(in)=1 v(mid)=0.49999")
+
+
+def test_guess_takes_the_first_shunt_that_converges(tmp_path):
+    deck = ".options klu rshunt=1e10\nvin in 0 dc 1\nr1 in mid 1k\nr2 mid 0 1k\n"
+    card = spice.guessed(FakeCorner(tmp_path), "divider", deck, shunts=("rshunt=1e8 badoption=", "rshunt=1e9"))
+    assert card == ".nodeset v(in)=1 v(mid)=0.5\n"
+    assert (tmp_path / "divider_guess1.log").is_file()
+    with pytest.raises(MeasureError):
+        spice.guessed(FakeCorner(tmp_path), "divider", deck, shunts=("rshunt=1e8 badoption=",))
