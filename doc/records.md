@@ -124,10 +124,12 @@ The command share is the offset that the widths of UP1, DN and UP2 alone would g
 
 The row clock_skew (35 ps sigma) holds at tt, where CI runs it, and is met at ss. At ff it is missed by 3 ps, and most of the spread is the ring's own duty error. Before the layout, on the schematic, the same bench gave 35.5, 45.7 and 40.3 ps.
 
-Two samples of the offset bench at tt (`signoff sim signoff/sevlock.toml offset --corner tt_1p20V_27C --samples 2`) gave +0.011 UI with 3 ps of ring skew and 34 ps of ck-to-ckb skew, and +0.047 UI with 51 ps of ring skew and 59 ps of ck-to-ckb skew, at 405 and 453 CPU seconds. The offset half of `make offset-records` has not been run. At 360 to 450 CPU seconds a sample it needs about 280 CPU minutes for the two corners. Until it is, the offset at 3 sigma is estimated from the figures above as the offset without mismatch plus 3 sigma of two independent shares: the ck-to-ckb skew times 0.00045 UI/ps, and 0.013 UI for the pump and detector, which is the plan's figure and has not been measured here.
+The offset half was run at ss and ff over 20 samples on the extracted vco_core with the switched-source pump, at commit fe6aeb0 (`signoff sim signoff/sevlock.toml offset --corner CORNER --samples 20`), and the same bench's 20 samples at tt, which the row offset_total runs in CI, at commit 1d8158c. The offset at 3 sigma is given about the samples' mean and, for the budget, as the mean plus or minus 3 sigma.
 
-| Corner | Offset without mismatch (UI) | Skew share, sigma (UI) | Estimated offset at 3 sigma (UI) |
-|---|---|---|---|
-| tt | +0.020 | 0.016 | 0.082 |
-| ss | +0.033 | 0.021 | 0.106 |
-| ff | -0.023 | 0.018 | 0.090 |
+| Corner | Offset without mismatch (UI) | Samples, least to largest (UI) | Mean (UI) | Sigma (UI) | Mean plus or minus 3 sigma (UI) | ck-to-ckb skew of the ring run, sigma (ps) | Pump share, sigma (UI) | CPU per sample (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 27 C | +0.0082 | -0.0425 to +0.0465 | +0.0125 | 0.0211 | -0.051 to +0.076 | 47.1 | 0.0107 | 167 to 237 |
+| ss, 1.08 V, 0 C | +0.0392 | -0.0278 to +0.0769 | +0.0350 | 0.0240 | -0.037 to +0.107 | 63.6 | 0.0137 | 171 to 215 |
+| ff, 1.32 V, 85 C | -0.0414 | -0.0851 to -0.0056 | -0.0344 | 0.0208 | -0.097 to +0.028 | 42.4 | 0.0084 | 178 to 250 |
+
+offset_total (0.085 UI) is met at tt. At ss and ff the spread alone, 3 sigma of 0.062 to 0.072 UI, is within it, and the systematic share of about 0.035 to 0.040 UI carries the total past it, as the row offset_systematic shows.
