@@ -100,6 +100,10 @@ The layout figures below are from `signoff run -j 2 signoff/vco_core.toml` (SIGN
 
 The charge comes late from the UP sources. When the source switch opens, the source device keeps conducting from its source node and its channel, and it falls into subthreshold, so this charge drains through the cascode into vctl over several bits. At ff, 12.7 fC of each UP pulse arrives later than half a bit after its command ends (6.3 fC for DN, whose source node recharges from vctl). In a dense pattern the switch closes again after half a bit and cuts the tail short. The DN tail does not cancel the two UP tails, and their ratio differs by corner (10.7 fC for each UP pulse and 12.5 fC for DN at tt), so no size of the 25 fF on the DN source node balances them. With a copy of the pump in which the UP source device is 1.25/0.5 um, the UP tail falls to 0.7 fC and the pattern difference to +1.0 fC (0.013 UI, same deck at ff). That device is too small for the pump's matching, so the cell is unchanged and the failure remains open. The fix must keep the UP source device's node charge out of vctl after turn-off. An always-on source whose current is steered into a node held at vctl would do it, and so would a cascode switched with the source. Either one changes the switching charge balance, so the 25 fF on the DN source node must be set again with it.
 
+**Current-steering pump.** The UP sources and the DN sink now run all the time, and NMOS pairs (1.6/0.13 um) at the cascode drains steer each current into vctl or into a dump node, which a five-transistor follower holds at vctl on a bias of its own. Each pair is driven by two cross-coupled NANDs that rise fast and fall slowly, so both switches conduct while they cross, and with hold high every pair steers to the dump. The 25 fF balancing MIM and the source switches are gone. The pattern charge fell from 6.7 to -0.33 fC a transition at ff and from 3.0 to -0.71 fC at tt (benches/blocks/cp_pattern.sp), and the locked wander at ff from 0.095 to 0.032 UI peak to peak (lock bench, extracted vco_core). The systematic offset moved from +0.008, +0.039 and -0.040 UI to -0.013, -0.015 and -0.030 UI at tt, ss and ff (offset bench), so ff still misses 0.02.
+
+Three of the review's checks are not met. The follower first ran at one unit of bias, which gave -0.010 UI at tt and -0.015 UI at ss, but at ff its loop gain never rose above one, because the DN sink sits near triode and loads the dump with 10 to 50 uS. At four units every loop holds at least 97 degrees (stability bench), and the offset at ff moved to -0.030 UI. The likely path is the make-before-break overlap, which joins the dump and vctl through two switches at every edge, with a charge set by the difference between them. That difference is 33 mV rms and up to 42 mV at the steering edges at ff, against the 10 mV that the review asked for, because vctl's own ripple on lf's 2 pF runs opposite to the dump's, and no dump capacitor removes it. The pairs' summed current falls to 0.76 to 0.83 Icp while they cross at ss, against 0.9 (benches/blocks/cp_crossing.sp), and 4 um switches, which reach 0.91, move the ff offset by about -0.006 UI for each added um. A 1 MOhm tie from the dump to vctl carries the follower's offset, about 3 nA with hold high. It was added when the macro's operating point failed at ss for some switch widths, before every deck started from a nodeset.
+
 ## Simulation
 
 **Power-up benches started with a charged filter.** The first startup bench held the bandgap source at its final value while VDD ramped from zero, so the operating point at t = 0 already put vctl at the trim tap through the selector's leakage path, and the start-up time read short. The bandgap now rises with the supply in the startup and powerup benches, so the filter starts empty. The start-up noise current also had a non-zero value at t = 0, so the operating point of the unpowered ring put 0.75 V on ringp through its junctions. The noise now starts at zero, and in the power-up benches it begins at the end of the ramp. The first whole-macro power-up run was also 9.6 us long, shorter than the 9 to 13 us power-on hold, so it could never have shown the release. It is now 14 us.
