@@ -115,13 +115,13 @@ The plan was reviewed before design work by hand calculation and small loop mode
    * - R9
      - The triwave detector turns ck-to-ckb skew into up to three times its size in sampling phase. With 72 ps sigma of skew, the pump's random share and +0.054 UI of systematic offset at ss, six whole-macro samples at ss gave about 0.11 UI at 3 sigma, which the five samples at tt in CI cannot see.
      - serious
-     - The budget is held at every corner (systematic 0.02 UI, skew 35 ps sigma, total 0.085 UI at 3 sigma). An offset bench and a skew bench measure the shares. The detector's q3 now carries the load of a second command input, which took the systematic share at ss from +0.046 to +0.033 UI. The rest is the switched-source pump's tail charge, which needs a change of the pump's topology, and the ring's share of the skew would need the duty-cycle correction loop. Neither is built.
-     - offset_systematic, clock_skew and offset_total rows (pending with their figures); skew records of 20 samples at ss and ff (make offset-records).
+     - The budget is held at every corner (systematic 0.02 UI, skew 35 ps sigma, total 0.085 UI at 3 sigma). An offset bench and a skew bench measure the shares. The detector's q3 now carries the load of a second command input, which took the systematic share at ss from +0.046 to +0.033 UI. The rest was the switched-source pump's tail charge. The current-steering pump (P1 to P6 below) takes the systematic share to -0.013, -0.015 and -0.030 UI at tt, ss and ff, so ff still misses 0.02. The skew is 27 ps sigma at tt on the extraction, within its 35 ps, so the duty-cycle correction loop was not built.
+     - offset_systematic at every corner (pending at ff), clock_skew and offset_total rows at tt over 20 samples; offset and skew records of 20 samples at ss and ff (make offset-records).
    * - R10
      - The locked phase wanders 0.18 UI peak-to-peak at ff and 0.041 UI at tt without ripple, against a 0.025 UI share, and it grows with the pattern's run lengths.
      - serious
-     - The cause is in the pump. When an UP source switch opens, the 5/2 um source device goes on conducting from its source node into vctl for several bits, and in a dense stretch of data the next command cuts that tail short, so a transition there gives 6.7 fC less net charge at ff than an isolated one (0.087 UI) and 3.0 fC at tt. A switch between the source device and its cascode removed it in a block run, but broke the pump's charge balance in the closed loop, so the cell is unchanged. The mend needs the pump's switching topology changed, with the static offset of R9, and is not built.
-     - phase_pp_ui printed by the lock bench at every corner; the development deck benches/blocks/cp_pattern.sp; jitter row at tt; pattern_wander in signoff/pending.
+     - The cause is in the pump. When an UP source switch opens, the 5/2 um source device goes on conducting from its source node into vctl for several bits, and in a dense stretch of data the next command cuts that tail short, so a transition there gives 6.7 fC less net charge at ff than an isolated one (0.087 UI) and 3.0 fC at tt. A switch between the source device and its cascode removed it in a block run, but broke the pump's charge balance in the closed loop. The current-steering pump keeps every source on, which takes the pattern charge to -0.71 fC at tt and -0.33 fC at ff, and the locked wander without ripple to 0.016 UI at tt, 0.026 at ss and 0.032 at ff.
+     - phase_pp_ui printed by the lock bench at every corner; the development deck benches/blocks/cp_pattern.sp; jitter row at tt; ripple records at ss and ff.
    * - R11
      - The stability figures came from copies of the cells' bodies, so a change or a planted fault in a cell never reached them, and the holdover bench probed a device inside vco_core.
      - serious
@@ -202,3 +202,5 @@ The switched-source pump leaves a tail charge on each event that depends on the 
      - Dump within 10 mV of vctl before hold falls in the power-up and loss-and-return runs at every corner.
 
 The reviewer found no simpler change that meets the figures: a fixed dump voltage leaves up to 0.1 V between the dump and vctl across corners (about 0.06 UI), and a larger Icp cuts the tail's share only as its square root.
+
+The pump was built with NMOS pairs, DN as two unit pairs, a switch copy in the replica, 3 pF on the dump and a follower on a bias of its own (P1, P3, P6). The follower holds at least 97 degrees at every corner on the real netlist (P2, stability row). The dump differs from vctl by up to 42 mV at the steering edges at ff, the pairs' summed current falls to 0.76 Icp at ss, and the systematic offset at ff is -0.030 UI, so P2's tracking, P4 and P5 are not met (design notes, current-steering pump).
