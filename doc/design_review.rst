@@ -203,4 +203,4 @@ The switched-source pump leaves a tail charge on each event that depends on the 
 
 The reviewer found no simpler change that meets the figures: a fixed dump voltage leaves up to 0.1 V between the dump and vctl across corners (about 0.06 UI), and a larger Icp cuts the tail's share only as its square root.
 
-The pump was built with NMOS pairs, DN as two unit pairs, a switch copy in the replica, 3 pF on the dump and a follower on a bias of its own (P1, P6). The follower's DC error over vctl (P3) was not measured. It holds at least 97 degrees at every corner on the real netlist (P2, stability row). The dump differs from vctl by up to 42 mV at the steering edges at ff, the pairs' summed current falls to 0.76 Icp at ss, and the systematic offset at ff is -0.030 UI, so P2's tracking, P4 and P5 are not met (design notes, current-steering pump).
+The pump was built with NMOS pairs, DN as two unit pairs and a switch copy in the replica, as P1 asks, 3 pF on the dump, and a follower on a bias of its own, as P6 asks. The follower's DC error over vctl (P3) and the dump before hold falls (P6) were not measured. The follower holds at least 97 degrees at every corner on the real netlist (P2, stability row). The dump differs from vctl by up to 42 mV at the steering edges at ff, the pairs' summed current falls to 0.76 Icp at ss, and the systematic offset at ff is -0.030 UI, so P2's tracking, P4 and P5 are not met (design notes, current-steering pump).
