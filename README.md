@@ -23,7 +23,7 @@ The macro is hand-written SPICE on the kit's sg13_lv devices, rppd and cap_cmim.
               +--> LOS                                  pd drives RCLK (ck) and RDATA (Q2)
 ```
 
-hold is high during LOS, LOS_FORCE or the power-on hold. It opens the pump switches, holds the detector's pump commands low and closes the selector.
+hold is high during LOS, LOS_FORCE or the power-on hold. It steers every pump current to the dump, holds the detector's pump commands low and closes the selector.
 
 ## Ports
 
@@ -45,10 +45,10 @@ hold is high during LOS, LOS_FORCE or the power-on hold. It opens the pump switc
 | vco_core | cells/vco_core.sp, layout/vco_core.py | four full-steering PMOS-pair stages with half-tail NMOS sinks, clamps and MIM loads, op-amp V-to-I, clamp replica loop, pump current output; drawn |
 | clkconv | cells/clkconv.sp | differential-to-CMOS converter, two instances with swapped inputs give ck and ckb |
 | pd | cells/pd.sp | triwave Hogge detector: three static master-slave flip-flops, the DIN delay-match latch, three XOR command cells gated by hold, RCLK and RDATA drivers |
-| cp | cells/cp.sp | switched-source pump, UP1 and UP2 of Icp and DN of 2 Icp, cascoded UP sources, DN reference drain held at vctl by a replica |
+| cp | cells/cp.sp | current-steering pump, UP1 and UP2 of Icp and DN of 2 Icp always on, each steered by an NMOS pair into vctl or a dump node that a follower holds at vctl, cascoded UP sources, DN bias from a replica whose drain is held at vctl |
 | lf | cells/lf.sp | C1 = 30 pF in series with R = 7.2 kOhm, C2 = 2.0 pF |
 | los | cells/los.sp | transition detector, 1 pF timer, comparator with hysteresis, supply detector and power-on timer, hold gate |
-| ref | cells/ref.sp | 32-tap trim string, binary-tree tap mux, selector, reference string for vsw, vth and vpor, bias reference |
+| ref | cells/ref.sp | 32-tap trim string, binary-tree tap mux of NMOS pass devices, selector, reference string for vsw, vth and vpor, bias reference |
 
 cells/sevlock.sp joins the blocks with estimated wire loads (0.1 fF/um over the expected route lengths). cells/vco_subset.sp holds the blocks that set the holdover frequency, in the same instance order, for the trim search and the holdover bench. Each op-amp's feedback input is a port of its cell, joined to its feedback node by the parent, so that the stability bench can open every loop in the netlist that is simulated.
 
