@@ -56,77 +56,72 @@ vco_core is drawn by layout/vco_core.py with the kit's PCells (`make layout` wri
 
 ## Results
 
-Every figure of the first table is from the CI sign-off run of commit 7bbfa64, unless a note says otherwise, on a clean clone (`make test`, which runs `signoff run` on every configuration), simulated in ngspice with the kit's models at each corner. vco_core is simulated from its extraction (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads and the kit's junction areas. The corners are tt at 1.20 V and 27 C, ss at 1.08 V and 0 C with resistors and capacitors at wcs, and ff at 1.32 V and 85 C at bcs. Mismatch samples are at tt with fixed seeds.
+Every figure of the first table is from the CI sign-off run of commit c24ba3d on a clean clone (`.ci/run`, which runs `make test` and with it `signoff run` on every configuration), simulated in ngspice with the kit's models at each corner. vco_core is simulated from its extraction (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads and the kit's junction areas. The corners are tt at 1.20 V and 27 C, ss at 1.08 V and 0 C with resistors and capacitors at wcs, and ff at 1.32 V and 85 C at bcs. Mismatch samples are at tt with fixed seeds.
 
 | Row | Limit | tt | ss | ff | Mismatch samples at tt | Bench |
 |---|---|---|---|---|---|---|
-| Holdover error, 1.08 and 1.32 V, 0 and 85 C | 3% | 0.70 to 1.73% | 0.25 to 1.54% | 0.25 to 1.62% | 0.05 to 1.05% at 1.2 V, 27 C (10) | holdover |
-| Holdover supply pushing | 10 %/V | 2.50 to 4.36 | 2.68 to 5.45 | 2.23 to 3.99 | 2.81 to 3.79 (10) | holdover |
-| Lock time from holdover, first transition 0.45 UI off | 2 us | 0.225 us (1) | 0.135 us | 0.232 us | 0.090 to 0.232 us (5) | lock |
-| Retimed bit errors, last PRBS7 period | 0 | 0 (1) | 0 | 0 | 0 (5) | lock |
-| Static sampling-phase offset | 0.1 UI | +0.014 (1) | +0.038 | -0.025 | -0.011 to +0.042 (5) | lock |
-| Power while locked | 2 mW | 0.80 mW (1) | | | | lock |
-| Recovered-clock jitter, 30 mVpp 10 MHz supply ripple | 0.1 UI | not finished (2) | | | | jitter |
+| Holdover error, 1.08 and 1.32 V, 0 and 85 C | 3% | 0.72 to 1.70% | 0.27 to 1.50% | 0.25 to 1.61% | 0.03 to 1.01% at 1.2 V, 27 C (10) | holdover |
+| Holdover supply pushing | 10 %/V | 2.76 to 4.26 | 2.63 to 5.39 | 2.45 to 3.89 | 2.53 to 3.62 (10) | holdover |
+| Lock time from holdover, first transition 0.45 UI off | 2 us | 0.244 us | 0.315 us | 0.116 us | 0.090 to 0.257 us (5) | lock |
+| Retimed bit errors, last PRBS7 period | 0 | 0 | 0 | 0 | 0 (5) | lock |
+| Static sampling-phase offset | 0.1 UI | -0.013 | -0.015 | -0.027 | -0.042 to +0.005 (5) | lock |
+| Power while locked | 2 mW | 0.84 mW | | | | lock |
+| Recovered-clock jitter, 30 mVpp 10 MHz supply ripple | 0.1 UI | JITTER | | | | jitter |
 | LOS assertion after data stops | 50 bits | 19.8 | 24.6 | 16.0 | | los |
 | LOS assertions during PRBS7 | 0 | 0 | 0 | 0 | | los |
 | VCO at full swing after power-up, filter empty at the start | 1000 ns | 242 ns | 333 ns | 239 ns | | startup |
-| Least op-amp phase margin, ring held stopped | 45 deg | 67.9 | 67.6 | 69.8 | | stability |
-| Drawn ring alone from a supply ramp (signoff/vco_core.toml) | 1000 ns | 65.2 ns | 60.7 ns | 115.3 ns | | ring |
-| Static offset of converters, detector and pump, no mismatch (own row) | 0.02 UI | +0.010 | +0.037 (3) | -0.038 (3) | | offset |
-| ck-to-ckb skew, sigma (own row) | 35 ps | | | | 27.2 ps (20) (3) | skew |
-| Static offset at 3 sigma about its mean (own row) | 0.085 UI | | | | not finished (2) | offset |
+| Least op-amp phase margin, ring held stopped | 45 deg | 67.8 | 67.5 | 69.6 | | stability |
+| Drawn ring alone from a supply ramp (signoff/vco_core.toml) | 1000 ns | 65.1 ns | 60.7 ns | 115.2 ns | | ring |
+| Static offset of converters, detector and pump, no mismatch (own row) | 0.02 UI | -0.013 | -0.015 | -0.029 (pending) | | offset |
+| ck-to-ckb skew, sigma (own row) | 35 ps | | | | 27.1 ps (20) | skew |
+| Static offset at 3 sigma about its mean (own row) | 0.085 UI | | | | 0.070 about a mean of -0.014, so -0.083 to +0.056 (20) | offset |
 | Power-on hold after a valid supply (own row) | at least 6 us | 10.8 us | 12.9 us | 9.3 us | | por |
-| Least and largest step between trim codes (own rows) | 0.2% to 1.8% | 1.585 to 1.589% | 1.582 to 1.587% | 1.586 to 1.591% | | taps |
+| Least and largest step between trim codes (own rows) | 0.2% to 1.8% | 1.586 to 1.589% | 1.582 to 1.587% | 1.586 to 1.591% | | taps |
 | Model lock time against the transistors | 25% | not built | | | | |
 | Trim logic bench, reset test and flow | | not built | | | | |
 
-(1) The CI run of 7bbfa64 lost the nominal lock run at tt: the whole macro's operating point failed with 'timestep too small' (design notes, operating point). Commit 7ab7db6 raised the shunt on every node from 1 Tohm to 10 Gohm, and the operating points of all eight lock decks of that run then converged. A lock run at tt on a clean clone of 7ab7db6 passed that operating point and was still in its lock transient when this was written. The tt figures in this row are from a `signoff sim` run of the lock bench at tt on the extracted vco_core before either shunt. A whole sign-off run of 7ab7db6 has not been made.
-
-(2) The CI run of 7bbfa64 had not finished these benches when this document was written, because it shared the machine with recorded runs and took more than 80 minutes.
-
-(3) From `signoff sim` runs on the extracted vco_core (offset at ss and ff) and from the same CI run (skew).
-
-Other figures, on the extracted vco_core: trim code 14 at tt (13 to 16 over ten samples), 22 at ss and 6 at ff; least ring tail margin at the crossing 0.046 V at ss, 1.08 V, 0 C (holdover); phase wander while locked without ripple 0.032 UI at tt, 0.027 at ss and 0.095 at ff (lock); hold release after the first returning transition 4.3 ns (ss 5.2, ff 3.9, los).
+Other figures from the same run: trim code 14 at tt (13 to 16 over ten samples), 22 at ss and 6 at ff; least ring tail margin 0.047 V at ss, 1.08 V, 0 C (holdover); phase wander while locked without ripple 0.016 UI at tt, 0.026 at ss and 0.031 at ff (lock); hold release after the first returning transition 4.3 ns (ss 5.2, ff 3.9, los); least margin of the pump's dump follower 97.8 degrees at ss (stability).
 
 The VCO figures on the schematic and on the extraction, side by side. The schematic columns are the first circuit's, from the last CI run before the layout (load MIMs of 6.85 um). The present schematic has smaller load MIMs, which the drawn ring's wiring makes up, so it runs about 17% fast and is not the design that is signed off; where it was run, its figure is given in the last column.
 
-| Figure | Corner | First circuit, schematic (last CI run before the layout) | Extracted vco_core (CI run of 7bbfa64) | Present schematic (signoff sim --schematic) |
+| Figure | Corner | First circuit, schematic (last CI run before the layout) | Extracted vco_core (CI run of c24ba3d unless named) | Present schematic (signoff sim --schematic) |
 |---|---|---|---|---|
-| Holdover error, 1.08 and 1.32 V, 0 and 85 C | tt | 0.01 to 1.68% | 0.70 to 1.73% | 0.09 to 1.52% |
-| | ss | 0.19 to 1.14% | 0.25 to 1.54% | |
-| | ff | 0.22 to 2.47% | 0.25 to 1.62% | |
-| Holdover supply pushing | tt | 2.63 to 4.44 %/V | 2.50 to 4.36 %/V | 2.63 to 4.31 %/V |
-| | ss | 2.67 to 4.07 %/V | 2.68 to 5.45 %/V | |
-| | ff | 1.87 to 5.29 %/V | 2.23 to 3.99 %/V | |
+| Holdover error, 1.08 and 1.32 V, 0 and 85 C | tt | 0.01 to 1.68% | 0.72 to 1.70% | 0.09 to 1.52% |
+| | ss | 0.19 to 1.14% | 0.27 to 1.50% | |
+| | ff | 0.22 to 2.47% | 0.25 to 1.61% | |
+| Holdover supply pushing | tt | 2.63 to 4.44 %/V | 2.76 to 4.26 %/V | 2.63 to 4.31 %/V |
+| | ss | 2.67 to 4.07 %/V | 2.63 to 5.39 %/V | |
+| | ff | 1.87 to 5.29 %/V | 2.45 to 3.89 %/V | |
 | Trim code | tt, ss, ff | 17, 26, 7 | 14, 22, 6 | 3 at tt |
-| Ring at vctl 0.30 V, vsw 0.40 V, 27 C (make ring-temperature) | tt, ss, ff | 155.3, 134.6, 181.2 MHz | 165.0, 142.5, 188.0 MHz | 193.1, 166.1, 221.2 MHz |
-| Ring drift from 27 C to 0 C and to 85 C at fixed vctl | tt | +0.51%, -1.30% | +0.29%, -0.87% | +0.07%, +0.06% |
+| Ring at vctl 0.30 V, vsw 0.40 V, 27 C (make ring-temperature, commit 7bbfa64) | tt, ss, ff | 155.3, 134.6, 181.2 MHz | 165.0, 142.5, 188.0 MHz | 193.1, 166.1, 221.2 MHz |
+| Ring drift from 27 C to 0 C and to 85 C at fixed vctl (commit 7bbfa64) | tt | +0.51%, -1.30% | +0.29%, -0.87% | +0.07%, +0.06% |
 | VCO start-up after power-up | tt, ss, ff | 222, 329, 311 ns | 242, 333, 239 ns | |
-| Lock time from holdover | tt, ss, ff | 0.077, 0.225, 0.257 us | 0.225 (1), 0.135, 0.232 us | |
-| Phase wander while locked, no ripple | tt, ss, ff | 0.041, 0.029, 0.181 UI | 0.032 (1), 0.027, 0.095 UI | |
-| Recovered-clock jitter with supply ripple | tt | 0.083 UI | not finished (2) | |
-| Drawn ring alone, start-up from a supply ramp (signoff/vco_core.toml) | tt, ss, ff | | 65.2, 60.7, 115.3 ns | |
+| Lock time from holdover | tt, ss, ff | 0.077, 0.225, 0.257 us | 0.244, 0.315, 0.116 us | |
+| Phase wander while locked, no ripple | tt, ss, ff | 0.041, 0.029, 0.181 UI | 0.016, 0.026, 0.031 UI | |
+| Recovered-clock jitter with supply ripple | tt | 0.083 UI | JITTER | |
+| Drawn ring alone, start-up from a supply ramp (signoff/vco_core.toml) | tt, ss, ff | | 65.1, 60.7, 115.2 ns | |
 
-vco_core is 24618 um2 and carries 741 fF of extracted wiring capacitance, 22 to 33 fF on each ring node (signoff run of signoff/vco_core.toml, which passed DRC, LVS and ring_startup on a clean clone of the same commit).
+The first circuit and the runs before commit 5705bf9 had the switched-source pump, and the extracted column's lock, wander and jitter figures are with the current-steering pump. vco_core is 24618 um2 and carries 741 fF of extracted wiring capacitance, 22 to 33 fF on each ring node (signoff/vco_core.toml in the same run, which passed DRC, LVS and ring_startup).
 
 ## Run time
 
-The CPU figures below are from the CI run of 7bbfa64, which shared the machine with recorded runs, so they read high. The whole macro with the extracted vco_core ran at 700 to 790 CPU seconds per simulated microsecond (lock bench), the VCO subset's trim search took 270 to 310 CPU seconds, and a holdover run 380 to 430.
+The CPU of every bench below is the time of its runs in the CI run of commit c24ba3d, read from the start and end of each run's folder, with all 8 cores busy. Each run is one ngspice process on one thread, so this is its CPU time on a fully loaded machine. The lock bench's macro ran at 643 to 682 CPU seconds per simulated microsecond here, against 408 in a `signoff sim` run with about half the cores busy.
 
-| Bench | Runs in a whole sign-off | CPU per run | CPU total, estimated |
+| Bench | Runs in a whole sign-off | Time per run, least to most | Total |
 |---|---|---|---|
-| holdover | 22 (12 corner points, 10 samples) | 380 to 430 s, measured | 150 min |
-| lock | 8 (3 corners, 5 samples) | 25 to 30 min, from the trim search and the macro's rate | 220 min |
-| jitter | 1 | about 30 min | 30 min |
-| offset | 23 (3 corners, 20 samples) | 520 s at tt, measured | 200 min |
-| skew | 23 | 53 to 61 s, measured | 22 min |
-| startup | 3 | 500 to 580 s per simulated microsecond, about 9 min | 27 min |
-| por | 3 | about 15 min | 45 min |
-| los, stability, taps | 3, 6, 3 | 3 min, 30 s, 15 s | 12 min |
-| vco_core (DRC, LVS, ring, fault) | 3 ring runs | 160 s per simulated microsecond, about 3.5 min | 15 min |
-| Total | | | about 720 min |
+| holdover | 22 (12 corner points, 10 samples) | 249 to 322 s | 102 min |
+| lock | 8 (3 corners, 5 samples) | 1284 to 1373 s | 178 min |
+| jitter | 1 | about 60 min (see below) | about 60 min |
+| offset | 23 (3 corners, 20 samples) | 287 to 331 s | 118 min |
+| skew | 20 samples | 38 to 51 s | 15 min |
+| startup | 3 | 559 to 602 s | 29 min |
+| por | 3 | 490 to 612 s | 27 min |
+| los, stability, taps | 3, 3, 3 | 142 to 152 s, 32 to 55 s, 3 to 12 s | 10 min |
+| stability under the planted fault | 3 | under a minute | about 2 min |
+| vco_core (DRC, LVS, ring, fault), beside the macro | 3 ring runs | 230 s for the ring rows | about 5 min |
+| Total | | | about 545 min |
 
-This is three times the CI budget of 240 CPU minutes (30 minutes on 8 cores), and more than the 60 minutes on 8 cores that a CI run may take. The largest shares are the twenty offset samples, the eight lock runs and the holdover runs, whose trim windows had to move past the clamp loop's settling (design notes). The run of 7bbfa64 had taken 80 minutes on the shared machine and was still running the offset samples when this was written.
+That run took CITIME minutes on 8 cores, against the 60-minute limit and the 240 CPU-minute budget (30 minutes on 8 cores), which it exceeds. The rows run in the order of the specification, so the jitter run starts only when the lock runs end, and the twenty offset samples of the project's own row offset_total come last. Every other run had ended 65 minutes in. The jitter run then went on alone: its first stop, 1.9 us after the first transition, leaves too little time for lock (0.244 us at tt with the current-steering pump), a PRBS7 period and the 1 us window, so the bench went on to its second stop at 4.0 us, as it is written to. A first stop at lock plus a PRBS7 period plus the window would have ended it about 20 minutes sooner, and that change is not made yet. Against the CI run of commit 3d6a6d5 (87 minutes), reltol of 2e-3, the trim mux without its PMOS devices, the one-segment offset bench and the por bench without a trim search took a third or more off the holdover, offset and por runs and a fifth off the lock runs, whose macro grew by the current-steering pump, while the start-up runs stayed at about 10 minutes (design notes, simulation).
 
 ## Usage
 
