@@ -66,7 +66,7 @@ Every figure of the first table is from the CI sign-off run of commit c24ba3d on
 | Retimed bit errors, last PRBS7 period | 0 | 0 | 0 | 0 | 0 (5) | lock |
 | Static sampling-phase offset | 0.1 UI | -0.013 | -0.015 | -0.027 | -0.042 to +0.005 (5) | lock |
 | Power while locked | 2 mW | 0.84 mW | | | | lock |
-| Recovered-clock jitter, 30 mVpp 10 MHz supply ripple | 0.1 UI | JITTER | | | | jitter |
+| Recovered-clock jitter, 30 mVpp 10 MHz supply ripple | 0.1 UI | 0.057 | | | | jitter |
 | LOS assertion after data stops | 50 bits | 19.8 | 24.6 | 16.0 | | los |
 | LOS assertions during PRBS7 | 0 | 0 | 0 | 0 | | los |
 | VCO at full swing after power-up, filter empty at the start | 1000 ns | 242 ns | 333 ns | 239 ns | | startup |
@@ -98,7 +98,7 @@ The VCO figures on the schematic and on the extraction, side by side. The schema
 | VCO start-up after power-up | tt, ss, ff | 222, 329, 311 ns | 242, 333, 239 ns | |
 | Lock time from holdover | tt, ss, ff | 0.077, 0.225, 0.257 us | 0.244, 0.315, 0.116 us | |
 | Phase wander while locked, no ripple | tt, ss, ff | 0.041, 0.029, 0.181 UI | 0.016, 0.026, 0.031 UI | |
-| Recovered-clock jitter with supply ripple | tt | 0.083 UI | JITTER | |
+| Recovered-clock jitter with supply ripple | tt | 0.083 UI | 0.057 UI | |
 | Drawn ring alone, start-up from a supply ramp (signoff/vco_core.toml) | tt, ss, ff | | 65.1, 60.7, 115.2 ns | |
 
 The first circuit and the runs before commit 5705bf9 had the switched-source pump, and the extracted column's lock, wander and jitter figures are with the current-steering pump. vco_core is 24618 um2 and carries 741 fF of extracted wiring capacitance, 22 to 33 fF on each ring node (signoff/vco_core.toml in the same run, which passed DRC, LVS and ring_startup).
@@ -121,7 +121,7 @@ The CPU of every bench below is the time of its runs in the CI run of commit c24
 | vco_core (DRC, LVS, ring, fault), beside the macro | 3 ring runs | 230 s for the ring rows | about 5 min |
 | Total | | | about 545 min |
 
-That run took CITIME minutes on 8 cores, against the 60-minute limit and the 240 CPU-minute budget (30 minutes on 8 cores), which it exceeds. The rows run in the order of the specification, so the jitter run starts only when the lock runs end, and the twenty offset samples of the project's own row offset_total come last. Every other run had ended 65 minutes in. The jitter run then went on alone: its first stop, 1.9 us after the first transition, leaves too little time for lock (0.244 us at tt with the current-steering pump), a PRBS7 period and the 1 us window, so the bench went on to its second stop at 4.0 us, as it is written to. A first stop at lock plus a PRBS7 period plus the window would have ended it about 20 minutes sooner, and that change is not made yet. Against the CI run of commit 3d6a6d5 (87 minutes), reltol of 2e-3, the trim mux without its PMOS devices, the one-segment offset bench and the por bench without a trim search took a third or more off the holdover, offset and por runs and a fifth off the lock runs, whose macro grew by the current-steering pump, while the start-up runs stayed at about 10 minutes (design notes, simulation).
+That run took 80 minutes on 8 cores, against the 60-minute limit and the 240 CPU-minute budget (30 minutes on 8 cores), which it exceeds. The rows run in the order of the specification, so the jitter run starts only when the lock runs end, and the twenty offset samples of the project's own row offset_total come last. Every other run had ended 65 minutes in. The jitter run then went on alone: its first stop, 1.9 us after the first transition, leaves too little time for lock (0.244 us at tt with the current-steering pump), a PRBS7 period and the 1 us window, so the bench went on to its second stop at 4.0 us, as it is written to. A first stop at lock plus a PRBS7 period plus the window would have ended it about 20 minutes sooner, and that change is not made yet. Against the CI run of commit 3d6a6d5 (87 minutes), reltol of 2e-3, the trim mux without its PMOS devices, the one-segment offset bench and the por bench without a trim search took a third or more off the holdover, offset and por runs and a fifth off the lock runs, whose macro grew by the current-steering pump, while the start-up runs stayed at about 10 minutes (design notes, simulation).
 
 ## Usage
 

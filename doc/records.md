@@ -72,8 +72,9 @@ The jitter bench (the lock bench with a 30 mVpp, 10 MHz square ripple on the sup
 |---|---|---|---|---|---|---|
 | ss, 1.08 V, 0 C | 4319efe | 22 | 0.072 | 0.066 | 0.027 | 418 |
 | ff, 1.32 V, 85 C | e855a33 | 6 | 0.153 | 0.139 | 0.095 | 542 |
+| tt, 1.20 V, 27 C, current-steering pump (jitter row, CI run) | c24ba3d | 14 | 0.057 | 0.055 | 0.016 | 633 |
 
-At ff the wander without ripple already uses the whole 0.1 UI budget, and the ripple adds about 0.05 UI to it. The wander is the switched-source pump's pattern-dependent tail charge (design notes, charge pump). Earlier attempts at ss and ff had stopped at the bench's 45 minute time-out on a loaded machine, and at ss at the whole macro's operating point, which the nodeset of each deck's own operating point now solves (design notes, simulation).
+The last row is the jitter row of the CI run of commit c24ba3d, with the current-steering pump, against 0.083 UI for the first circuit. The runs at ss and ff with that pump are not made yet. With the switched-source pump, at ff the wander without ripple already uses the whole 0.1 UI budget, and the ripple adds about 0.05 UI to it. The wander is the switched-source pump's pattern-dependent tail charge (design notes, charge pump). Earlier attempts at ss and ff had stopped at the bench's 45 minute time-out on a loaded machine, and at ss at the whole macro's operating point, which the nodeset of each deck's own operating point now solves (design notes, simulation).
 
 ## Crossings of the ranges
 
