@@ -68,7 +68,7 @@ The power-on hold with PRBS7 present is also shown at every corner by the por be
 
 The jitter bench (the lock bench with a 30 mVpp, 10 MHz square ripple on the supply) was run once at ss and once at ff on the extracted vco_core with the switched-source pump (`signoff sim signoff/sevlock.toml jitter --corner CORNER --samples 0`). The jitter row holds at tt only, and the figures below are kept as records. The jitter is the peak-to-peak spread of the retimed clock's edges against an ideal clock over 1 us after the PRBS7 period that decides lock, and the phase wander is the peak-to-peak sampling phase over the same window.
 
-| Corner | Commit | Trim code | Jitter, peak-to-peak (UI) | Phase wander with ripple (UI) | Phase wander without ripple (UI, CI run of 7bbfa64) | CPU per simulated us (s) |
+| Corner | Commit | Trim code | Jitter, peak-to-peak (UI) | Phase wander with ripple (UI) | Phase wander without ripple (UI, lock bench in the CI run of 7bbfa64, and of c24ba3d for the last row) | CPU per simulated us (s) |
 |---|---|---|---|---|---|---|
 | ss, 1.08 V, 0 C | 4319efe | 22 | 0.072 | 0.066 | 0.027 | 418 |
 | ff, 1.32 V, 85 C | e855a33 | 6 | 0.153 | 0.139 | 0.095 | 542 |
