@@ -133,5 +133,6 @@ The offset half was run at ss and ff over 20 samples on the extracted vco_core w
 | ss, 1.08 V, 0 C | +0.0392 | -0.0278 to +0.0769 | +0.0350 | 0.0240 | -0.037 to +0.107 | 63.6 | 0.0137 | 171 to 215 |
 | ff, 1.32 V, 85 C | -0.0414 | -0.0851 to -0.0056 | -0.0344 | 0.0208 | -0.097 to +0.028 | 42.4 | 0.0084 | 178 to 250 |
 | tt, current-steering pump, commit 7c7edc7 | -0.0128 | -0.0524 to +0.0297 | -0.0136 | 0.0233 | -0.083 to +0.056 | 45.4 | 0.0174 | 273 to 326 |
+| ss, current-steering pump, commit 0e1666b | -0.0151 | -0.0603 to +0.0344 | -0.0131 | 0.0245 | -0.087 to +0.061 | | 0.0181 | |
 
-The last row is the same run at tt with the current-steering pump, on a machine loaded about twice over, which inflates its CPU figures. Its pump share spreads more (0.0174 against 0.0107 UI sigma), which the follower's offset through the make-before-break overlap would explain, and offset_total is met by 0.002 UI. The ss and ff samples with that pump are not run yet. With the switched-source pump, offset_total (0.085 UI) is met at tt, and at ss and ff the spread alone, 3 sigma of 0.062 to 0.072 UI, is within it, and the systematic share of about 0.035 to 0.040 UI carries the total past it, as the row offset_systematic shows.
+The last row is the same run at tt with the current-steering pump, on a machine loaded about twice over, which inflates its CPU figures. Its pump share spreads more (0.0174 against 0.0107 UI sigma), which the follower's offset through the make-before-break overlap would explain, and offset_total is met by 0.002 UI. With that pump the samples at ss give -0.087 to +0.061 UI, just past 0.085, and those at ff were not finished. With the switched-source pump, offset_total (0.085 UI) is met at tt, and at ss and ff the spread alone, 3 sigma of 0.062 to 0.072 UI, is within it, and the systematic share of about 0.035 to 0.040 UI carries the total past it, as the row offset_systematic shows.
