@@ -121,7 +121,7 @@ The CPU of every bench below is the time of its runs in the CI run of commit c24
 | vco_core (DRC, LVS, ring, fault), beside the macro | 3 ring runs | 230 s for the ring rows | about 5 min |
 | Total | | | about 545 min |
 
-That run took 80 minutes on 8 cores, against the 60-minute limit and the 240 CPU-minute budget (30 minutes on 8 cores), which it exceeds. The rows run in the order of the specification, so the jitter run starts only when the lock runs end, and the twenty offset samples of the project's own row offset_total come last. Every other run had ended 65 minutes in. The jitter run then went on alone: its first stop, 1.9 us after the first transition, leaves too little time for lock (0.244 us at tt with the current-steering pump), a PRBS7 period and the 1 us window, so the bench went on to its second stop at 4.0 us, as it is written to. A first stop at lock plus a PRBS7 period plus the window would have ended it about 20 minutes sooner, and that change is not made yet. Against the CI run of commit 3d6a6d5 (87 minutes), reltol of 2e-3, the trim mux without its PMOS devices, the one-segment offset bench and the por bench without a trim search took a third or more off the holdover, offset and por runs and a fifth off the lock runs, whose macro grew by the current-steering pump, while the start-up runs stayed at about 10 minutes (design notes, simulation).
+That run took 80 minutes on 8 cores, against the 60-minute limit and the 240 CPU-minute budget (30 minutes on 8 cores), which it exceeds. The rows run in the order of the specification, so the jitter run starts only when the lock runs end, and the twenty offset samples of the project's own row offset_total come last. The table adds up to about 545 CPU minutes, 68 minutes on 8 cores, against the 80 minutes that the run took, because for its last 15 minutes seven cores stood idle. Every other run had ended 65 minutes in. The jitter run then went on alone: its first stop, 1.9 us after the first transition, leaves too little time for lock (0.244 us at tt with the current-steering pump), a PRBS7 period and the 1 us window, so the bench went on to its second stop at 4.0 us, as it is written to. A first stop at lock plus a PRBS7 period plus the window would have ended it about 20 minutes sooner, and that change is not made yet. Against the CI run of commit 3d6a6d5 (87 minutes), reltol of 2e-3, the trim mux without its PMOS devices, the one-segment offset bench and the por bench without a trim search took a third or more off the holdover, offset and por runs and a fifth off the lock runs, whose macro grew by the current-steering pump, while the start-up runs stayed at about 10 minutes (design notes, simulation).
 
 ## Usage
 
