@@ -2,7 +2,7 @@ CONFIG := signoff/sevlock.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1p20V_27C
 CORNERS := tt_1p20V_27C ss_1p08V_0C ff_1p32V_85C
-BENCHES := holdover lock jitter los startup stability taps por
+BENCHES := holdover lock jitter los startup stability taps por offset skew
 RECORDS := build/records
 
 CROSSINGS := ss_1p32V_0C ff_1p08V_85C ss_bcs_1p08V_0C ff_wcs_1p32V_85C
@@ -44,7 +44,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-bench-%: layout
+$(addprefix bench-,$(BENCHES)): bench-%: layout
 	signoff sim $(CONFIG) $* --corner $(TYPICAL) --samples 0
 
 # recorded runs, too long for CI; their figures are kept in doc/records.md
