@@ -51,12 +51,14 @@ def main():
             + rig.bandgap(corner.vbg, corner.rbg) + rig.pins(CODE, corner.vdd, 0, ramp=RAMP) + driver
             + rig.LOS_WITH_REF)
 
-    # pause every 0.5 us from 6 us and end once hold has stayed released for 0.3 us; 16 us bounds the run
+    # pause every 0.5 us from 6 us and end once hold has stayed released for 0.3 us; 16 us bounds the run.
+    # Every data edge is a PWL corner that the step lands on, so a 1 ns step bound in between moves the
+    # hold time by 0.001 us against a 200 ps bound (10.817 against 10.818 us at tt) for 42% less CPU
     stops = [FIRST + index * PAUSE for index in range(round((STOP - FIRST) / PAUSE) + 1)]
     before = len(cpu)
     with spice.Session(corner, "por", body, cpu=cpu) as session:
         session.command("save " + " ".join(VECTORS))
-        session.transient(f"tran 1n {STOP:.9e} 0 200p", stops, "wrdata por.txt " + " ".join(VECTORS),
+        session.transient(f"tran 1n {STOP:.9e} 0 1n", stops, "wrdata por.txt " + " ".join(VECTORS),
                           lambda: released(spice.waves(corner, "por", VECTORS), corner.vdd))
     table = spice.waves(corner, "por", VECTORS)
     after = hold_after_valid(table["time"], table["v(vdd)"], table["v(hold)"], corner.vdd)
