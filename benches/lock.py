@@ -10,37 +10,47 @@ import spice
 from measure import BIT_RATE, UI, MeasureError
 
 HOLD_STOP = 160e-9
+REST_UNTIL = HOLD_STOP + 2 * UI
 PERIOD = 127
 LATENCY = 8
 LOCK_LIMIT = 2.0e-6
-LOCK_FIRST = 1.4e-6
-JITTER_FIRST = 1.9e-6
+# after lock the sampling phase still settles to within 0.01 UI of its final value for about 0.35 us
+# (design notes, simulation), so the static figures take the PRBS7 period that starts that long after lock
+SETTLE = 0.35e-6
+CHECK_EVERY = 50e-9
 WINDOW = 1e-6
 RIPPLE = (0.030, 10e6)
 VECTORS = ["v(din)", "v(xdut.ck)", "v(xdut.ckb)", "v(rclk)", "v(rdata)", "v(xdut.vctl)", "v(vdd)", "i(vsup)"]
 
 
-def macro_body(corner, code, bits, start, rest, ripple):
+def macro_body(corner, code, rest, ripple):
+    """The macro with its data at rest until the holdover run has placed the first transition."""
     return (rig.OPTIONS + "\n" + rig.supply(corner.vdd, ripple) + rig.bandgap(corner.vbg, corner.rbg)
-            + rig.pins(code, corner.vdd, 0) + rig.data(bits, start, corner.vdd, rest)
-            + rig.MACRO + rig.kick("xdut.ringp", corner.seed))
+            + rig.pins(code, corner.vdd, 0) + rig.data_at_rest(rest, corner.vdd, REST_UNTIL)
+            + rig.MACRO + rig.kick("xdut.ringp", corner.seed, span=rig.SHORT_KICK_SPAN))
 
 
-def start_phase(corner, code, rest, ripple, cpu):
-    """Run holdover alone and place the first transition 0.45 UI from a sampling edge, on the side that adds to the frequency error."""
-    body = (macro_body(corner, code, [], 0, rest, ripple) + ".control\nsave v(xdut.ck)\n"
-            + f"tran 20p {HOLD_STOP:.9e} 0 50p\nwrdata holdover_phase.txt v(xdut.ck)\n.endc\n")
-    spice.run(corner, "holdover_phase", body, cpu=cpu)
-    table = spice.waves(corner, "holdover_phase", ["v(xdut.ck)"])
-    rises = measure.crossings(table["time"], table["v(xdut.ck)"], corner.vdd / 2, "rise", 0.1 * corner.vdd)
+def start_phase(table, vdd):
+    """From the ring's clock in holdover, a first transition 0.45 UI from a sampling edge after REST_UNTIL,
+    on the side that adds to the frequency error."""
+    rises = measure.crossings(table["time"], table["v(xdut.ck)"], vdd / 2, "rise", 0.1 * vdd)
     rises = [t for t in rises if t > HOLD_STOP / 2]
     if len(rises) < 6:
         raise MeasureError("the ring did not run in holdover")
     held = measure.frequency(rises)
     phase = 0.45 if held < BIT_RATE else -0.45
-    cycles = math.ceil((HOLD_STOP + UI - rises[-1]) * held)
+    cycles = math.ceil((REST_UNTIL + UI - rises[-1]) * held)
     edge = rises[-1] + cycles / held
     return held, phase, edge - (0.5 + phase) * UI
+
+
+def checks(start, ripple, end):
+    """Pauses every CHECK_EVERY from the earliest time that can decide the run to end, which ends the list:
+    lock needs a PRBS7 period of retimed bits after it, and the figures either SETTLE and a PRBS7 period
+    after lock or, with ripple, the jitter window after the PRBS7 period that decides lock."""
+    first = start + (PERIOD + LATENCY) * UI + (WINDOW if ripple else SETTLE)
+    count = max(0, math.ceil((end - first) / CHECK_EVERY))
+    return [first + index * CHECK_EVERY for index in range(count)] + [end]
 
 
 def main():
@@ -54,20 +64,19 @@ def main():
     trim_cpu = sum(cpu)
     ripple = RIPPLE if args.ripple else None
     rest = 1 - measure.prbs7(1)[0]
-    held, phase, start = start_phase(corner, code, rest, ripple, cpu)
-
-    # on past the first stop only while lock is undecided; the jitter window follows the PRBS7 period
-    # that decides lock, because the phase still settles for about 0.5 us after lock
-    if args.ripple:
-        stops = [start + JITTER_FIRST, start + LOCK_LIMIT + (PERIOD + LATENCY) * UI + WINDOW]
-    else:
-        stops = [start + LOCK_FIRST, start + LOCK_LIMIT + (PERIOD + LATENCY) * UI]
-    sent = measure.prbs7(math.ceil((stops[-1] - start) / UI))
+    # the first transition lies within two UI of REST_UNTIL, and the run ends where lock at 2 us is decided
+    end = REST_UNTIL + 2 * UI + LOCK_LIMIT + (PERIOD + LATENCY) * UI + (WINDOW if args.ripple else 0.0)
+    write = "wrdata lock.txt " + " ".join(VECTORS)
     before = len(cpu)
-    with spice.Session(corner, "lock", macro_body(corner, code, sent, start, rest, ripple), cpu=cpu) as session:
+    with spice.Session(corner, "lock", macro_body(corner, code, rest, ripple), cpu=cpu) as session:
         session.command("save " + " ".join(VECTORS))
-        session.transient(f"tran 20p {stops[-1]:.9e} 0 50p", stops, "wrdata lock.txt " + " ".join(VECTORS),
-                          lambda: decided(spice.waves(corner, "lock", VECTORS), corner.vdd, sent, start, args.ripple))
+        session.command(f"stop when time > {HOLD_STOP:.9e}", f"tran 20p {end:.9e} 0 50p", write)
+        table = spice.waves(corner, "lock", VECTORS)
+        held, phase, start = start_phase(table, corner.vdd)
+        sent = measure.prbs7(math.ceil((end - start) / UI))
+        session.command(*rig.data_written(sent, start, corner.vdd, rest, table["time"][-1], REST_UNTIL))
+        session.resume(checks(start, args.ripple, end), write,
+                       lambda: decided(spice.waves(corner, "lock", VECTORS), corner.vdd, sent, start, args.ripple))
     table = spice.waves(corner, "lock", VECTORS)
     simulated = table["time"][-1]
     report(table, corner.vdd, sent, start, phase, code, held, args.ripple)
@@ -98,11 +107,14 @@ def lock_instant(table, vdd, sent, start):
 
 
 def decided(table, vdd, sent, start, ripple):
-    """Whether the run so far holds a lock and, with ripple, the jitter window after the period that decides it."""
+    """Whether the run so far holds a lock and the window of its figures: a PRBS7 period from SETTLE after lock
+    or, with ripple, the jitter window after the period that decides lock."""
     _, locked = lock_instant(table, vdd, sent, start)
     if locked is None:
         return False
-    return not ripple or locked + PERIOD * UI <= table["time"][-1] - WINDOW
+    if ripple:
+        return locked + PERIOD * UI <= table["time"][-1] - WINDOW
+    return locked + SETTLE + PERIOD * UI <= table["time"][-1]
 
 
 def between(pairs, begin, end):
@@ -140,7 +152,7 @@ def report(table, vdd, sent, start, phase, code, held, ripple):
             print(f"jitter_pp_ui = {measure.jitter_pp([t for t in rclk if t >= window[0]]):.4f}")
             print(f"phase_pp_ui = {max(late) - min(late):.4f}")
     else:
-        # the last PRBS7 period follows lock by the lock criterion; right after lock the phase still settles
+        # the last PRBS7 period, which starts SETTLE after lock unless lock came too late for that
         window = (stop - PERIOD * UI, stop)
         settled = between(phases, *window)
         inverted = measure.crossings(time, table["v(xdut.ckb)"], half, "rise", 0.1 * vdd)

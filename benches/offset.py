@@ -202,10 +202,10 @@ def transient(name, vectors, stop):
 def ring_run(corner, cpu):
     """The blocks with the ring at a guessed vctl and DIN low: clock figures, bias voltages and the locked vctl."""
     # the trimmed tap sits near the held vctl, so the selector's closing under hold barely moves it
-    code = skew.corner_code(corner.name)
+    code = rig.expected_code(corner.name)
     trim = "".join(f"vtrim{bit} trim{bit} 0 dc {rig.level(code >> bit & 1, corner.vdd)}\n" for bit in range(5))
     body = (common(corner, GUESS_VCTL) + rig.bandgap(corner.vbg, corner.rbg) + trim
-            + "vdin din 0 dc 0\n" + BLOCKS + RING + rig.kick("ringp", corner.seed)
+            + "vdin din 0 dc 0\n" + BLOCKS + RING + rig.kick("ringp", corner.seed, span=rig.SHORT_KICK_SPAN)
             + transient("ring", RING_VECTORS, RING_STOP))
     spice.run(corner, "ring", body, cpu=cpu)
     table = spice.waves(corner, "ring", RING_VECTORS)

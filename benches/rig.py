@@ -8,6 +8,7 @@ import spice
 from measure import BIT_RATE, UI, MeasureError
 
 TARGET = BIT_RATE * 1.0034
+DATA_EDGE = 80e-12
 TRIM_VDD = 1.2
 TRIM_TEMP = 27
 CODES = 32
@@ -18,6 +19,10 @@ CODES = 32
 KICK_DENSITY = 7.6e-12
 KICK_STEP = 50e-12
 KICK_SPAN = 15e-9
+# Each 50 ps step is a PWL corner that the time step must land on. Runs that do not measure start-up take
+# the first 2 ns only, which starts the ring as well (first rise at 5.5 ns either way) and took 27% off a
+# 145 ns trim step (code 14, tt), whose frequency moved by 0.01%
+SHORT_KICK_SPAN = 2e-9
 
 # rshunt puts 10 Gohm from every node to ground, which draws only 100 pA a volt. reltol of 2e-3 moves
 # the settled ring frequency by 0.04% and takes 22% off the VCO subset's CPU time
@@ -61,13 +66,15 @@ def pins(code, vdd, los_force, ramp=None):
     return "\n".join(lines) + "\n"
 
 
-def data_pwl(bits, start, vdd, first=0, edge=80e-12, ramp=None):
-    """NRZ data from start, one bit a UI, with linear edges; the line rests at first before start.
+def data_pwl(bits, start, vdd, first=0, edge=DATA_EDGE, ramp=None, origin=0.0):
+    """NRZ data from start, one bit a UI, with linear edges; the line rests at first from origin to start.
     With ramp, the driver's high level rises with the supply over the ramp."""
     def high(t):
         return vdd * min(1.0, t / ramp) if ramp else vdd
 
-    points = [(0.0, high(0.0) * first)]
+    if origin > start:
+        raise MeasureError("the data must not start before its origin")
+    points = [(origin, high(origin) * first)]
     previous = first
     for index, bit in enumerate(bits):
         if bit != previous:
@@ -86,14 +93,61 @@ def data(bits, start, vdd, first=0):
     return f"{source}\nrdin dsrc din 500\n"
 
 
-def kick(node, seed, start=0.0):
-    """Seeded noise current into one ring node from start, in place of the device noise that starts the ring on silicon.
-    It is zero at the operating point, which a current into an unpowered node would otherwise set."""
+# ngspice's alter takes fewer than 1000 words, so data written during a run is shared out over sources
+# in series, each within that limit
+DATA_SOURCES = 3
+ALTER_NUMBERS = 980
+
+
+def data_at_rest(first, vdd, until, sources=DATA_SOURCES):
+    """Data resting at first, from PWL sources in series with corners at 0 and until, the first at first and
+    the others at 0. ngspice lands a time point on every PWL corner, and each corner that it lands on
+    schedules the next, so the corner at until is what schedules the first corner of data written in later
+    by data_written: data written after until would have its corners stepped over."""
+    lines = []
+    for index in range(sources):
+        value = level(first, vdd) if index == 0 else 0.0
+        plus = "dsrc" if index == 0 else f"dsrc{index}"
+        minus = "0" if index == sources - 1 else f"dsrc{index + 1}"
+        lines.append(f"vdin{index} {plus} {minus} pwl(0 {value:.4f} {until:.9e} {value:.4f})")
+    return "\n".join(lines) + "\nrdin dsrc din 500\n"
+
+
+def data_written(bits, start, vdd, first, paused, until, sources=DATA_SOURCES, numbers=ALTER_NUMBERS):
+    """The alter commands that write NRZ data from start into the resting sources of data_at_rest, whose
+    corners lie at until, the tran paused at a time paused. The first source holds the level up to its last
+    edge, and each further one steps from zero by the changes of its share of the edges."""
+    origin = start - DATA_EDGE
+    if not paused < until < origin:
+        raise MeasureError(f"the data's first corner at {origin * 1e9:.3f} ns must follow the resting corner at "
+                           f"{until * 1e9:.3f} ns, which must follow the pause at {paused * 1e9:.3f} ns")
+    values = [float(x) for x in data_pwl(bits, start, vdd, first, origin=origin).split()]
+    corners = list(zip(values[0::2], values[1::2]))
+    edges = [corners[index:index + 2] for index in range(1, len(corners), 2)]
+    per_source = (numbers - 2) // 4
+    shares = [edges[index:index + per_source] for index in range(0, len(edges), per_source)]
+    if len(shares) > sources:
+        raise MeasureError(f"{len(edges)} data edges need {len(shares)} sources, the deck has {sources}")
+    commands = []
+    held = level(first, vdd)
+    for index, share in enumerate(shares):
+        base = 0.0 if index == 0 else held
+        points = [corners[0]] if index == 0 else []
+        points += [corner for edge in share for corner in edge]
+        text = " ".join(f"{t:.9e} {v - base:.4f}" for t, v in points)
+        commands.append(f"alter @vdin{index}[pwl] = [ {text} ]")
+        held = share[-1][-1][1]
+    return commands
+
+
+def kick(node, seed, start=0.0, span=KICK_SPAN):
+    """Seeded noise current into one ring node from start for span, in place of the device noise that starts the
+    ring on silicon. It is zero at the operating point, which a current into an unpowered node would otherwise set."""
     draw = random.Random(seed)
     sigma = KICK_DENSITY * math.sqrt(1 / (2 * KICK_STEP))
-    steps = int(KICK_SPAN / KICK_STEP)
+    steps = int(span / KICK_STEP)
     points = [(0.0, 0.0)] + [(start + index * KICK_STEP, draw.gauss(0.0, sigma)) for index in range(1, steps)]
-    points.append((start + KICK_SPAN + KICK_STEP, 0.0))
+    points.append((start + span + KICK_STEP, 0.0))
     text = " ".join(f"{t:.9e} {i:.4e}" for t, i in points)
     return f"ikick 0 {node} pwl({text})\n"
 
@@ -140,6 +194,19 @@ HELD_SETTLE = 150e-9
 HELD_STOP = 200e-9
 
 
+# the code that the search settles on at each process corner (holdover bench, extracted vco_core): the
+# trim walks from it, and the skew and offset benches run at it
+EXPECTED_CODES = {"tt": 14, "ss": 22, "ff": 6}
+
+
+def expected_code(name):
+    """The expected trim code of a corner or sample, by its process."""
+    process = name.split("_")[0]
+    if process not in EXPECTED_CODES:
+        raise MeasureError(f"no expected trim code for corner {name}")
+    return EXPECTED_CODES[process]
+
+
 def search(frequency, target=TARGET, codes=CODES):
     """SAR from the MSB, keeping a bit when the frequency is at or below target, then the nearer of the code and the next."""
     code = 0
@@ -150,6 +217,31 @@ def search(frequency, target=TARGET, codes=CODES):
     if code + 1 < codes and abs(frequency(code + 1) - target) < abs(frequency(code) - target):
         code += 1
     return code
+
+
+def settle(frequency, guess, target=TARGET, codes=CODES):
+    """The code that search settles on for a rising map, found by walking from guess: the highest code at or
+    below target (0 if none), then the nearer of it and the next code up. A right guess costs two frequencies
+    against the search's five or six."""
+    code = guess
+    if frequency(code) <= target:
+        while code + 1 < codes and frequency(code + 1) <= target:
+            code += 1
+    else:
+        while code > 0 and frequency(code) > target:
+            code -= 1
+    if code + 1 < codes and abs(frequency(code + 1) - target) < abs(frequency(code) - target):
+        code += 1
+    return code
+
+
+def check_rising(measured):
+    """Fail unless the measured (code: frequency) points rise with the code, as settle needs."""
+    codes = sorted(measured)
+    for lower, upper in zip(codes, codes[1:]):
+        if measured[upper] <= measured[lower]:
+            raise MeasureError(f"code {upper} gave {measured[upper] / 1e6:.3f} MHz, not above code {lower}'s "
+                               f"{measured[lower] / 1e6:.3f} MHz")
 
 
 def ck_frequency(table, vdd, settle):
@@ -177,12 +269,14 @@ def set_supply(vdd):
 
 
 def subset_session(corner, name, held=(), cpu=None, log=print):
-    """Trim search at 27 C and 1.2 V, then each held point (name, vdd, temp), in one ngspice session on the VCO subset.
+    """Trim at 27 C and 1.2 V, then each held point (name, vdd, temp), in one ngspice session on the VCO subset.
 
     Every step is a transient from the operating point with hold forced, and the session keeps the
-    sample's mismatch. The search decides each step on ck periods measured from the last waveform."""
+    sample's mismatch. The trim takes the code that the search settles on, walking from the corner's
+    expected code on ck periods measured from the last waveform; the taps rise with the code (taps bench),
+    and every measured pair of codes is checked to."""
     body = (OPTIONS + "\n" + supply(TRIM_VDD) + bandgap(corner.vbg, corner.rbg) + pins(0, TRIM_VDD, 1)
-            + hold_on(TRIM_VDD) + VCO_SUBSET + TAIL_COPY + kick("xdut.ringp", corner.seed))
+            + hold_on(TRIM_VDD) + VCO_SUBSET + TAIL_COPY + kick("xdut.ringp", corner.seed, span=SHORT_KICK_SPAN))
     measured = {}
     tables = {}
     with spice.Session(corner, name, body, temp=TRIM_TEMP, cpu=cpu) as session:
@@ -196,7 +290,8 @@ def subset_session(corner, name, held=(), cpu=None, log=print):
                 log(f"trim code {code}: {measured[code] / 1e6:.3f} MHz")
             return measured[code]
 
-        code = search(frequency)
+        code = settle(frequency, expected_code(corner.name))
+        check_rising(measured)
 
         # held points at the trimmed code
         for wave, vdd, temp in held:
@@ -207,5 +302,5 @@ def subset_session(corner, name, held=(), cpu=None, log=print):
 
 
 def trim_search(corner, cpu, log=print):
-    """The trim logic's six decisions on measured periods at 27 C and 1.2 V."""
+    """The code that the trim logic settles on at 27 C and 1.2 V, from measured periods."""
     return subset_session(corner, "trim", cpu=cpu, log=log)[0]

@@ -11,18 +11,6 @@ SETTLE = 40e-9
 STOP = 110e-9
 VECTORS = ["v(ck)", "v(ckb)", "v(xdut.ringp)", "v(xdut.ringn)"]
 
-# trim code that the search picks on the extracted ring at each process corner (holdover bench);
-# the skew hardly moves across one or two codes, and a search would triple the run
-CODES = {"tt": 14, "ss": 22, "ff": 6}
-
-
-def corner_code(name):
-    process = name.split("_")[0]
-    if process not in CODES:
-        raise MeasureError(f"no trim code for corner {name}")
-    return CODES[process]
-
-
 def clock_figures(table, vdd, positive, negative, settle):
     """ck and ring skew, ring frequency, levels and ramp, and the converter delay, after settle."""
     time = table["time"]
@@ -45,10 +33,11 @@ def clock_figures(table, vdd, positive, negative, settle):
 def main():
     corner = spice.Corner()
     cpu = []
-    code = corner_code(corner.name)
+    # the skew hardly moves across one or two codes, and a trim would double the run
+    code = rig.expected_code(corner.name)
     body = (rig.OPTIONS + "\n" + rig.supply(corner.vdd) + rig.bandgap(corner.vbg, corner.rbg)
             + rig.pins(code, corner.vdd, 1) + rig.hold_on(corner.vdd) + rig.VCO_SUBSET
-            + rig.kick("xdut.ringp", corner.seed)
+            + rig.kick("xdut.ringp", corner.seed, span=rig.SHORT_KICK_SPAN)
             + ".control\nsave " + " ".join(VECTORS) + "\n"
             + f"tran 20p {STOP} 0 50p\n"
             + "wrdata skew.txt " + " ".join(VECTORS) + "\n.endc\n")

@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 FATAL = re.compile(r"(^|\s)(error|fatal|aborted|timestep too small|singular matrix)", re.IGNORECASE)
 
-# colliding PWL times are only a warning in ngspice
-FATAL_WARNING = re.compile(r"non-increasing PWL time points", re.IGNORECASE)
+# colliding PWL times are only a warning in ngspice, and a command with too many words is skipped with a note
+FATAL_WARNING = re.compile(r"non-increasing PWL time points|too many args", re.IGNORECASE)
 
 
 class Corner:
@@ -124,11 +124,18 @@ class Session:
         and end at the first pause where done() holds."""
         pause = [f"stop when time > {stops[0]:.9e}"] if len(stops) > 1 else []
         self.command(*pause, tran, write)
-        for index in range(1, len(stops)):
-            if done():
-                return
-            pause = [f"stop when time > {stops[index]:.9e}"] if index < len(stops) - 1 else []
+        if len(stops) > 1 and not done():
+            self.resume(stops[1:], write, done)
+
+    def resume(self, stops, write, done):
+        """Go on with a paused tran, whose stop time is the last of stops, pausing at each earlier one to write
+        the waveforms, and end at the first pause where done() holds."""
+        for index, stop in enumerate(stops):
+            last = index == len(stops) - 1
+            pause = [] if last else [f"stop when time > {stop:.9e}"]
             self.command("delete all", *pause, "resume", write)
+            if last or done():
+                return
 
     def close(self):
         self.process.stdin.write("quit\n")

@@ -92,6 +92,63 @@ def test_data_pwl_edges_at_bit_boundaries():
     assert times[3] == pytest.approx(100e-9 + 2 * UI)
 
 
+
+def pwl_value(points, t):
+    """Value of PWL points at t, held before the first and after the last."""
+    if t <= points[0][0]:
+        return points[0][1]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= t <= t1:
+            return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def altered(command):
+    numbers = [float(x) for x in command.split("= [")[1].split("]")[0].split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def test_data_at_rest_puts_the_level_on_the_first_source():
+    text = rig.data_at_rest(1, 1.2, 200e-9)
+    assert "vdin0 dsrc dsrc1 pwl(0 1.2000 2.000000000e-07 1.2000)" in text
+    assert "vdin1 dsrc1 dsrc2 pwl(0 0.0000 2.000000000e-07 0.0000)" in text
+    assert "vdin2 dsrc2 0 pwl(0 0.0000 2.000000000e-07 0.0000)" in text
+    assert "rdin dsrc din 500" in text
+
+
+def test_data_written_follows_the_resting_corner():
+    commands = rig.data_written([0, 1, 1, 0], 210e-9, 1.2, 1, 160e-9, 200e-9)
+    assert len(commands) == 1 and commands[0].startswith("alter @vdin0[pwl]")
+    points = altered(commands[0])
+    times, values = [t for t, _ in points], [v for _, v in points]
+    assert times[0] == pytest.approx(210e-9 - rig.DATA_EDGE) and values[0] == 1.2
+    assert times[1:3] == pytest.approx([210e-9, 210e-9 + rig.DATA_EDGE]) and values[1:3] == [1.2, 0.0]
+    assert times[3] == pytest.approx(210e-9 + UI) and values[3:5] == [0.0, 1.2]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_data_written_shares_long_data_over_the_sources_in_series():
+    bits = measure.prbs7(127 * 5)
+    start = 210e-9
+    commands = rig.data_written(bits, start, 1.2, 1 - bits[0], 160e-9, 200e-9, numbers=500)
+    assert [command.split("[")[0] for command in commands] == ["alter @vdin0", "alter @vdin1", "alter @vdin2"]
+    assert all(len(altered(command)) * 2 <= 500 for command in commands)
+    sources = [altered(command) for command in commands]
+    for index in range(len(bits)):
+        t = start + (index + 0.5) * UI
+        assert sum(pwl_value(points, t) for points in sources) == pytest.approx(1.2 * bits[index], abs=1e-9)
+    assert sources[1][0][1] == 0.0 and sources[2][0][1] == 0.0
+    with pytest.raises(MeasureError):
+        rig.data_written(bits, start, 1.2, 1 - bits[0], 160e-9, 200e-9, numbers=300)
+
+
+def test_data_written_before_the_resting_corner_or_pause_fails():
+    with pytest.raises(MeasureError):
+        rig.data_written([0, 1], 200e-9 + 0.5 * rig.DATA_EDGE, 1.2, 1, 160e-9, 200e-9)
+    with pytest.raises(MeasureError):
+        rig.data_written([0, 1], 210e-9, 1.2, 1, 205e-9, 200e-9)
+
+
 def test_pins_encode_code_lsb_first():
     text = rig.pins(0b10010, 1.2, 1)
     assert "vtrim1 trimsrc1 0 dc 1.2" in text
@@ -126,6 +183,49 @@ def test_search_keeps_a_bit_at_target():
     table = [rig.TARGET + (code - 16) * 1e6 for code in range(32)]
     assert rig.search(lambda code: table[code]) == 16
 
+
+
+def rising_map(seed):
+    draw = __import__("random").Random(seed)
+    table, frequency = [], 120e6
+    for _ in range(32):
+        frequency *= 1 + draw.uniform(0.002, 0.03)
+        table.append(frequency)
+    return table
+
+
+def test_settle_gives_the_search_code_from_every_guess():
+    for seed in range(6):
+        table = rising_map(seed)
+        for target in [table[0] * 0.9, table[31] * 1.1] + [(a + b) / 2 for a, b in zip(table, table[1:])] + table:
+            expected = rig.search(lambda code: table[code], target)
+            for guess in range(32):
+                assert rig.settle(lambda code: table[code], guess, target) == expected
+
+
+def test_settle_asks_two_codes_when_the_guess_is_right():
+    table = [150e6 + 0.5e6 * code for code in range(32)]
+    asked = []
+
+    def frequency(code):
+        asked.append(code)
+        return table[code]
+
+    code = rig.settle(frequency, 12)
+    assert code == rig.search(lambda c: table[c]) == 12
+    assert sorted(set(asked)) == [12, 13]
+    asked.clear()
+    assert rig.settle(frequency, 20) == 12 and set(asked) == set(range(12, 21))
+    asked.clear()
+    assert rig.settle(frequency, 5) == 12 and set(asked) == set(range(5, 14))
+
+
+def test_check_rising_fails_on_a_falling_pair():
+    rig.check_rising({12: 150e6, 13: 151e6, 15: 154e6})
+    with pytest.raises(MeasureError):
+        rig.check_rising({12: 150e6, 13: 149e6})
+    with pytest.raises(MeasureError):
+        rig.check_rising({14: 152e6, 12: 153e6})
 
 def clock_table(period, stop, start=20e-9, step=50e-12, vdd=1.2):
     time = [index * step for index in range(int(stop / step))]
@@ -279,6 +379,15 @@ def test_kick_is_zero_at_the_operating_point_and_seeded():
     assert rig.kick("ringp", 3) != rig.kick("ringp", 4)
     sigma = (sum(i * i for i in currents[1:-1]) / len(currents[1:-1])) ** 0.5
     assert sigma == pytest.approx(rig.KICK_DENSITY * (1 / (2 * rig.KICK_STEP)) ** 0.5, rel=0.25)
+    assert times[-1] == pytest.approx(200e-9 + rig.KICK_SPAN + rig.KICK_STEP)
+
+
+def test_short_kick_is_the_start_of_the_long_one():
+    long = rig.kick("ringp", 3).split("pwl(")[1].split()
+    short = rig.kick("ringp", 3, span=rig.SHORT_KICK_SPAN).split("pwl(")[1].split()
+    assert len(short) == 2 * (int(rig.SHORT_KICK_SPAN / rig.KICK_STEP) + 1)
+    assert short[:-2] == long[:len(short) - 2]
+    assert float(short[-2]) == pytest.approx(rig.SHORT_KICK_SPAN + rig.KICK_STEP) and float(short[-1].rstrip(")")) == 0.0
 
 
 # ring start-up of the drawn vco_core
@@ -421,6 +530,35 @@ def test_session_transient_ends_at_the_first_pause_that_is_done(tmp_path):
     assert measure.read_table(tmp_path / "out.txt", ["v(out)"])["time"][-1] == pytest.approx(8e-9)
 
 
+
+def test_session_resume_after_an_alter_goes_on_from_the_pause(tmp_path):
+    import spice
+    pauses = []
+
+    def done():
+        table = measure.read_table(tmp_path / "out.txt", ["v(out)"])
+        pauses.append(table["time"][-1])
+        return table["time"][-1] > 5e-9
+
+    with spice.Session(FakeCorner(tmp_path), "rc", RC) as session:
+        session.command("save v(out)", "stop when time > 3e-9", "tran 10p 8n", "wrdata out.txt v(out)")
+        session.command("alter r1 = 4k")
+        session.resume([4e-9, 6e-9, 8e-9], "wrdata out.txt v(out)", done)
+    table = measure.read_table(tmp_path / "out.txt", ["v(out)"])
+    assert table["time"][0] == 0.0
+    assert pauses == pytest.approx([4e-9, 6e-9], abs=0.05e-9)
+    assert table["time"][-1] == pytest.approx(6e-9, abs=0.05e-9)
+
+
+def test_session_fails_on_an_alter_with_too_many_words(tmp_path):
+    import spice
+    long = " ".join(f"{index * 1e-10:.3e} 0" for index in range(500))
+    with spice.Session(FakeCorner(tmp_path), "rc", RC) as session:
+        session.command("alter @vin[pwl] = [ 0 0 1e-9 1 ]")
+    with pytest.raises(MeasureError):
+        with spice.Session(FakeCorner(tmp_path), "rc", RC) as session:
+            session.command(f"alter @vin[pwl] = [ {long} ]")
+
 # lock runs
 
 def lock_table(stop, locked_at, start=50e-9, step=20e-12, vdd=1.2, settling=-0.12, settled=0.03, latency=2, wobble=0.0):
@@ -459,15 +597,57 @@ def lock_table(stop, locked_at, start=50e-9, step=20e-12, vdd=1.2, settling=-0.1
     return table, sent, start
 
 
+
+def ring_clock(frequency, stop=170e-9, first=1e-9, step=10e-12, vdd=1.2):
+    time = [index * step for index in range(int(stop / step))]
+    return {"time": time, "v(xdut.ck)": [vdd if ((t - first) * frequency) % 1 < 0.5 else 0.0 for t in time]}
+
+
+def test_start_phase_aims_at_the_side_of_the_frequency_error():
+    import lock
+    for frequency, aimed in ((measure.BIT_RATE * 0.99, 0.45), (measure.BIT_RATE * 1.01, -0.45)):
+        held, phase, start = lock.start_phase(ring_clock(frequency), 1.2)
+        assert held == pytest.approx(frequency, rel=1e-4)
+        assert phase == aimed
+        # the first transition lies (0.5 + phase) UI before a rise of the extrapolated clock
+        edge = start + (0.5 + phase) * UI
+        cycles = (edge - 1e-9) * frequency
+        assert cycles == pytest.approx(round(cycles), abs=2e-3)
+        assert lock.REST_UNTIL + UI <= edge < lock.REST_UNTIL + UI + 1 / frequency
+
+
+def test_start_phase_without_a_running_ring_fails():
+    import lock
+    table = ring_clock(measure.BIT_RATE)
+    table["v(xdut.ck)"] = [0.0] * len(table["time"])
+    with pytest.raises(MeasureError):
+        lock.start_phase(table, 1.2)
+
+
+def test_checks_start_where_a_run_can_first_be_decided():
+    import lock
+    end = 3e-6
+    stops = lock.checks(100e-9, False, end)
+    assert stops[0] == pytest.approx(100e-9 + (lock.PERIOD + lock.LATENCY) * UI + lock.SETTLE)
+    assert stops[1] - stops[0] == pytest.approx(lock.CHECK_EVERY)
+    assert stops[-1] == end and stops[-2] < end
+    rippled = lock.checks(100e-9, True, end)
+    assert rippled[0] == pytest.approx(stops[0] - lock.SETTLE + lock.WINDOW)
+    assert lock.checks(100e-9, True, 1e-6) == [1e-6]
+
 def test_lock_decided_only_with_a_settled_period():
     import lock
-    table, sent, start = lock_table(1.4e-6, 0.3e-6)
+    table, sent, start = lock_table(1.5e-6, 0.3e-6)
     first, locked = lock.lock_instant(table, 1.2, sent, start)
     assert first == pytest.approx(start, abs=0.1 * UI)
     assert locked == pytest.approx(0.3e-6, abs=1.1 * UI)
     assert lock.decided(table, 1.2, sent, start, ripple=False)
     short, sent, start = lock_table(0.3e-6 + 100 * UI, 0.3e-6)
     assert not lock.decided(short, 1.2, sent, start, ripple=False)
+    # locked for a PRBS7 period, but its figures would include the settling after lock
+    unsettled, sent, start = lock_table(0.3e-6 + lock.SETTLE + 120 * UI, 0.3e-6)
+    assert lock.lock_instant(unsettled, 1.2, sent, start)[1] is not None
+    assert not lock.decided(unsettled, 1.2, sent, start, ripple=False)
 
 
 def figures(text):

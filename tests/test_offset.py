@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 import offset  # noqa: E402
+import rig  # noqa: E402
 import skew  # noqa: E402
 from measure import UI, MeasureError  # noqa: E402
 
@@ -201,11 +202,12 @@ def test_levels_of_a_ring_like_clock():
         measure.levels(time, positive, 1.0)
 
 
-def test_skew_bench_code_by_process():
-    assert skew.corner_code("ss_1p08V_0C") == 22
-    assert skew.corner_code("ff_1p32V_85C") == 6
+def test_expected_code_by_process():
+    assert rig.expected_code("ss_1p08V_0C") == 22
+    assert rig.expected_code("ff_1p32V_85C") == 6
+    assert rig.expected_code("tt_1p20V_27C_sample_3") == 14
     with pytest.raises(MeasureError):
-        skew.corner_code("sf_1p20V_27C")
+        rig.expected_code("sf_1p20V_27C")
 
 
 def test_sampling_phase_units():

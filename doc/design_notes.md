@@ -114,9 +114,21 @@ Three of the review's checks are not met. The follower first ran at one unit of 
 
 **Sign-off over its time.** The CI run of commit 3d6a6d5 took 87 minutes on 8 cores, against 60. The options and the netlist were measured on a 250 ns piece of the lock run at tt and on the trim deck. A longer maximum step (100 or 200 ps) and a larger trtol were slower, because more steps were rejected, and trapezoidal integration changed the result. reltol of 2e-3 took 7% off the whole macro and 22% off the VCO subset, and moved the settled ring frequency by 0.04% (156.41 against 156.47 MHz at code 14). The trim mux had 62 PMOS devices that never conduct at tap voltages of 0.24 to 0.40 V; they are gone, which takes 62 of the macro's 627 transistors and 62 of the VCO subset's 374 out of every time point. The offset bench now takes one PRBS7 segment instead of two (below). The configurations are signed off side by side. The longest benches were also listed first, but signoff runs the rows in the specification's order, so that has no effect. The CI run of commit c24ba3d ended every bench but one in 65 minutes. The jitter run at tt then went on alone to its second stop at 4.0 us, because its first stop, 1.9 us after the first transition, is shorter than lock (0.244 us with the current-steering pump), a PRBS7 period and the 1 us window; the first stop must follow the lock time.
 
+**Lock bench in one session.** The lock bench first ran 160 ns of holdover as a deck of its own to place the first transition, and then the whole run again from zero with the same 160 ns in front. It now pauses its one run at 160 ns, reads the clock, and writes the data into the data source with `alter`. In a first try ngspice stepped over the new data's corners, because a PWL source schedules each of its corners only when the step lands on the one before. A resting corner 2 UI after the pause, ahead of the first data corner, now starts that chain again; in a test deck the step landed on all 195 corners of the data written in. The alter command takes fewer than 1000 words, and the longer data of the jitter run was skipped with only a note ('alter: too many args'), after which the run found no transition. The data now goes into three PWL sources in series, each within the limit, and every bench fails on that note.
+
+**Lock figures after the settling.** With a check every 50 ns, a lock run at tt that ended as soon as lock had held for a PRBS7 period (1.25 us) read a static offset of -0.034 UI and 0.13 UI of wander over its last period, against -0.013 and 0.016 UI in the CI run of c24ba3d. The sampling phase settles after lock: in that run its mean over each 0.1 us was -0.145 UI from 0.2 to 0.3 us after the first transition and -0.065, -0.052 and -0.022 UI over the next three, and stayed within 0.01 UI of -0.013 from about 0.6 us, 0.35 us after lock at 0.244 us. The bench therefore takes its static figures over the PRBS7 period that starts 0.35 us after lock, so a lock at tt still runs to about 1.4 us and only faster locks end sooner; the jitter run checks every 50 ns and ends once its window has followed the PRBS7 period that decides lock.
+
+**Trim from the expected code.** The trim search ran five or six transients of 145 ns, in each of the 34 runs of a sign-off that trim (holdover, lock, jitter, start-up). For a code-to-frequency map that rises with the code, which the taps bench shows for the tap voltages, the search settles on the highest code at or below the target and then takes the nearer of it and the next code up. The benches now find that code by walking from the corner's expected code (14, 22 and 6 at tt, ss and ff), which takes two transients when the expectation holds, and fail unless every pair of measured codes rises. A test compares the walk with the search on rising maps for every target and every start. The holdover bench at tt (`signoff sim`, extracted vco_core, with up to seven runs on the machine) chose the same code 14, with errors of 0.73 to 1.69% against 0.72 to 1.70% in the CI run of c24ba3d, in 96 to 100 CPU seconds a run against 249 to 322 there on a fully loaded machine.
+
+**A shorter kick where start-up is not measured.** The noise that starts the ring is a PWL of 50 ps steps over 15 ns, and the time step lands on every step. The runs that do not measure start-up (trim and held points, lock, offset and skew) now take its first 2 ns. On the trim deck at code 14 and tt that took 27% off a 145 ns step (18.8 against 25.7 CPU seconds) and moved the frequency by 0.01% (156.419 against 156.402 MHz), and the ring's first rise came at 5.5 ns either way.
+
+**Power-on hold with a 1 ns step bound.** The por bench ran los and ref for 10 to 13 us with the step bounded at 200 ps. Every data edge is a PWL corner that the step lands on, and between the edges a 1 ns bound gave the same hold time within 0.001 us (10.817 against 10.818 us, the por deck of the CI run of c24ba3d at tt run to 12 us) for 236 against 407 CPU seconds.
+
+**Bench targets that did nothing.** `make lock`, the README's main job, and every `make bench-NAME` printed 'Nothing to be done', because make skips its pattern rules for targets declared phony. They are now a static pattern rule over the listed benches, which also lists offset and skew.
+
 **Offset bench with one segment.** The detector gain is the UP1 current times a UI, since a phase step only moves the end of UP1. The bench reads the pump current over the last 0.15 to 0.03 UI of UP1 after every transition that follows three quiet bits, where UP1 runs alone, and takes the offset from one PRBS7 segment at the eye centre. The middle of UP1 is no guide: the switched-source UP current starts about 1 ns after UP1 and takes another ns to reach its full 11.3 uA at tt, so a first cut that read the middle gave half the gain. At tt and ff the one-segment offset was +0.008 and -0.040 UI, against +0.010 and -0.038 from two segments, at 216 and 223 CPU seconds against 445 to 520.
 
-**Whole macro at 510 to 670 CPU seconds per simulated microsecond.** The plan assumed 200. The first whole-macro transient (100 ns in holdover at tt) ran at 610, and the lock runs of the sign-off run at 510 to 565. The PSP model costs about 30 us per device and time point, and the clock edges hold the step near 30 ps. KLU cut the time by a quarter, and the holdover subset leaves out the detector and the pump (their clock-input capacitance stands in), which brings it to about 150 seconds per microsecond. The lock bench runs 1.4 us of PRBS7 and goes on only while lock is undecided.
+**Whole macro at 510 to 670 CPU seconds per simulated microsecond.** The plan assumed 200. The first whole-macro transient (100 ns in holdover at tt) ran at 610, and the lock runs of the sign-off run at 510 to 565. The PSP model costs about 30 us per device and time point, and the clock edges hold the step near 30 ps. KLU cut the time by a quarter, and the holdover subset leaves out the detector and the pump (their clock-input capacitance stands in), which brings it to about 150 seconds per microsecond. The lock bench ends once lock and the window of its figures are decided (above).
 
 **Holdover frequency read before the clamp loop settled.** Each held point starts the ring from its operating point, and at 85 C the clamp loop rings for about 100 ns after the ring starts. The holdover bench measured from 40 to 110 ns and read 152.90 MHz at tt, 1.08 V and 85 C (schematic, signoff sim), against 153.31 MHz from a 400 ns run of the same point, and 4.44 %/V of pushing against about 4.34. The held points are now measured from 100 to 150 ns, within 0.02% of the settled frequency at 0 and 85 C. The trim decisions at 27 C are measured from 50 to 95 ns, within 0.03%. With the clamp loop's larger compensation capacitor and the extracted ring, the loop settles in about 100 ns at tt and much more slowly at ss, where its crossover is about 1 MHz. At tt, 1.2 V and 27 C the old trim window read 156.05 MHz at code 13 against a settled 154.23 MHz, so the search chose a code 1.2% too low and the holdover error at 85 C and 1.08 V read 3.22% (signoff sim of the holdover bench, extracted vco_core). The trim windows now run from 100 to 145 ns and the held points from 150 to 200 ns, within 0.03% at tt (development runs of 300 to 600 ns). At ss both windows still read about 0.8% under the settled frequency, an error that mostly cancels between the trim and the held point.
 
