@@ -91,9 +91,18 @@ layout-plot: layout
 	$(KLAYOUT) -r scripts/layout_png.py -rd gds=build/gds/vco_core.gds -rd png=doc/vco_core_layout.png \
 	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd width=520 -rd height=900
 
+# the jitter bench, with its supply ripple, at the slow and fast corners
+.PHONY: ripple-records
+ripple-records: layout
+	mkdir -p $(RECORDS)
+	rm -f $(RECORDS)/ripple.txt
+	for corner in ss_1p08V_0C ff_1p32V_85C; do \
+	  signoff sim $(CONFIG) jitter --corner $$corner --samples 0 | tee -a $(RECORDS)/ripple.txt; \
+	done
+
 # offset and skew benches over 20 mismatch samples at the slow and fast corners
 .PHONY: offset-records
-offset-records:
+offset-records: layout
 	mkdir -p $(RECORDS)
 	rm -f $(RECORDS)/offset.txt $(RECORDS)/skew.txt
 	for corner in ss_1p08V_0C ff_1p32V_85C; do \
