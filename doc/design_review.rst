@@ -130,12 +130,12 @@ The plan was reviewed before design work by hand calculation and small loop mode
    * - R12
      - A lock run cut at a fixed length decides only locks up to about 0.36 us, while a lock with a cycle slip can take 0.43 us and still meet the 2 us row.
      - serious
-     - The lock run stops 1.4 us after the first returning transition when lock is decided there, and goes on to 2.0 us plus a PRBS7 period otherwise. Offset, wander and power are taken over the last PRBS7 period, which the lock criterion places after lock.
+     - The lock run pauses every 50 ns from the earliest time that can decide it and ends once lock has held for a PRBS7 period and the PRBS7 period that starts 0.35 us after lock has run; otherwise it goes on to 2.0 us plus a PRBS7 period and a retiming latency after the first transition. Offset, wander and power are taken over that last period, after the phase has settled (design notes, simulation). At tt it ends about 1.4 us after the first transition.
      - lock_time, cdr, phase_offset and power rows.
    * - R13
      - The named savings left about 280 CPU minutes before the model, the logic, the analog configuration and the faults.
      - serious
-     - The holdover bench runs its six trim decisions and two held points in one ngspice session, the lock bench stops once lock is decided, and start-up and por end once their figure is decided. The CPU of every bench is measured again on the extracted vco_core. reltol of 2e-3, the trim mux without its PMOS devices, an offset bench of one segment and a por bench without a trim search took the CI run from 87 minutes (commit 3d6a6d5) to 80 minutes (commit c24ba3d), of which 65 minutes ran every bench but the last jitter run, which went on past its first stop. It still exceeds the 240 minute budget and the 60 minute limit on 8 cores, and the run-time table says so.
+     - The holdover bench runs its trim and two held points in one ngspice session, the lock bench stops once lock is decided, and start-up and por end once their figure is decided. The CPU of every bench is measured again on the extracted vco_core. reltol of 2e-3, the trim mux without its PMOS devices, an offset bench of one segment and a por bench without a trim search took the CI run from 87 minutes (commit 3d6a6d5) to 80 minutes (commit c24ba3d), of which 65 minutes ran every bench but the last jitter run, which went on past its first stop. It still exceeds the 240 minute budget and the 60 minute limit on 8 cores, and the run-time table says so.
      - run-time table of the project overview, from the last whole CI run.
    * - R14
      - A model with an ideal detector cannot agree within 25% with transistors that settle 0.03 to 0.05 UI off centre.

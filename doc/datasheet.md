@@ -20,7 +20,7 @@ The trim is done once at test, at 27 C and 1.2 V, with LOS_FORCE high so that th
 4. Count once more with the next code up and keep whichever of the two codes lies nearer TARGET.
 5. Blow the fuses with the code and release LOS_FORCE.
 
-The benches reproduce the same six decisions on RCLK periods measured at 27 C and 1.2 V of their own process corner and mismatch sample.
+The benches find the code that these six decisions settle on from ck periods measured at 27 C and 1.2 V of their own process corner and mismatch sample: for a code-to-frequency map that rises with the code it is the highest code at or below TARGET, or the next one up where that is nearer, and the benches reach it by walking from the code expected at the process corner, checking that the map rises over the codes they measure.
 
 ## Characteristics
 
