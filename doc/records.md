@@ -68,13 +68,15 @@ The power-on hold with PRBS7 present is also shown at every corner by the por be
 
 The jitter bench (the lock bench with a 30 mVpp, 10 MHz square ripple on the supply) was run once at ss and once at ff on the extracted vco_core with the switched-source pump (`signoff sim signoff/sevlock.toml jitter --corner CORNER --samples 0`). The jitter row holds at tt only, and the figures below are kept as records. The jitter is the peak-to-peak spread of the retimed clock's edges against an ideal clock over 1 us after the PRBS7 period that decides lock, and the phase wander is the peak-to-peak sampling phase over the same window.
 
-| Corner | Commit | Trim code | Jitter, peak-to-peak (UI) | Phase wander with ripple (UI) | Phase wander without ripple (UI, lock bench in the CI run of 7bbfa64, and of c24ba3d for the last row) | CPU per simulated us (s) |
+| Corner | Commit | Trim code | Jitter, peak-to-peak (UI) | Phase wander with ripple (UI) | Phase wander without ripple (UI, lock bench in the CI run of 7bbfa64, and of c24ba3d with the current-steering pump) | CPU per simulated us (s) |
 |---|---|---|---|---|---|---|
 | ss, 1.08 V, 0 C | 4319efe | 22 | 0.072 | 0.066 | 0.027 | 418 |
 | ff, 1.32 V, 85 C | e855a33 | 6 | 0.153 | 0.139 | 0.095 | 542 |
 | tt, 1.20 V, 27 C, current-steering pump (jitter row, CI run) | c24ba3d | 14 | 0.057 | 0.055 | 0.016 | 633 |
+| ss, 1.08 V, 0 C, current-steering pump | 22e8995 | 22 | 0.064 | 0.060 | 0.026 | 552 |
+| ff, 1.32 V, 85 C, current-steering pump | 22e8995 | 6 | 0.096 | 0.092 | 0.031 | 588 |
 
-The last row is the jitter row of the CI run of commit c24ba3d, with the current-steering pump, against 0.083 UI for the first circuit. The runs at ss and ff with that pump are not made yet. With the switched-source pump, at ff the wander without ripple already uses the whole 0.1 UI budget, and the ripple adds about 0.05 UI to it. The wander is the switched-source pump's pattern-dependent tail charge (design notes, charge pump). Earlier attempts at ss and ff had stopped at the bench's 45 minute time-out on a loaded machine, and at ss at the whole macro's operating point, which the nodeset of each deck's own operating point now solves (design notes, simulation).
+The third row is the jitter row of the CI run of commit c24ba3d, with the current-steering pump, against 0.083 UI for the first circuit. The last two rows are `make ripple-records` with that pump, on a machine with five ngspice runs (`signoff sim signoff/sevlock.toml jitter --corner CORNER --samples 0`, commit 22e8995, whose lock bench writes the data into its run at the end of holdover). The wander without ripple in those rows is the lock bench's in the CI run of c24ba3d. At ss the ripple costs 0.064 UI against 0.072 with the switched-source pump, and at ff 0.096 against 0.153, within the 0.1 UI that the row holds at tt by 0.004 UI only. With the switched-source pump, at ff the wander without ripple already used the whole 0.1 UI budget, and the ripple added about 0.05 UI to it. The wander is the switched-source pump's pattern-dependent tail charge (design notes, charge pump). Earlier attempts at ss and ff had stopped at the bench's 45 minute time-out on a loaded machine, and at ss at the whole macro's operating point, which the nodeset of each deck's own operating point now solves (design notes, simulation).
 
 ## Crossings of the ranges
 
@@ -134,5 +136,6 @@ The offset half was run at ss and ff over 20 samples on the extracted vco_core w
 | ff, 1.32 V, 85 C | -0.0414 | -0.0851 to -0.0056 | -0.0344 | 0.0208 | -0.097 to +0.028 | 42.4 | 0.0084 | 178 to 250 |
 | tt, current-steering pump, commit 7c7edc7 | -0.0128 | -0.0524 to +0.0297 | -0.0136 | 0.0233 | -0.083 to +0.056 | 45.4 | 0.0174 | 273 to 326 |
 | ss, current-steering pump, commit 0e1666b | -0.0151 | -0.0603 to +0.0344 | -0.0131 | 0.0245 | -0.087 to +0.061 | | 0.0181 | |
+| ff, current-steering pump, commit 34d18ec | -0.0270 | -0.0630 to +0.0161 | -0.0240 | 0.0224 | -0.091 to +0.043 | 42.8 | 0.0151 | 199 to 340 |
 
-The last row is the same run at tt with the current-steering pump, on a machine loaded about twice over, which inflates its CPU figures. Its pump share spreads more (0.0174 against 0.0107 UI sigma), which the follower's offset through the make-before-break overlap would explain, and offset_total is met by 0.002 UI. With that pump the samples at ss give -0.087 to +0.061 UI, just past 0.085, and those at ff were not finished. With the switched-source pump, offset_total (0.085 UI) is met at tt, and at ss and ff the spread alone, 3 sigma of 0.062 to 0.072 UI, is within it, and the systematic share of about 0.035 to 0.040 UI carries the total past it, as the row offset_systematic shows.
+The last row is the same run at tt with the current-steering pump, on a machine loaded about twice over, which inflates its CPU figures. Its pump share spreads more (0.0174 against 0.0107 UI sigma), which the follower's offset through the make-before-break overlap would explain, and offset_total is met by 0.002 UI. With that pump the samples at ss give -0.087 to +0.061 UI, just past 0.085, and those at ff -0.091 to +0.043 UI (`signoff sim signoff/sevlock.toml offset --corner ff_1p32V_85C --samples 20 -j 2`, commit 34d18ec, whose offset bench starts the ring with the 2 ns kick, with up to five ngspice runs on the machine), past 0.085 by 0.006 UI through the systematic share of -0.027 UI. With the switched-source pump, offset_total (0.085 UI) is met at tt, and at ss and ff the spread alone, 3 sigma of 0.062 to 0.072 UI, is within it, and the systematic share of about 0.035 to 0.040 UI carries the total past it, as the row offset_systematic shows.
