@@ -14,8 +14,10 @@ REST_UNTIL = HOLD_STOP + 2 * UI
 PERIOD = 127
 LATENCY = 8
 LOCK_LIMIT = 2.0e-6
-# after lock the sampling phase still settles to within 0.01 UI of its final value for about 0.35 us
-# (design notes, simulation), so the static figures take the PRBS7 period that starts that long after lock
+# the sampling phase still settles after lock, to within 0.01 UI of its final value about 0.6 us after the
+# first transition, or 0.35 us after a later lock (design notes, simulation), so the static figures take
+# the PRBS7 period that starts at the later of the two
+FIRST_SETTLE = 0.6e-6
 SETTLE = 0.35e-6
 CHECK_EVERY = 50e-9
 WINDOW = 1e-6
@@ -46,9 +48,9 @@ def start_phase(table, vdd):
 
 def checks(start, ripple, end):
     """Pauses every CHECK_EVERY from the earliest time that can decide the run to end, which ends the list:
-    lock needs a PRBS7 period of retimed bits after it, and the figures either SETTLE and a PRBS7 period
-    after lock or, with ripple, the jitter window after the PRBS7 period that decides lock."""
-    first = start + (PERIOD + LATENCY) * UI + (WINDOW if ripple else SETTLE)
+    lock needs a PRBS7 period of retimed bits after it, and the figures either a PRBS7 period after the
+    settling or, with ripple, the jitter window after the PRBS7 period that decides lock."""
+    first = start + (PERIOD + LATENCY) * UI + (WINDOW if ripple else FIRST_SETTLE)
     count = max(0, math.ceil((end - first) / CHECK_EVERY))
     return [first + index * CHECK_EVERY for index in range(count)] + [end]
 
@@ -107,14 +109,15 @@ def lock_instant(table, vdd, sent, start):
 
 
 def decided(table, vdd, sent, start, ripple):
-    """Whether the run so far holds a lock and the window of its figures: a PRBS7 period from SETTLE after lock
-    or, with ripple, the jitter window after the period that decides lock."""
-    _, locked = lock_instant(table, vdd, sent, start)
+    """Whether the run so far holds a lock and the window of its figures: a PRBS7 period from FIRST_SETTLE
+    after the first transition or SETTLE after lock, whichever is later, or, with ripple, the jitter window
+    after the period that decides lock."""
+    first, locked = lock_instant(table, vdd, sent, start)
     if locked is None:
         return False
     if ripple:
         return locked + PERIOD * UI <= table["time"][-1] - WINDOW
-    return locked + SETTLE + PERIOD * UI <= table["time"][-1]
+    return max(first + FIRST_SETTLE, locked + SETTLE) + PERIOD * UI <= table["time"][-1]
 
 
 def between(pairs, begin, end):
@@ -152,7 +155,7 @@ def report(table, vdd, sent, start, phase, code, held, ripple):
             print(f"jitter_pp_ui = {measure.jitter_pp([t for t in rclk if t >= window[0]]):.4f}")
             print(f"phase_pp_ui = {max(late) - min(late):.4f}")
     else:
-        # the last PRBS7 period, which starts SETTLE after lock unless lock came too late for that
+        # the last PRBS7 period, which starts after the settling unless lock came too late for that
         window = (stop - PERIOD * UI, stop)
         settled = between(phases, *window)
         inverted = measure.crossings(time, table["v(xdut.ckb)"], half, "rise", 0.1 * vdd)

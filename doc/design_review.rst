@@ -130,7 +130,7 @@ The plan was reviewed before design work by hand calculation and small loop mode
    * - R12
      - A lock run cut at a fixed length decides only locks up to about 0.36 us, while a lock with a cycle slip can take 0.43 us and still meet the 2 us row.
      - serious
-     - The lock run pauses every 50 ns from the earliest time that can decide it and ends once lock has held for a PRBS7 period and the PRBS7 period that starts 0.35 us after lock has run; otherwise it goes on to 2.0 us plus a PRBS7 period and a retiming latency after the first transition. Offset, wander and power are taken over that last period, after the phase has settled (design notes, simulation). At tt it ends about 1.4 us after the first transition.
+     - The lock run pauses every 50 ns from the earliest time that can decide it and ends once lock has held for a PRBS7 period and the PRBS7 period that starts at the later of 0.6 us after the first transition and 0.35 us after lock has run; otherwise it goes on to 2.0 us plus a PRBS7 period and a retiming latency after the first transition. Offset, wander and power are taken over that last period, after the phase has settled (design notes, simulation). At tt it ends about 1.47 us after the first transition.
      - lock_time, cdr, phase_offset and power rows.
    * - R13
      - The named savings left about 280 CPU minutes before the model, the logic, the analog configuration and the faults.

@@ -628,11 +628,11 @@ def test_checks_start_where_a_run_can_first_be_decided():
     import lock
     end = 3e-6
     stops = lock.checks(100e-9, False, end)
-    assert stops[0] == pytest.approx(100e-9 + (lock.PERIOD + lock.LATENCY) * UI + lock.SETTLE)
+    assert stops[0] == pytest.approx(100e-9 + (lock.PERIOD + lock.LATENCY) * UI + lock.FIRST_SETTLE)
     assert stops[1] - stops[0] == pytest.approx(lock.CHECK_EVERY)
     assert stops[-1] == end and stops[-2] < end
     rippled = lock.checks(100e-9, True, end)
-    assert rippled[0] == pytest.approx(stops[0] - lock.SETTLE + lock.WINDOW)
+    assert rippled[0] == pytest.approx(stops[0] - lock.FIRST_SETTLE + lock.WINDOW)
     assert lock.checks(100e-9, True, 1e-6) == [1e-6]
 
 def test_lock_decided_only_with_a_settled_period():
@@ -648,6 +648,12 @@ def test_lock_decided_only_with_a_settled_period():
     unsettled, sent, start = lock_table(0.3e-6 + lock.SETTLE + 120 * UI, 0.3e-6)
     assert lock.lock_instant(unsettled, 1.2, sent, start)[1] is not None
     assert not lock.decided(unsettled, 1.2, sent, start, ripple=False)
+    # a fast lock still waits for the settling after the first transition
+    fast, sent, start = lock_table(1.3e-6, 0.06e-6)
+    assert 0.06e-6 + lock.SETTLE + 127 * UI < 1.3e-6
+    assert not lock.decided(fast, 1.2, sent, start, ripple=False)
+    fast, sent, start = lock_table(start + lock.FIRST_SETTLE + 130 * UI, 0.06e-6)
+    assert lock.decided(fast, 1.2, sent, start, ripple=False)
 
 
 def figures(text):
