@@ -71,7 +71,7 @@ powerup-start:
 
 plots:
 	python3 scripts/plot_lock.py build/signoff/sevlock.sim.lock/spec/lock/$(TYPICAL) doc/lock_typical.png \
-	  --title "lock from holdover to PRBS7, schematic, $(TYPICAL) (make lock)"
+	  --title "lock from holdover to PRBS7, extracted vco_core, $(TYPICAL) (make lock)"
 
 # each block's shortest bench at the crossings of the supply and temperature ranges and of passives against devices
 crossings:
