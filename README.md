@@ -56,23 +56,23 @@ vco_core is drawn by layout/vco_core.py with the kit's PCells (`make layout` wri
 
 ## Results
 
-Every figure of the first table is from the CI sign-off run of commit c24ba3d on a clean clone (`.ci/run`, which runs `make test` and with it `signoff run` on every configuration), simulated in ngspice with the kit's models at each corner. vco_core is simulated from its extraction (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads and the kit's junction areas. The corners are tt at 1.20 V and 27 C, ss at 1.08 V and 0 C with resistors and capacitors at wcs, and ff at 1.32 V and 85 C at bcs. Mismatch samples are at tt with fixed seeds.
+Every figure of the first table is from the CI sign-off run of commit 6311bbd on a clean clone (`.ci/run`, which runs `make test` and with it `signoff run` on every configuration), simulated in ngspice with the kit's models at each corner. vco_core is simulated from its extraction (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads and the kit's junction areas. The corners are tt at 1.20 V and 27 C, ss at 1.08 V and 0 C with resistors and capacitors at wcs, and ff at 1.32 V and 85 C at bcs. Mismatch samples are at tt with fixed seeds.
 
 | Row | Limit | tt | ss | ff | Mismatch samples at tt | Bench |
 |---|---|---|---|---|---|---|
-| Holdover error, 1.08 and 1.32 V, 0 and 85 C | 3% | 0.72 to 1.70% | 0.27 to 1.50% | 0.25 to 1.61% | 0.03 to 1.01% at 1.2 V, 27 C (10) | holdover |
-| Holdover supply pushing | 10 %/V | 2.76 to 4.26 | 2.63 to 5.39 | 2.45 to 3.89 | 2.53 to 3.62 (10) | holdover |
-| Lock time from holdover, first transition 0.45 UI off | 2 us | 0.244 us | 0.315 us | 0.116 us | 0.090 to 0.257 us (5) | lock |
+| Holdover error, 1.08 and 1.32 V, 0 and 85 C | 3% | 0.73 to 1.69% | 0.28 to 1.50% | 0.26 to 1.60% | 0.03 to 1.01% at 1.2 V, 27 C (10) | holdover |
+| Holdover supply pushing | 10 %/V | 2.58 to 4.28 | 2.79 to 5.42 | 2.27 to 4.11 | 2.79 to 3.74 (10) | holdover |
+| Lock time from holdover, first transition 0.45 UI off | 2 us | 0.244 us | 0.302 us | 0.090 us | 0.090 to 0.283 us (5) | lock |
 | Retimed bit errors, last PRBS7 period | 0 | 0 | 0 | 0 | 0 (5) | lock |
-| Static sampling-phase offset | 0.1 UI | -0.013 | -0.015 | -0.027 | -0.042 to +0.005 (5) | lock |
+| Static sampling-phase offset | 0.1 UI | -0.012 | -0.012 | -0.028 | -0.040 to +0.005 (5) | lock |
 | Power while locked | 2 mW | 0.84 mW | | | | lock |
-| Recovered-clock jitter, 30 mVpp 10 MHz supply ripple | 0.1 UI | 0.057 | | | | jitter |
+| Recovered-clock jitter, 30 mVpp 10 MHz supply ripple | 0.1 UI | 0.053 | | | | jitter |
 | LOS assertion after data stops | 50 bits | 19.8 | 24.6 | 16.0 | | los |
 | LOS assertions during PRBS7 | 0 | 0 | 0 | 0 | | los |
 | VCO at full swing after power-up, filter empty at the start | 1000 ns | 242 ns | 333 ns | 239 ns | | startup |
 | Least op-amp phase margin, ring held stopped | 45 deg | 67.8 | 67.5 | 69.6 | | stability |
 | Drawn ring alone from a supply ramp (signoff/vco_core.toml) | 1000 ns | 65.1 ns | 60.7 ns | 115.2 ns | | ring |
-| Static offset of converters, detector and pump, no mismatch (own row) | 0.02 UI | -0.013 | -0.015 | -0.029 (pending) | | offset |
+| Static offset of converters, detector and pump, no mismatch (own row) | 0.02 UI | -0.013 | -0.015 | -0.027 (pending) | | offset |
 | ck-to-ckb skew, sigma (own row) | 35 ps | | | | 27.1 ps (20) | skew |
 | Static offset at 3 sigma about its mean (own row) | 0.085 UI | | | | 0.070 about a mean of -0.014, so -0.083 to +0.056 (20) | offset |
 | Power-on hold after a valid supply (own row) | at least 6 us | 10.8 us | 12.9 us | 9.3 us | | por |
@@ -80,48 +80,48 @@ Every figure of the first table is from the CI sign-off run of commit c24ba3d on
 | Model lock time against the transistors | 25% | not built | | | | |
 | Trim logic bench, reset test and flow | | not built | | | | |
 
-Other figures from the same run: trim code 14 at tt (13 to 16 over ten samples), 22 at ss and 6 at ff; least ring tail margin 0.047 V at ss, 1.08 V, 0 C (holdover); phase wander while locked without ripple 0.016 UI at tt, 0.026 at ss and 0.031 at ff (lock); hold release after the first returning transition 4.3 ns (ss 5.2, ff 3.9, los); least margin of the pump's dump follower 97.8 degrees at ss (stability).
+Other figures from the same run: trim code 14 at tt (13 to 16 over ten samples), 22 at ss and 6 at ff; least ring tail margin 0.047 V at ss, 1.08 V, 0 C (holdover); phase wander while locked without ripple 0.014 UI at tt, 0.017 at ss and 0.034 at ff (lock); hold release after the first returning transition 4.3 ns (ss 5.2, ff 3.9, los); least margin of the pump's dump follower 97.8 degrees at ss (stability).
 
 The VCO figures on the schematic and on the extraction, side by side. The schematic columns are the first circuit's, from the last CI run before the layout (load MIMs of 6.85 um). The present schematic has smaller load MIMs, which the drawn ring's wiring makes up, so it runs about 17% fast and is not the design that is signed off; where it was run, its figure is given in the last column.
 
-| Figure | Corner | First circuit, schematic (last CI run before the layout) | Extracted vco_core (CI run of c24ba3d unless named) | Present schematic (signoff sim --schematic) |
+| Figure | Corner | First circuit, schematic (last CI run before the layout) | Extracted vco_core (CI run of 6311bbd unless named) | Present schematic (signoff sim --schematic) |
 |---|---|---|---|---|
-| Holdover error, 1.08 and 1.32 V, 0 and 85 C | tt | 0.01 to 1.68% | 0.72 to 1.70% | 0.09 to 1.52% |
-| | ss | 0.19 to 1.14% | 0.27 to 1.50% | |
-| | ff | 0.22 to 2.47% | 0.25 to 1.61% | |
-| Holdover supply pushing | tt | 2.63 to 4.44 %/V | 2.76 to 4.26 %/V | 2.63 to 4.31 %/V |
-| | ss | 2.67 to 4.07 %/V | 2.63 to 5.39 %/V | |
-| | ff | 1.87 to 5.29 %/V | 2.45 to 3.89 %/V | |
+| Holdover error, 1.08 and 1.32 V, 0 and 85 C | tt | 0.01 to 1.68% | 0.73 to 1.69% | 0.09 to 1.52% |
+| | ss | 0.19 to 1.14% | 0.28 to 1.50% | |
+| | ff | 0.22 to 2.47% | 0.26 to 1.60% | |
+| Holdover supply pushing | tt | 2.63 to 4.44 %/V | 2.58 to 4.28 %/V | 2.63 to 4.31 %/V |
+| | ss | 2.67 to 4.07 %/V | 2.79 to 5.42 %/V | |
+| | ff | 1.87 to 5.29 %/V | 2.27 to 4.11 %/V | |
 | Trim code | tt, ss, ff | 17, 26, 7 | 14, 22, 6 | 3 at tt |
 | Ring at vctl 0.30 V, vsw 0.40 V, 27 C (make ring-temperature, commit 7bbfa64) | tt, ss, ff | 155.3, 134.6, 181.2 MHz | 165.0, 142.5, 188.0 MHz | 193.1, 166.1, 221.2 MHz |
 | Ring drift from 27 C to 0 C and to 85 C at fixed vctl (commit 7bbfa64) | tt | +0.51%, -1.30% | +0.29%, -0.87% | +0.07%, +0.06% |
 | VCO start-up after power-up | tt, ss, ff | 222, 329, 311 ns | 242, 333, 239 ns | |
-| Lock time from holdover | tt, ss, ff | 0.077, 0.225, 0.257 us | 0.244, 0.315, 0.116 us | |
-| Phase wander while locked, no ripple | tt, ss, ff | 0.041, 0.029, 0.181 UI | 0.016, 0.026, 0.031 UI | |
-| Recovered-clock jitter with supply ripple | tt | 0.083 UI | 0.057 UI | |
+| Lock time from holdover | tt, ss, ff | 0.077, 0.225, 0.257 us | 0.244, 0.302, 0.090 us | |
+| Phase wander while locked, no ripple | tt, ss, ff | 0.041, 0.029, 0.181 UI | 0.014, 0.017, 0.034 UI | |
+| Recovered-clock jitter with supply ripple | tt | 0.083 UI | 0.053 UI | |
 | Drawn ring alone, start-up from a supply ramp (signoff/vco_core.toml) | tt, ss, ff | | 65.1, 60.7, 115.2 ns | |
 
 The first circuit and the runs before commit 5705bf9 had the switched-source pump, and the extracted column's lock, wander and jitter figures are with the current-steering pump. vco_core is 24618 um2 and carries 741 fF of extracted wiring capacitance, 22 to 33 fF on each ring node (signoff/vco_core.toml in the same run, which passed DRC, LVS and ring_startup).
 
 ## Run time
 
-The CPU of every bench below is the time of its runs in the CI run of commit c24ba3d, read from the start and end of each run's folder, with all 8 cores busy. Each run is one ngspice process on one thread, so this is its CPU time on a fully loaded machine. The lock bench's macro ran at 643 to 682 CPU seconds per simulated microsecond here, against 408 in a `signoff sim` run with about half the cores busy.
+The CPU of every bench below is the time of its runs in the CI run of commit 6311bbd, read from the start and end of each run's folder, with all 8 cores busy. Each run is one ngspice process on one thread, so this is its CPU time on a fully loaded machine. The whole macro ran at 607 to 652 CPU seconds per simulated microsecond here, against 488 in a `signoff sim` run of the lock bench at tt with up to six other ngspice runs on the machine.
 
 | Bench | Runs in a whole sign-off | Time per run, least to most | Total |
 |---|---|---|---|
-| holdover | 22 (12 corner points, 10 samples) | 249 to 322 s | 102 min |
-| lock | 8 (3 corners, 5 samples) | 1284 to 1373 s | 178 min |
-| jitter | 1 | about 60 min (see below) | about 60 min |
-| offset | 23 (3 corners, 20 samples) | 287 to 331 s | 118 min |
-| skew | 20 samples | 38 to 51 s | 15 min |
-| startup | 3 | 559 to 602 s | 29 min |
-| por | 3 | 490 to 612 s | 27 min |
-| los, stability, taps | 3, 3, 3 | 142 to 152 s, 32 to 55 s, 3 to 12 s | 10 min |
-| stability under the planted fault | 3 | under a minute | about 2 min |
-| vco_core (DRC, LVS, ring, fault), beside the macro | 3 ring runs | 230 s for the ring rows | about 5 min |
-| Total | | | about 545 min |
+| holdover | 22 (12 corner points, 10 samples) | 91 to 208 s | 55 min |
+| lock | 8 (3 corners, 5 samples) | 1068 to 1110 s | 146 min |
+| jitter | 1 | 1569 s | 26 min |
+| offset | 23 (3 corners, 20 samples) | 252 to 328 s | 115 min |
+| skew | 20 samples | 30 to 41 s | 12 min |
+| startup | 3 | 421 to 447 s | 22 min |
+| por | 3 | 335 to 428 s | 18 min |
+| los, stability, taps | 3, 3, 3 | 120 to 137 s, 29 to 50 s, 3 to 11 s | 9 min |
+| stability under the planted fault | 3 | under a minute | under 1 min |
+| vco_core (DRC, LVS, ring, fault), beside the macro | 3 ring runs | 257 to 258 s for the ring rows | about 14 min |
+| Total | | | about 417 min |
 
-That run took 80 minutes on 8 cores, against the 60-minute limit and the 240 CPU-minute budget (30 minutes on 8 cores), which it exceeds. The rows run in the order of the specification, so the jitter run starts only when the lock runs end, and the twenty offset samples of the project's own row offset_total come last. The table adds up to about 545 CPU minutes, 68 minutes on 8 cores, against the 80 minutes that the run took, because for its last 15 minutes seven cores stood idle. Every other run had ended 65 minutes in. The jitter run then went on alone: its first stop, 1.9 us after the first transition, leaves too little time for lock (0.244 us at tt with the current-steering pump), a PRBS7 period and the 1 us window, so the bench went on to its second stop at 4.0 us, as it is written to. A first stop at lock plus a PRBS7 period plus the window would have ended it about 20 minutes sooner, and that change is not made yet. Against the CI run of commit 3d6a6d5 (87 minutes), reltol of 2e-3, the trim mux without its PMOS devices, the one-segment offset bench and the por bench without a trim search took a third or more off the holdover, offset and por runs and a fifth off the lock runs, whose macro grew by the current-steering pump, while the start-up runs stayed at about 10 minutes (design notes, simulation).
+That run took 53 minutes on 8 cores, within the 60-minute limit, and its 417 CPU minutes exceed the 240 CPU-minute budget (30 minutes on 8 cores). The rows run in the order of the specification, so the jitter run, the longest, starts only when a lock run ends, 24 minutes in, and ends 50 minutes in, while the other seven cores run the offset samples of the project's own row offset_total. Against the CI run of commit c24ba3d (80 minutes, about 545 CPU minutes), the jitter run no longer goes past its first stop and ends once its window is decided; the lock bench runs as one ngspice session that writes the data into its run after holdover, in place of a separate holdover run; the trim walks from the corner's expected code to the code that the search settles on, two transients instead of five or six; the runs that do not measure start-up start the ring with 2 ns of the noise instead of 15; and the por bench bounds its step at 1 ns between the data edges (design notes, simulation). The lock runs now end once their figures' window has run, about 1.47 us after the first transition, and the start-up runs take about 7 minutes each.
 
 ## Usage
 
@@ -135,4 +135,4 @@ Run the tests, the measurement tests and `signoff run` on every configuration in
 
     make test
 
-Other targets draw the VCO core (`make layout`, and its picture with `make layout-plot`), run one bench at the typical corner (`make bench-holdover`, `bench-los`, `bench-startup`, `bench-stability`, `bench-jitter`, `bench-offset`, `bench-skew`), and run the recorded runs that are too long for CI (`make records`, `make crossings`, `make offset-records`, `make ripple-records`), whose results are kept in the Recorded runs document. `make plots` redraws the lock plot of the datasheet from the last `make lock`.
+Other targets draw the VCO core (`make layout`, and its picture with `make layout-plot`), run one bench at the typical corner (`make bench-holdover`, `bench-los`, `bench-startup`, `bench-stability`, `bench-jitter`, `bench-offset`, `bench-skew`), and run the recorded runs that are too long for CI (`make records`, `make crossings`, `make offset-records`, `make ripple-records`), whose results are kept in the Recorded runs document. `make plots` redraws the lock plot of the datasheet from the last `make lock`, with matplotlib.

@@ -112,7 +112,7 @@ Three of the review's checks are not met. The follower first ran at one unit of 
 
 **Mismatch draws of the holdover subset.** The trim search runs on cells/vco_subset.sp and the lock bench on the whole macro. Both instantiate vco_core, the two converters, ref and lf first and in the same order, so that a mismatch sample draws the same values for them. An operating point of both netlists with mos_tt_mismatch and seed 3 gave the same vp, vcl, vctl, vsw and ring outputs within 2 uV, with 6 mV of ring offset showing that the draws were active. The lone tail copy that the holdover bench places after the subset, for its tail margin, leaves the same values unchanged within 1 nV.
 
-**Sign-off over its time.** The CI run of commit 3d6a6d5 took 87 minutes on 8 cores, against 60. The options and the netlist were measured on a 250 ns piece of the lock run at tt and on the trim deck. A longer maximum step (100 or 200 ps) and a larger trtol were slower, because more steps were rejected, and trapezoidal integration changed the result. reltol of 2e-3 took 7% off the whole macro and 22% off the VCO subset, and moved the settled ring frequency by 0.04% (156.41 against 156.47 MHz at code 14). The trim mux had 62 PMOS devices that never conduct at tap voltages of 0.24 to 0.40 V; they are gone, which takes 62 of the macro's 627 transistors and 62 of the VCO subset's 374 out of every time point. The offset bench now takes one PRBS7 segment instead of two (below). The configurations are signed off side by side. The longest benches were also listed first, but signoff runs the rows in the specification's order, so that has no effect. The CI run of commit c24ba3d ended every bench but one in 65 minutes. The jitter run at tt then went on alone to its second stop at 4.0 us, because its first stop, 1.9 us after the first transition, is shorter than lock (0.244 us with the current-steering pump), a PRBS7 period and the 1 us window; the first stop must follow the lock time.
+**Sign-off over its time.** The CI run of commit 3d6a6d5 took 87 minutes on 8 cores, against 60. The options and the netlist were measured on a 250 ns piece of the lock run at tt and on the trim deck. A longer maximum step (100 or 200 ps) and a larger trtol were slower, because more steps were rejected, and trapezoidal integration changed the result. reltol of 2e-3 took 7% off the whole macro and 22% off the VCO subset, and moved the settled ring frequency by 0.04% (156.41 against 156.47 MHz at code 14). The trim mux had 62 PMOS devices that never conduct at tap voltages of 0.24 to 0.40 V; they are gone, which takes 62 of the macro's 627 transistors and 62 of the VCO subset's 374 out of every time point. The offset bench now takes one PRBS7 segment instead of two (below). The configurations are signed off side by side. The longest benches were also listed first, but signoff runs the rows in the specification's order, so that has no effect. The CI run of commit c24ba3d ended every bench but one in 65 minutes. The jitter run at tt then went on alone to its second stop at 4.0 us, because its first stop, 1.9 us after the first transition, is shorter than lock (0.244 us with the current-steering pump), a PRBS7 period and the 1 us window; the first stop must follow the lock time. With the changes in the notes that follow, the CI run of commit 6311bbd took 53 minutes and about 417 CPU minutes, and its jitter run ended 50 minutes in.
 
 **Lock bench in one session.** The lock bench first ran 160 ns of holdover as a deck of its own to place the first transition, and then the whole run again from zero with the same 160 ns in front. It now pauses its one run at 160 ns, reads the clock, and writes the data into the data source with `alter`. In a first try ngspice stepped over the new data's corners, because a PWL source schedules each of its corners only when the step lands on the one before. A resting corner 2 UI after the pause, ahead of the first data corner, now starts that chain again; in a test deck the step landed on all 195 corners of the data written in. The alter command takes fewer than 1000 words, and the longer data of the jitter run was skipped with only a note ('alter: too many args'), after which the run found no transition. The data now goes into three PWL sources in series, each within the limit, and every bench fails on that note.
 
