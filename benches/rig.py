@@ -274,7 +274,7 @@ def subset_session(corner, name, held=(), cpu=None, log=print):
     Every step is a transient from the operating point with hold forced, and the session keeps the
     sample's mismatch. The trim takes the code that the search settles on, walking from the corner's
     expected code on ck periods measured from the last waveform; the taps rise with the code (taps bench),
-    and every measured pair of codes is checked to."""
+    and the measured codes are checked to rise."""
     body = (OPTIONS + "\n" + supply(TRIM_VDD) + bandgap(corner.vbg, corner.rbg) + pins(0, TRIM_VDD, 1)
             + hold_on(TRIM_VDD) + VCO_SUBSET + TAIL_COPY + kick("xdut.ringp", corner.seed, span=SHORT_KICK_SPAN))
     measured = {}
