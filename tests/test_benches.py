@@ -1,4 +1,5 @@
 import math
+import random
 import sys
 from pathlib import Path
 
@@ -157,15 +158,18 @@ def test_pins_encode_code_lsb_first():
     assert "vforce forcesrc 0 dc 1.2" in text
 
 
-def test_search_picks_nearer_code():
-    table = [150e6 + 0.5e6 * code for code in range(32)]
-    asked = []
-
+def recording(table, asked):
+    """A code-to-frequency map from a table that records each code asked for."""
     def frequency(code):
         asked.append(code)
         return table[code]
+    return frequency
 
-    code = rig.search(frequency)
+
+def test_search_picks_nearer_code():
+    table = [150e6 + 0.5e6 * code for code in range(32)]
+    asked = []
+    code = rig.search(recording(table, asked))
     assert code == min(range(32), key=lambda c: abs(table[c] - rig.TARGET))
     assert asked[:5] == [16, 8, 12, 14, 13] and len(set(asked)) == 5
 
@@ -184,9 +188,8 @@ def test_search_keeps_a_bit_at_target():
     assert rig.search(lambda code: table[code]) == 16
 
 
-
 def rising_map(seed):
-    draw = __import__("random").Random(seed)
+    draw = random.Random(seed)
     table, frequency = [], 120e6
     for _ in range(32):
         frequency *= 1 + draw.uniform(0.002, 0.03)
@@ -206,11 +209,7 @@ def test_settle_gives_the_search_code_from_every_guess():
 def test_settle_asks_two_codes_when_the_guess_is_right():
     table = [150e6 + 0.5e6 * code for code in range(32)]
     asked = []
-
-    def frequency(code):
-        asked.append(code)
-        return table[code]
-
+    frequency = recording(table, asked)
     code = rig.settle(frequency, 12)
     assert code == rig.search(lambda c: table[c]) == 12
     assert sorted(set(asked)) == [12, 13]
@@ -510,17 +509,21 @@ def test_session_error_fails(tmp_path):
             session.command("tran 10p 4n", "wrdata out.txt v(nothere)")
 
 
+def done_after(path, after, pauses):
+    """A done() for a session that records the time of each pause and holds once a pause lies past after."""
+    def done():
+        last = measure.read_table(path, ["v(out)"])["time"][-1]
+        pauses.append(last)
+        return last > after
+    return done
+
+
 def test_session_transient_ends_at_the_first_pause_that_is_done(tmp_path):
     import spice
     pauses = []
-
-    def done():
-        table = measure.read_table(tmp_path / "out.txt", ["v(out)"])
-        pauses.append(table["time"][-1])
-        return table["time"][-1] > 3e-9
-
     with spice.Session(FakeCorner(tmp_path), "rc", RC) as session:
-        session.transient("tran 10p 8n", [2e-9, 4e-9, 6e-9, 8e-9], "wrdata out.txt v(out)", done)
+        session.transient("tran 10p 8n", [2e-9, 4e-9, 6e-9, 8e-9], "wrdata out.txt v(out)",
+                          done_after(tmp_path / "out.txt", 3e-9, pauses))
     table = measure.read_table(tmp_path / "out.txt", ["v(out)"])
     assert pauses[0] == pytest.approx(2e-9, abs=0.05e-9)
     assert table["time"][-1] == pytest.approx(4e-9, abs=0.05e-9)
@@ -530,20 +533,13 @@ def test_session_transient_ends_at_the_first_pause_that_is_done(tmp_path):
     assert measure.read_table(tmp_path / "out.txt", ["v(out)"])["time"][-1] == pytest.approx(8e-9)
 
 
-
 def test_session_resume_after_an_alter_goes_on_from_the_pause(tmp_path):
     import spice
     pauses = []
-
-    def done():
-        table = measure.read_table(tmp_path / "out.txt", ["v(out)"])
-        pauses.append(table["time"][-1])
-        return table["time"][-1] > 5e-9
-
     with spice.Session(FakeCorner(tmp_path), "rc", RC) as session:
         session.command("save v(out)", "stop when time > 3e-9", "tran 10p 8n", "wrdata out.txt v(out)")
         session.command("alter r1 = 4k")
-        session.resume([4e-9, 6e-9, 8e-9], "wrdata out.txt v(out)", done)
+        session.resume([4e-9, 6e-9, 8e-9], "wrdata out.txt v(out)", done_after(tmp_path / "out.txt", 5e-9, pauses))
     table = measure.read_table(tmp_path / "out.txt", ["v(out)"])
     assert table["time"][0] == 0.0
     assert pauses == pytest.approx([4e-9, 6e-9], abs=0.05e-9)
