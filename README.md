@@ -121,7 +121,7 @@ The CPU of every bench below is the time of its runs in the CI run of commit 631
 | vco_core (DRC, LVS, ring, fault), beside the macro | 3 ring runs | 257 to 258 s for the ring rows | about 14 min |
 | Total | | | about 417 min |
 
-That run took 53 minutes on 8 cores, within the 60-minute limit, and its 417 CPU minutes exceed the 240 CPU-minute budget (30 minutes on 8 cores). The rows run in the order of the specification, so the jitter run, the longest, starts only when a lock run ends, 24 minutes in, and ends 50 minutes in, while the other seven cores run the offset samples of the project's own row offset_total. Against the CI run of commit c24ba3d (80 minutes, about 545 CPU minutes), the jitter run no longer goes past its first stop and ends once its window is decided; the lock bench runs as one ngspice session that writes the data into its run after holdover, in place of a separate holdover run; the trim walks from the corner's expected code to the code that the search settles on, two transients instead of five or six; the runs that do not measure start-up start the ring with 2 ns of the noise instead of 15; and the por bench bounds its step at 1 ns between the data edges (design notes, simulation). The lock runs now end once their figures' window has run, about 1.47 us after the first transition, and the start-up runs take about 7 minutes each.
+That run took 53 minutes on 8 cores, within the 60-minute limit; the table's 417 CPU minutes are 52 minutes of 8 cores, so the cores were busy nearly throughout, and they exceed the 240 CPU-minute budget (30 minutes on 8 cores). The rows run in the order of the specification, so the jitter run, the longest, starts only when a lock run ends, 24 minutes in, and ends 50 minutes in, while the other seven cores run the offset samples of the project's own row offset_total. Against the CI run of commit c24ba3d (80 minutes, about 545 CPU minutes), the jitter run no longer goes past its first stop and ends once its window is decided; the lock bench runs as one ngspice session that writes the data into its run after holdover, in place of a separate holdover run; the trim walks from the corner's expected code to the code that the search settles on, two transients instead of five or six; the runs that do not measure start-up start the ring with 2 ns of the noise instead of 15; and the por bench bounds its step at 1 ns between the data edges (design notes, simulation). The lock runs now end once their figures' window has run, about 1.47 us after the first transition, and the start-up runs take about 7 minutes each.
 
 ## Usage
 

@@ -116,15 +116,19 @@ Three of the review's checks are not met. The follower first ran at one unit of 
 
 **Lock bench in one session.** The lock bench first ran 160 ns of holdover as a deck of its own to place the first transition, and then the whole run again from zero with the same 160 ns in front. It now pauses its one run at 160 ns, reads the clock, and writes the data into the data source with `alter`. In a first try ngspice stepped over the new data's corners, because a PWL source schedules each of its corners only when the step lands on the one before. A resting corner 2 UI after the pause, ahead of the first data corner, now starts that chain again; in a test deck the step landed on all 195 corners of the data written in. The alter command takes fewer than 1000 words, and the longer data of the jitter run was skipped with only a note ('alter: too many args'), after which the run found no transition. The data now goes into three PWL sources in series, each within the limit, and every bench fails on that note.
 
-**Lock figures after the settling.** With a check every 50 ns, a lock run at tt that ended as soon as lock had held for a PRBS7 period (1.25 us) read a static offset of -0.034 UI and 0.13 UI of wander over its last period, against -0.013 and 0.016 UI in the CI run of c24ba3d. The sampling phase settles after lock: in that run its mean over each 0.1 us was -0.145 UI from 0.2 to 0.3 us after the first transition and -0.065, -0.052 and -0.022 UI over the next three, and stayed within 0.01 UI of -0.013 from about 0.6 us, 0.35 us after lock at 0.244 us. The bench then took its static figures over the PRBS7 period that starts 0.35 us after lock. In the CI run of commit 5215540 that window held 0.040 and 0.044 UI of wander in the two mismatch samples at tt that locked at 0.09 us, against 0.019 UI with the earlier fixed length, because it started 0.44 us after their first transition while their phase still settled (means of -0.065 and -0.033 UI from 0.4 to 0.5 us, and within 0.01 UI of the final value from 0.6 and 0.5 us). The pull-in from the start phase takes about 0.6 us whenever lock is declared, so the window now starts at the later of 0.6 us after the first transition and 0.35 us after lock. A lock at tt therefore runs to about 1.47 us; the jitter run checks every 50 ns and ends once its window has followed the PRBS7 period that decides lock.
+**Lock figures after the settling.** With a check every 50 ns, a lock run at tt that ended as soon as lock had held for a PRBS7 period (1.25 us; `signoff sim` of the lock bench under development, extracted vco_core) read a static offset of -0.034 UI and 0.13 UI of wander over its last period, against -0.013 and 0.016 UI in the CI run of c24ba3d. The sampling phase settles after lock: in that run its mean over each 0.1 us was -0.145 UI from 0.2 to 0.3 us after the first transition and -0.065, -0.052 and -0.022 UI over the next three, and stayed within 0.01 UI of -0.013 from about 0.6 us, 0.35 us after lock at 0.244 us. The bench then took its static figures over the PRBS7 period that starts 0.35 us after lock. In the CI run of commit 5215540 that window held 0.040 and 0.044 UI of wander in the two mismatch samples at tt that locked at 0.09 us, against 0.019 UI with the earlier fixed length, because it started 0.44 us after their first transition while their phase still settled (means of -0.065 and -0.033 UI from 0.4 to 0.5 us, and within 0.01 UI of the final value from 0.6 and 0.5 us). The pull-in from the start phase takes about 0.6 us whenever lock is declared, so the window now starts at the later of 0.6 us after the first transition and 0.35 us after lock. A lock at tt therefore runs to about 1.47 us; the jitter run checks every 50 ns and ends once its window has followed the PRBS7 period that decides lock.
 
-**Trim from the expected code.** The trim search ran five or six transients of 145 ns, in each of the 34 runs of a sign-off that trim (holdover, lock, jitter, start-up). For a code-to-frequency map that rises with the code, which the taps bench shows for the tap voltages, the search settles on the highest code at or below the target and then takes the nearer of it and the next code up. The benches now find that code by walking from the corner's expected code (14, 22 and 6 at tt, ss and ff), which takes two transients when the expectation holds, and fail unless every pair of measured codes rises. A test compares the walk with the search on rising maps for every target and every start. The holdover bench at tt (`signoff sim`, extracted vco_core, with up to seven runs on the machine) chose the same code 14, with errors of 0.73 to 1.69% against 0.72 to 1.70% in the CI run of c24ba3d, in 96 to 100 CPU seconds a run against 249 to 322 there on a fully loaded machine.
+**Trim from the expected code.** The trim search ran five or six transients of 145 ns, in each of the 34 runs of a sign-off that trim (holdover, lock, jitter, start-up). For a code-to-frequency map that rises with the code, which the taps bench shows for the tap voltages, the search settles on the highest code at or below the target and then takes the nearer of it and the next code up. The benches now find that code by walking from the corner's expected code (14, 22 and 6 at tt, ss and ff), which takes two transients when the expectation holds, and fail unless every pair of measured codes rises. A test compares the walk with the search on rising maps for every target and every start. The holdover bench at tt with the walk and the 15 ns kick (`signoff sim` of the bench under development, extracted vco_core, with up to seven runs on the machine) chose the same code 14, with errors of 0.73 to 1.69% against 0.72 to 1.70% in the CI run of c24ba3d, in 96 to 100 CPU seconds a run against 249 to 322 there on a fully loaded machine.
 
-**A shorter kick where start-up is not measured.** The noise that starts the ring is a PWL of 50 ps steps over 15 ns, and the time step lands on every step. The runs that do not measure start-up (trim and held points, lock, offset and skew) now take its first 2 ns. On the trim deck at code 14 and tt that took 27% off a 145 ns step (18.8 against 25.7 CPU seconds) and moved the frequency by 0.01% (156.419 against 156.402 MHz), and the ring's first rise came at 5.5 ns either way.
+**A shorter kick where start-up is not measured.** The noise that starts the ring is a PWL of 50 ps steps over 15 ns, and the time step lands on every step. The runs that do not measure start-up (trim and held points, lock, offset and skew) now take its first 2 ns. On the trim deck of the CI run of c24ba3d at code 14 and tt (extracted vco_core, run by hand in ngspice) that took 27% off a 145 ns step (18.8 against 25.7 CPU seconds) and moved the frequency by 0.01% (156.419 against 156.402 MHz), and the ring's first rise came at 5.5 ns either way.
 
 **Power-on hold with a 1 ns step bound.** The por bench ran los and ref for 10 to 13 us with the step bounded at 200 ps. Every data edge is a PWL corner that the step lands on, and between the edges a 1 ns bound gave the same hold time within 0.001 us (10.817 against 10.818 us, the por deck of the CI run of c24ba3d at tt run to 12 us) for 236 against 407 CPU seconds.
 
 **Bench targets that did nothing.** `make lock`, the README's main job, and every `make bench-NAME` printed 'Nothing to be done', because make skips its pattern rules for targets declared phony. They are now a static pattern rule over the listed benches, which also lists offset and skew.
+
+**Two layout runs at once.** Two clones that drew vco_core at the same moment failed in the kit's PCell library with a missing /tmp/via_stack_code_pre.py, a fixed path that every KLayout run writes and reads, and one of them then found no cell. Layouts are drawn one at a time: CI draws once before signing off, and a second working clone copies build/gds/vco_core.gds or waits.
+
+**What the start-up figure counts.** In the start-up run at tt of the CI run of commit 6311bbd (extracted vco_core) the ring first makes a few slow, irregular cycles of up to 0.85 V on ringp from about 380 ns, before the clamp loop brings it to its steady 0.05 to 0.37 V swing near 500 ns. start_ns (242 ns after the supply's 90% point, about 422 ns in) counts from the first of those large cycles, since each crosses 20% and 80% of vsw. Counted from the steady swing the figure would be about 320 ns, also well within the 1000 ns row; the bench was not changed.
 
 **Offset bench with one segment.** The detector gain is the UP1 current times a UI, since a phase step only moves the end of UP1. The bench reads the pump current over the last 0.15 to 0.03 UI of UP1 after every transition that follows three quiet bits, where UP1 runs alone, and takes the offset from one PRBS7 segment at the eye centre. The middle of UP1 is no guide: the switched-source UP current starts about 1 ns after UP1 and takes another ns to reach its full 11.3 uA at tt, so a first cut that read the middle gave half the gain. At tt and ff the one-segment offset was +0.008 and -0.040 UI, against +0.010 and -0.038 from two segments, at 216 and 223 CPU seconds against 445 to 520.
 
