@@ -109,3 +109,32 @@ offset-records: layout
 	  signoff sim $(CONFIG) skew --corner $$corner --samples 20 -j 2 | tee -a $(RECORDS)/skew.txt; \
 	  signoff sim $(CONFIG) offset --corner $$corner --samples 20 -j 2 | tee -a $(RECORDS)/offset.txt; \
 	done
+
+# a second draw of mismatch samples beside CI's default one, each bench in a folder of its own
+SECOND_DRAW := 1
+DRAW := $(RECORDS)/draw$(SECOND_DRAW)
+DRAW_JOBS := 4
+
+.PHONY: draw-skew draw-offset draw-lock draw-holdover draw-records
+draw-records: draw-skew draw-offset draw-lock draw-holdover
+
+draw-skew draw-offset: draw-%: layout
+	mkdir -p $(DRAW)
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) $* --corner $$corner --samples 20 --seed $(SECOND_DRAW) -j $(DRAW_JOBS) \
+	    --out $(DRAW)/$*.$$corner > $(DRAW)/$*.$$corner.txt 2>&1; \
+	done
+
+draw-lock: layout
+	mkdir -p $(DRAW)
+	for corner in ss_1p08V_0C ff_1p32V_85C; do \
+	  signoff sim $(CONFIG) lock --corner $$corner --samples 10 --seed $(SECOND_DRAW) -j $(DRAW_JOBS) \
+	    --out $(DRAW)/lock.$$corner > $(DRAW)/lock.$$corner.txt 2>&1; \
+	done
+
+draw-holdover: layout
+	mkdir -p $(DRAW)
+	for corner in ss_1p08V_0C ff_1p32V_85C; do \
+	  signoff sim $(CONFIG) holdover --corner $$corner --samples 20 --seed $(SECOND_DRAW) -j $(DRAW_JOBS) \
+	    --out $(DRAW)/holdover.$$corner > $(DRAW)/holdover.$$corner.txt 2>&1; \
+	done

@@ -234,6 +234,39 @@ def test_clock_figures_of_a_known_ring_and_converters():
         skew.clock_figures(stopped, 1.2, "v(ringp)", "v(ringn)", 2e-9)
 
 
+def shifted(time, wave, shift):
+    return [wave[max(0, min(len(wave) - 1, index - round(shift / (time[1] - time[0]))))] for index in range(len(time))]
+
+
+@pytest.mark.parametrize("first, later", [((30e-12, 90e-12), (400e-12, 350e-12)), ((90e-12, 30e-12), (350e-12, 400e-12))])
+def test_converter_split_sign_and_size(first, later):
+    time, positive, negative = differential(0.0)
+    ring = [p - n for p, n in zip(positive, negative)]
+    ck_stage, ckb_stage = shifted(time, ring, first[0]), shifted(time, [-r for r in ring], first[1])
+
+    def square(stage, delay):
+        return [1.2 if value > 0 else 0.0 for value in shifted(time, stage, delay)]
+    table = {"time": time, "v(ringp)": positive, "v(ringn)": negative,
+             "v(xdut.xck.plus)": [0.25 + 0.5 * v for v in ck_stage], "v(xdut.xck.minus)": [0.25 - 0.5 * v for v in ck_stage],
+             "v(xdut.xckb.plus)": [0.27 + 0.5 * v for v in ckb_stage], "v(xdut.xckb.minus)": [0.27 - 0.5 * v for v in ckb_stage],
+             "v(ck)": square(ck_stage, later[0]), "v(ckb)": square(ckb_stage, later[1])}
+    split = skew.converter_split(table, 1.2, "v(ringp)", "v(ringn)", 2e-9)
+    assert split["first"] == pytest.approx(first[1] - first[0], abs=6e-12)
+    assert split["later"] == pytest.approx(later[1] - later[0], abs=6e-12)
+    assert (split["ck_level"], split["ckb_level"]) == pytest.approx((0.25, 0.27), abs=1e-3)
+
+
+def test_converter_split_needs_a_following_stage():
+    time, positive, negative = differential(0.0)
+    flat = [0.25] * len(time)
+    table = {"time": time, "v(ringp)": positive, "v(ringn)": negative, "v(ck)": flat, "v(ckb)": flat,
+             "v(xdut.xck.plus)": flat, "v(xdut.xck.minus)": flat, "v(xdut.xckb.plus)": flat, "v(xdut.xckb.minus)": flat}
+    with pytest.raises(MeasureError):
+        skew.converter_split(table, 1.2, "v(ringp)", "v(ringn)", 2e-9)
+    with pytest.raises(KeyError):
+        skew.converter_split({"time": time}, 1.2, "v(ringp)", "v(ringn)", 2e-9)
+
+
 def test_command_share_weights_and_sign():
     assert offset.command_share(0.0, 0.0, -0.01 * UI) == pytest.approx(0.01)
     assert offset.command_share(0.0, 0.01 * UI, 0.0) == pytest.approx(0.02)
