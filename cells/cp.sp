@@ -78,9 +78,6 @@ xfin1 f1 vctl ftail VDD sg13_lv_pmos w=8u l=1u $ pmos input works at vctl down t
 xfin2 dump dumpfb ftail VDD sg13_lv_pmos w=8u l=1u
 xfload1 f1 f1 VSS VSS sg13_lv_nmos w=2u l=2u
 xfload2 dump f1 VSS VSS sg13_lv_nmos w=2u l=2u
-* 1 MOhm ties the dump to vctl, because without it the macro's operating point failed at ss for some
-* switch widths; it carries only the follower's offset, a few nA
-xrdumptie dump vctl VSS rhigh w=0.5u l=368u
 * 3 pF holds the dump's own triwave to about 20 mV and sets the follower's dominant pole
 xdumpcap dump VSS cap_cmim w=44u l=44u
 

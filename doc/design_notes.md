@@ -104,6 +104,8 @@ The charge comes late from the UP sources. When the source switch opens, the sou
 
 Three of the review's checks are not met. The follower first ran at one unit of bias, which gave -0.010 UI at tt and -0.015 UI at ss, but at ff its loop gain never rose above one, because the DN sink sits near triode and loads the dump with 10 to 50 uS. At four units every loop holds at least 97 degrees (stability bench), and the offset at ff moved to -0.030 UI. The likely path is the make-before-break overlap, which joins the dump and vctl through two switches at every edge, with a charge set by the difference between them. That difference is 33 mV rms and up to 42 mV at the steering edges at ff, against the 10 mV that the review asked for, because vctl's own ripple on lf's 2 pF runs opposite to the dump's, and no dump capacitor removes it. The pairs' summed current falls to 0.76 to 0.83 Icp while they cross at ss, against 0.9 (benches/blocks/cp_crossing.sp), and 4 um switches, which reach 0.91, move the ff offset by about -0.006 UI for each added um. A 1 MOhm tie from the dump to vctl carries the follower's offset, about 3 nA with hold high. It was added when the macro's operating point failed at ss for some switch widths, before every deck started from a nodeset.
 
+**Dump tie outside the allowed devices.** A 1 MOhm rhigh resistor tied the dump node to vctl, added when the macro's operating point failed at ss for some switch widths. rhigh is not one of the macro's devices, and every deck now reaches its operating point through the nodeset ladder, so the tie was removed. Without it the lock bench at ss found its operating point on the first shunt and gave a lock time of 0.302 us, a static offset of -0.0115 UI and 0.018 UI of wander, as in the CI run of commit 6311bbd (`signoff sim signoff/sevlock.toml lock --corner ss_1p08V_0C --samples 0`, extracted vco_core), and the offset bench at ff gave -0.0276 UI against -0.0270 UI before.
+
 ## Simulation
 
 **Power-up benches started with a charged filter.** The first startup bench held the bandgap source at its final value while VDD ramped from zero, so the operating point at t = 0 already put vctl at the trim tap through the selector's leakage path, and the start-up time read short. The bandgap now rises with the supply in the startup and powerup benches, so the filter starts empty. The start-up noise current also had a non-zero value at t = 0, so the operating point of the unpowered ring put 0.75 V on ringp through its junctions. The noise now starts at zero, and in the power-up benches it begins at the end of the ramp. The first whole-macro power-up run was also 9.6 us long, shorter than the 9 to 13 us power-on hold, so it could never have shown the release. It is now 14 us.
