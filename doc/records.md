@@ -139,3 +139,21 @@ The offset half was run at ss and ff over 20 samples on the extracted vco_core w
 | ff, current-steering pump, commit 34d18ec | -0.0270 | -0.0630 to +0.0161 | -0.0240 | 0.0224 | -0.091 to +0.043 | 42.8 | 0.0151 | 199 to 340 |
 
 The last row is the same run at tt with the current-steering pump, on a machine loaded about twice over, which inflates its CPU figures. Its pump share spreads more (0.0174 against 0.0107 UI sigma), which the follower's offset through the make-before-break overlap would explain, and offset_total is met by 0.002 UI. With that pump the samples at ss give -0.087 to +0.061 UI, just past 0.085, and those at ff -0.091 to +0.043 UI (`signoff sim signoff/sevlock.toml offset --corner ff_1p32V_85C --samples 20 -j 2`, commit 34d18ec, whose offset bench starts the ring with the 2 ns kick, with up to five ngspice runs on the machine), past 0.085 by 0.006 UI through the systematic share of -0.027 UI. With the switched-source pump, offset_total (0.085 UI) is met at tt, and at ss and ff the spread alone, 3 sigma of 0.062 to 0.072 UI, is within it, and the systematic share of about 0.035 to 0.040 UI carries the total past it, as the row offset_systematic shows.
+
+## A second mismatch draw
+
+`signoff run` takes the default draw of mismatch samples. `make draw-skew`, `draw-offset`, `draw-lock` and `draw-holdover` run the same benches on a second draw (`signoff sim ... --seed 1`), named by SECOND_DRAW in the Makefile, each corner in a folder of its own under build/records/draw1. The figures below are on the extracted vco_core, with the other blocks as schematics.
+
+### Before the skew correction, commit ffc4a48
+
+Skew bench, 20 samples of the second draw at each corner (`make draw-skew`). The converter share is ckb's delay from the ring's falling crossing less ck's from the rising one, so that the clock skew is the ring share plus the converter share. It is split at each converter's first-stage crossing (plus against minus) into the first stage and the later stages.
+
+| Corner | ck-to-ckb skew, least to largest (ps) | Mean (ps) | Sigma (ps) | Ring share, sigma (ps) | Converter share, mean and sigma (ps) | First stage, sigma (ps) | Later stages, sigma (ps) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 27 C | -138.8 to +121.2 | -21.0 | 60.9 | 52.7 | -12.5, 14.9 | 7.7 | 13.6 |
+| ss, 1.08 V, 0 C | -142.2 to +129.1 | -26.7 | 69.2 | 51.5 | -21.3, 27.4 | 7.6 | 26.6 |
+| ff, 1.32 V, 85 C | -148.5 to +117.0 | -22.4 | 62.0 | 56.4 | -11.5, 13.9 | 7.9 | 12.6 |
+
+On this draw the ring's duty error is the larger share at every corner, 52 to 56 ps sigma against 28 to 32 ps on the draws that the plan's review ran, and the row clock_skew (35 ps sigma) is missed at every corner. The converter share lies after the first stage. Its later-stage part follows the difference between the two converters' tail currents: each first stage's mean level is half its tail current times its 12.5 kOhm load, and the later-stage share against the difference of the two levels (ckb less ck) has a correlation of -0.81 at ss, -0.64 at tt and -0.43 at ff, with a slope of -2.5 ps/mV at ss (about -6 ps for each percent of tail current). The levels differ by 8.5 mV sigma at ss, 3.6% of tail current, which comes from each converter's 1 um2 bias diode and its ref sink, and gives about 21 of the 27 ps. ss has the largest slope because its converters are the slowest (1.53 ns of delay). The converter deck of the first circuit (benches/blocks/clkconv_mismatch.sp) gave 10 ps at tt on ten samples with its own bias sinks, which leaves the ring and the corner out. Both shares are of the kind that a loop closed on the detector's own interval removes.
+
+Lock bench, 10 samples of the second draw at ss (`signoff sim signoff/sevlock.toml lock --corner ss_1p08V_0C --samples 10 --seed 1`): the static offset runs from -0.060 to +0.060 UI, with a mean of +0.002 UI and a sigma of 0.034 UI, so mean plus or minus 3 sigma is -0.101 to +0.105 UI, past the specification's 0.1 UI. Its correlation with each sample's ck-to-ckb skew is 0.95, at 0.00055 UI/ps. Every sample locked within 0.135 to 0.360 us with no retiming error, with 0.016 to 0.022 UI of wander and trim codes of 21 to 24. The macro took 301 to 336 CPU seconds per simulated microsecond.
