@@ -24,6 +24,8 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 
 **Clamp loop lost its gain where the passives are fast and the devices slow.** With the stability bench reading the cell netlist and four clamp replicas fed from vp in place of the clamped outputs, the clamp loop had 49 degrees at ff, 37 degrees with ff devices against wcs passives, and a DC loop gain of 0.56 with ss devices against bcs passives (stability bench, crossings of the recorded runs). At ss the clamps need about 0.36 V of gate-source voltage, so vcl sat at 45 mV, the 8/0.5 um driver worked deep in triode and the op-amp's output ran into its rail. The driver is now 16/0.5 um, so it sinks the clamp current with its gate well below VDD, and the dominant-pole capacitor on gcl grew from 0.34 to 2 pF. The loop now has 62 degrees at ff, 52 degrees in the ff-wcs crossing and 12 dB of DC gain in the ss-bcs crossing. At ss the trimmed code moved from 26 to 27 and the pushing at 0 C and 1.08 V rose from 4.1 to 7.1 %/V, because the clamped level now sits on vsw and the tail keeps only 33 mV of margin there (holdover bench at ss).
 
+**A lower vsw does not buy tail headroom.** The ring tails keep 21 to 58 mV of margin at ss, 1.08 V and 0 C over ten samples of the second draw, and the pushing of those samples runs from 4.3 to 8.9 %/V (`signoff sim signoff/sevlock.toml holdover --corner ss_1p08V_0C --samples 10 --seed 1`, extracted vco_core). vsw was lowered from 0.700 to 0.665 of VBG with the trim taps scaled by the same 0.967, so that the code map stayed centred (codes 13, 22 and 5 at tt, ss and ff). Every sample gained 11 to 15 mV of margin, yet the worst pushing stayed at 8.9 %/V and the mean rose from 5.7 to 6.1 %/V. The holdover error at tt, 85 C and 1.08 V grew from 1.69 to 2.37%, because part of the ring's delay does not scale with the swing. The clamps need about 0.35 V of gate-source voltage at ss and 0 C, so vcl sits only about 45 mV above VSS and falls one for one with vsw. The clamp loop's DC gain at ss fell from 17.3 to 11.0 dB, and to 4.1 dB with ss devices against bcs passives, and at 0.630 of VBG it was 0.4 dB (stability bench). With less gain the clamp loop settles more slowly, inside the holdover bench's window from 150 to 200 ns. Runs of 800 ns on one sample and on the corner gave 7.9 and 5.4 %/V between 600 and 800 ns at 0.700 of VBG and 6.9 and 4.7 %/V at 0.665, so the pushing does fall with margin, by about 0.7 %/V for each 10 mV. vsw stays at 0.700 of VBG. More headroom has to come from inside vco_core (a tail device with a lower saturation voltage, or clamps that need less gate-source voltage), which changes the drawn core.
+
 **Loop gains read through the ring's own poles.** On the extracted vco_core at ff the stability bench gave the V-to-I loop 15 degrees, with a loop gain above one again at hundreds of megahertz. The ac analysis ran about the ring's balanced operating point, which is unstable, so the ring's own poles entered every loop that vp or vcl reaches. The bench now holds the ring stopped (ringp at vsw and ringn at VSS through 100 ohm), so that each stage steers its whole tail and half the outputs sit on their clamps as while the ring runs, and the four clamp replicas that stood in for the clamped outputs are gone. The least margin on the extraction is then 67.6 degrees at ss, 67.9 at tt and 69.8 at ff, and the clamp loop has 79 degrees at ff (stability bench, signoff sim). The clamp loop figures of the crossings record were taken the earlier way.
 
 **V-to-I bandwidth under 30 MHz.** Its loop crosses at 24.5 to 28.5 MHz over the corners, a little under ten times the PLL crossover. It is left as it is, because the lock and jitter rows are met with it.
