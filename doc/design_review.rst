@@ -204,3 +204,128 @@ The switched-source pump leaves a tail charge on each event that depends on the 
 The reviewer found no simpler change that meets the figures: a fixed dump voltage leaves up to 0.1 V between the dump and vctl across corners (about 0.06 UI), and a larger Icp cuts the tail's share only as its square root.
 
 The pump was built with NMOS pairs, DN as two unit pairs and a switch copy in the replica, as P1 asks, 3 pF on the dump, and a follower on a bias of its own, as P6 asks. The follower's DC error over vctl (P3) and the dump before hold falls (P6) were not measured. The follower holds at least 97 degrees at every corner on the real netlist (P2, stability row). The dump differs from vctl by up to 42 mV at the steering edges at ff, the pairs' summed current falls to 0.76 Icp at ss, and the systematic offset at ff is -0.030 UI, so P2's tracking, P4 and P5 are not met (design notes, current-steering pump).
+
+Review of the drawn core
+------------------------
+
+The landed project was read as netlists, benches, layout script and records, and the whole macro was simulated on its extracted vco_core at ss and ff on mismatch draws other than CI's. A fresh reviewer then read only the specification, the landed cells and the plan for the offset, and worked cases by hand. The second draw named below is `--seed 1` of `signoff sim`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The offset and skew budgets hold on CI's draw only. The skew bench gives 60.9, 69.2 and 62.0 ps sigma at tt, ss and ff on the second draw, and the lock bench at ss a static offset of -0.101 to +0.105 UI at mean plus or minus 3 sigma, with a correlation of 0.95 to each sample's skew.
+     - serious
+     - A skew correction loop (R20 to R23) and a smaller pump share (R18), judged on two draws.
+     - recorded runs, a second mismatch draw; skew_loop in signoff/pending.
+   * - R17
+     - The converters' share of the skew in the macro is 14 to 27 ps sigma against 10 ps in their own deck.
+     - serious
+     - Its source was found: 26.6 of the 27.4 ps at ss lies after the first stage and follows the difference of the two converters' tail currents (-2.5 ps/mV of first-stage level, correlation -0.81). The correction loop removes what the detector sees of it.
+     - skew bench, first_stage_share_ps and later_stage_share_ps on the second draw (recorded runs).
+   * - R18
+     - The current-steering pump doubles the pump's random share through the dump follower's offset in the make-before-break overlap, and the specification names a switched-source pump.
+     - serious
+     - UP branches switched at their sources, each source node held from a copy of pbias while open; DN a steered sink listed as a deviation (R24).
+     - cp_topology in signoff/pending until built.
+   * - R19
+     - The dump tie is an rhigh resistor, outside the macro's devices.
+     - serious
+     - Removed. The lock bench at ss found its operating point on the first shunt and gave the same lock time, offset and wander.
+     - design notes, charge pump; every bench's operating point.
+   * - R20
+     - A loop that servos the ck rise to ckb rise interval nulls the wrong quantity, since each detector flip-flop closes on ck and ckb together.
+     - serious
+     - The sense is a toggling replica of the detector's first two flip-flops on the same clock wiring, and the actuator is a converter threshold.
+     - skew_loop in signoff/pending until built.
+   * - R21
+     - Latches set by ck and reset by ckb cannot set while the two overlap, so such a sense settles half the overlap away.
+     - serious
+     - The flip-flop replica of R20.
+     - as R20.
+   * - R22
+     - An integrator fed rail to rail nulls where its sourced and sunk currents balance, about 16 ps for a 1% mismatch.
+     - serious
+     - An RC average of about 200 ns on each sense output before the integrator.
+     - as R20.
+   * - R23
+     - A loop a decade under the PLL's crossover needs about 2.4 us to settle and has no operating point with the ring stopped, while the lock bench holds for 160 ns.
+     - serious
+     - A fast mode while hold is high, settling within 160 ns, the slow mode after release, and a reset to mid-range while the supply is invalid.
+     - as R20; the first cut missed it (K1, K2).
+   * - R24
+     - A switched-source DN branch cannot be held off at ff, where about 0.5 to 1 uA would leak into vctl.
+     - serious
+     - DN stays an always-on sink steered at its drain into vctl or a dump at a fixed level, listed as a deviation with its off current at ff.
+     - cp_topology in signoff/pending.
+   * - R25
+     - Pushing at ss under mismatch follows the ring tails' margin, and a sample at 3 sigma lands near 10 %/V.
+     - serious
+     - More headroom for the tails at ss. A lower vsw (0.665 of VBG) gave 11 to 15 mV more margin but no less pushing, and cost clamp-loop gain at ss, so it was not kept (design notes, VCO).
+     - tail_headroom in signoff/pending; holdover bench on ten samples of the second draw at ss.
+   * - m11
+     - A trim of 180 ps needs about 90 mV at a converter's input, over half of its first pair's current.
+     - minor
+     - The trim sinks current from the first-stage loads.
+     - as R20.
+   * - m12
+     - The integrator's inputs sit at 0.54 V at 1.08 V, where a PMOS-input stage keeps about 0.1 V for its tail.
+     - minor
+     - An NMOS input pair of long devices, whose threshold is low.
+     - as R20.
+   * - m13
+     - An UP hold level taken from a fixed voltage moves the turn-on with supply ripple.
+     - minor
+     - The hold level from a copy of pbias.
+     - as R18.
+   * - m14
+     - The present pump's balancing sizes were set against the tail charge.
+     - minor
+     - Re-centre the UP and DN turn-on once the tails are gone.
+     - as R18.
+   * - m15
+     - A 100 ps bound on the lock bench's step took 24% off its CPU at tt but moved the offset by 0.007 UI and the wander from 0.014 to 0.021 UI.
+     - minor
+     - None. The 50 ps bound stays.
+     - lock bench options.
+
+Review of the skew correction loop
+----------------------------------
+
+A fresh reviewer read the specification and the first cut of the loop (the replica in pd, the new skewloop cell, the trim pairs on the converters' first-stage loads and the new bias and supply-valid ports) and ran transients of the schematic without mismatch (vco_core, both converters, pd and the loop, with ideal bias sinks and vctl held at 0.25 V, so that the ring ran at 6.36 to 7.4 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - When hold falls the integrator's fast tail turns off, its mirror node rises from 0.61 to 0.93 V and its common node from 0.27 to 0.52 V, and the trim rises from 0.40 to 0.54 V. The replica's width moves from +50 to +217 ps, and the slow integrator, slew-limited at 80 mV/us, still leaves +188 ps 970 ns later, about 0.07 UI of sampling phase moving during lock (tt).
+     - serious
+     - Keep the integrator's bias constant and change the loop gain where no node that the trim depends on moves.
+     - a deck that drops hold after fast settling and records the width for 2 us.
+   * - K2
+     - Fast mode rings with a period of about 100 ns and settles within 5 ps only after about 330 ns (tt), because the input devices add about 1.4 pF to each average node and move the fast average's pole to about 7 MHz, near the crossover.
+     - serious
+     - Size the average for the real input capacitance and put the crossover well below the poles.
+     - settling from the reset at tt, ss and ff.
+   * - K3
+     - With the trim forced to its ends the width reaches +233 ps at ss and +221 ps at ff, so the range above a null of +60 ps is 160 to 175 ps against 186 to 207 ps at 3 sigma. Fully steered, the pair's drain sits 8 mV above its tail node.
+     - serious
+     - Trim both converters in opposite directions, or give the pair's drains more headroom.
+     - forced-trim range at ss and ff.
+   * - K4
+     - The fast-mode null sits 9.3 mV (about 25 ps) off, from the 87 mVpp ripple on each average, and moves at the mode change.
+     - minor
+     - A second averaging pole, or less fast gain.
+     - fast and slow nulls side by side.
