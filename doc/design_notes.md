@@ -90,6 +90,19 @@ The layout figures below are from `signoff run -j 2 signoff/vco_core.toml` (SIGN
 
 **The pump, not the detector, sets the spread over corners.** With the command widths corrected, the offset that they alone give is -0.002 UI at ss and +0.005 UI at ff, while the pump's own share is +0.037 UI at ss and -0.028 UI at ff (offset bench, pump_share_ui). Both ends of each pump event are slow in a switched-source pump. When a switch opens, its source node keeps conducting into or out of vctl until the matched device cuts off, so each event leaves a tail charge of the node capacitance times the device's overdrive, which is 10 to 20 fC against the 2 fC that a 0.03 UI offset stands for. The UP tails grow with the supply and the PMOS overdrive and win at ff, 1.32 V and 85 C, and the DN tail (xndn's gate capacitance and the 25 fF MIM on dnsrc) wins at ss, 1.08 V and 0 C. With the 25 fF MIM taken out, the offset bench at ss gave a pump share of -0.046 UI, so the MIM alone holds 5.2 fC of DN tail charge (0.21 V on dnsrc) and moves the offset by 0.0033 UI per fF at ss. Such a change moves every corner by about the same charge, so at best it centres the two ends near 0.028 UI either side, with tt near +0.016 UI. The row offset_systematic therefore stays open until the source nodes are held at a fixed level while their switch is open, which changes the pump's topology.
 
+## Skew correction loop
+
+**Where the skew comes from.** On a second mismatch draw the skew bench gives 61 to 69 ps sigma of ck-to-ckb skew, 52 to 56 ps of it at ringp and ringn (records, a second mismatch draw). The converters' share is 14 to 27 ps sigma, and almost all of it lies after their first stage, following the difference of the two converters' tail currents. Neither share can be cut by area alone, so a loop closed on the detector's own interval is to remove both.
+
+**First cut of the loop.** A toggling copy of ff1 and ff2 in pd gives the DN width and its complement. Each is averaged over 200 ns (400 kOhm, 0.5 pF) and an NMOS-input five-transistor integrator of 160 um2 input devices drives an NMOS pair that sinks from xck's first-stage loads, while xckb carries the same pair balanced. While hold is high a 12 kOhm path shortens each average and a switched 8 uA tail raises the integrator's gain. It did not work, and it is not in the macro:
+- With the ring stopped ck and ckb are both low, every latch of the replica passes, and the toggle loop became a ring oscillator, so no operating point was found. The toggle is now held and both sense lines forced low while the supply is invalid. In the macro the supply detector reads valid at the operating point, so that is not yet enough.
+- The mode switches at VDD/2 barely conducted at ss, 1.08 V and 0 C, and were moved onto the sense lines, which sit at a rail.
+- Fast mode oscillated with 16 and 8 uA of extra tail. The input devices add about 1.4 pF to each average node, which moves the fast average's pole from about 27 to 7 MHz, near the crossover. With 2.7 uA it settled, but only after about 380 ns.
+- Turning the fast tail off when hold falls moved the integrator's mirror and common nodes by 0.3 and 0.25 V, kicked the trim by 0.14 V and the replica's width by about 165 ps, and the 80 nA slow integrator took about 2.5 us to slew back.
+- The five-transistor stage left about 17 mV (45 ps) of systematic offset, because its output sat 0.3 V below its mirror node.
+- Fully steered, the trim pair's drain sat 8 mV above its tail node at ss and ff, so the range above the null was 160 to 175 ps against about 200 ps at 3 sigma.
+The fixes being drawn are an integrator whose bias never switches, a loop gain changed at the input, a trim of both converters in opposite directions, and an operating point with the ring stopped (design review, skew correction loop).
+
 ## Charge pump
 
 **UP mirror in triode at ss.** The NMOS that sets the PMOS reference ran in triode at ss and vctl = 0.40 V, leaving UP 30% low. The PMOS was widened, the cascode-bias resistor lowered to 10 kOhm and the mirror devices made 8/2 um.
