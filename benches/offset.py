@@ -34,7 +34,7 @@ BLOCKS = """xck vdd 0 ringp ringn ib_cc1 ck clkconv
 xckb vdd 0 ringn ringp ib_cc2 ckb clkconv
 xlf vctl 0 lf
 xpd vdd 0 din ck ckb hold up1 up2 dn rclk rdata pd
-xcp vdd 0 up1 up2 dn hold icp pump cpy cpy cpdump cpdump cp
+xcp vdd 0 up1 up2 dn hold icp pump cpy cpy cp
 vpump pump vctl 0
 crclk rclk 0 50f
 crdata rdata 0 50f

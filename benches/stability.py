@@ -13,7 +13,6 @@ LOOPS = {
     "vco_core_vi": ("visense", "vifb"),
     "vco_core_clamp": ("clreplica", "clampfb"),
     "cp_replica": ("cpy", "cpyfb"),
-    "cp_dump": ("cpdump", "cpdumpfb"),
     "ref_bias": ("biasx", "biasfb"),
 }
 
@@ -23,7 +22,7 @@ LOOPS = {
 # their clamps, as they do while it runs.
 HELD = "eheld heldp 0 vsw 0 1\nrheldp heldp ringp 100\nrheldn ringn 0 100\n"
 
-# The dump follower's output is a high-impedance node, about 100 kOhm at dc, against which a 1 H opening
+# An amplifier's output can be a high-impedance node, about 100 kOhm at dc, against which a 1 H opening
 # (6 kOhm at 1 kHz) closes the loop again; 1 GH is open over the whole sweep.
 OPENING_HENRY = 1e9
 
@@ -39,7 +38,7 @@ def circuit(opened):
             "xref vdd 0 vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor"
             " biasx {biasfb} ref\n"
             "xlf vctl 0 lf\n"
-            "xcp vdd 0 0 0 0 hold icp vctl cpy {cpyfb} cpdump {cpdumpfb} cp\n"
+            "xcp vdd 0 0 0 0 hold icp vctl cpy {cpyfb} cp\n"
             "xlosbias ib_los ib_los vdd vdd sg13_lv_pmos w=2u l=2u\n").format(**nodes) + HELD
 
 

@@ -10,79 +10,100 @@ xna y a n1 VSS sg13_lv_nmos w={wn} l=0.13u
 xnb n1 b VSS VSS sg13_lv_nmos w={wn} l=0.13u
 .ends cp_nand
 
-* on steers into out, off into the dump; both are high while they cross
+.subckt cp_nor a b y VDD VSS wn=0.6u wp=1.2u
+xpa p1 a VDD VDD sg13_lv_pmos w={wp} l=0.13u
+xpb y b p1 VDD sg13_lv_pmos w={wp} l=0.13u
+xna y a VSS VSS sg13_lv_nmos w={wn} l=0.13u
+xnb y b VSS VSS sg13_lv_nmos w={wn} l=0.13u
+.ends cp_nor
+
+* on is high while a runs and hold is low, off is its complement, and both are high while they cross
 .subckt cp_steer a holdb on off VDD VSS
 xgate a holdb nb VDD VSS cp_nand
 xinv nb n VDD VSS cp_inv
-* cross-coupled, fast rise and slow fall, so that a switch opens only once the other is on
+* cross-coupled, fast rise and slow fall
 xon nb off on VDD VSS cp_nand wn=0.3u wp=1.2u
 xoff n on off VDD VSS cp_nand wn=0.3u wp=1.2u
 .ends cp_steer
 
-* one unit steered from com into out or the dump, nmos on both sides
-.subckt cp_pair com on off out dump VSS
-xon com on out VSS sg13_lv_nmos w=1.6u l=0.13u $ 1 um saturates under icp at ss with vctl at 0.4 V; each further um adds -0.006 UI of offset at ff
-xoff com off dump VSS sg13_lv_nmos w=1.6u l=0.13u
-.ends cp_pair
+* as cp_steer, but both are low while they cross
+.subckt cp_steer_bbm a holdb on off VDD VSS
+xgate a holdb nb VDD VSS cp_nand
+xinv nb n VDD VSS cp_inv
+xon nb off on VDD VSS cp_nor
+xoff n on off VDD VSS cp_nor
+.ends cp_steer_bbm
 
-* up source of icp, always on
-.subckt cp_upsource pbias pcas out VDD
+* up source of icp switched at its source, whose node is held at idle through rest_b while run_b is high
+.subckt cp_upsource run_b rest_b pbias pcas idle out VDD
+xswitch s run_b VDD VDD sg13_lv_pmos w=2u l=0.13u
+xrest s rest_b idle VDD sg13_lv_pmos w=1u l=0.13u
 * 10 um2 for 0.7 mV sigma vt
-xsource d pbias VDD VDD sg13_lv_pmos w=5u l=2u
+xsource d pbias s VDD sg13_lv_pmos w=5u l=2u
 xcascode out pcas d VDD sg13_lv_pmos w=4u l=0.5u $ 0.5 um keeps its gain
 .ends cp_upsource
 
-* y is the replica's feedback node and yfb its amplifier input, dump and dumpfb the same for the follower
-.subckt cp VDD VSS up1 up2 dn hold icp vctl y yfb dump dumpfb
+* dn sink of twice icp, steered at its drain into out or the dump
+.subckt cp_sink bias on off out dump VSS
+* 2% wider than its replica, which centres the switching charge of both branches over corners
+xsink com bias VSS VSS sg13_lv_nmos w=5.1u l=4u
+xon com on out VSS sg13_lv_nmos w=3.2u l=0.13u $ twice the earlier 1.6 um unit switch, for 2 icp
+xoff com off dump VSS sg13_lv_nmos w=3.2u l=0.13u
+.ends cp_sink
+
+* level of an idle up source node, a diode copy of the source device at icp, so that it sits at pbias
+.subckt cp_idle idle icp VDD VSS
+xdiode idle idle VDD VDD sg13_lv_pmos w=5u l=2u
+xsink idle icp VSS VSS sg13_lv_nmos w=8u l=2u
+xcap VDD idle VDD VDD sg13_lv_pmos w=10u l=10u $ 1.5 pF, the switch-off charges still lift it up to 0.1 V above pbias
+.ends cp_idle
+
+* y is the replica's feedback node and yfb its amplifier input, joined by the parent
+.subckt cp VDD VSS up1 up2 dn hold icp vctl y yfb
 * switch drivers
 xholdinv hold holdb VDD VSS cp_inv
 xup1steer up1 holdb up1on up1off VDD VSS cp_steer
 xup2steer up2 holdb up2on up2off VDD VSS cp_steer
-xdnsteer1 dn holdb dnon1 dnoff1 VDD VSS cp_steer
-xdnsteer2 dn holdb dnon2 dnoff2 VDD VSS cp_steer
+xdnsteer dn holdb dnon dnoff VDD VSS cp_steer_bbm
 
 * pump reference from icp
 xnicp icp icp VSS VSS sg13_lv_nmos w=8u l=2u $ 2 um long, stays saturated at ss with icp at 0.22 to 0.39 V
 xnmirror pcas icp VSS VSS sg13_lv_nmos w=8u l=2u $ equal to the diode, one icp into the up reference
-xpref pbias pcas pbias VDD cp_upsource
+xpref VSS VDD pbias pcas VDD pbias VDD cp_upsource
 xrcas pbias pcas VSS rppd w=1u l=38u $ 10 kOhm sets the cascode bias, keeps the reference out of triode at ss
 * gate bypass
-xpbiascap VDD pbias VDD VDD sg13_lv_pmos w=10u l=10u $ 100 um2 gate holds pbias through the kicks of the cascodes
+xpbiascap VDD pbias VDD VDD sg13_lv_pmos w=10u l=10u $ 100 um2 gate holds pbias through the kicks of the switches
 
-* up branches
-xup1 pbias pcas up1com VDD cp_upsource
-xup1pair up1com up1on up1off vctl dump VSS cp_pair
-xup2 pbias pcas up2com VDD cp_upsource
-xup2pair up2com up2on up2off vctl dump VSS cp_pair
+* up branches, each source node held at its own idle level while off
+xup1 up1off up1on pbias pcas up1idle vctl VDD cp_upsource
+xup1idle up1idle icp VDD VSS cp_idle
+xup2 up2off up2on pbias pcas up2idle vctl VDD cp_upsource
+xup2idle up2idle icp VDD VSS cp_idle
+* Each source device's channel charge appears on pbias as its switch closes, about 8 mV on 1.5 pF, and
+* took 4% off the up current at tt. A copy switched in antiphase into VSS keeps that charge constant.
+xup1twin up1on up1off pbias pcas up1idle VSS VDD cp_upsource
+xup2twin up2on up2off pbias pcas up2idle VSS VDD cp_upsource
 
 * dn replica: two up units into a dn device whose switch side is held at vctl
-xrep1 pbias pcas x VDD cp_upsource
-xrep2 pbias pcas x VDD cp_upsource
+xrep1 VSS VDD pbias pcas VDD x VDD cp_upsource
+xrep2 VSS VDD pbias pcas VDD x VDD cp_upsource
 xncas x va y VSS sg13_lv_nmos w=20u l=1u $ wide for a small gate-source drop at low vctl
-xnrepsw1 y VDD repdrain VSS sg13_lv_nmos w=1.6u l=0.13u $ copies of the two dn switches, always on
-xnrepsw2 y VDD repdrain VSS sg13_lv_nmos w=1.6u l=0.13u
+xnrepsw y VDD repdrain VSS sg13_lv_nmos w=3.2u l=0.13u $ copy of the dn switch into vctl, always on
 * 20 um2 for 0.9 mV sigma vt
 xnrep repdrain x VSS VSS sg13_lv_nmos w=5u l=4u
 xxcap VSS x VSS VSS sg13_lv_nmos w=20u l=10u $ 200 um2 gate holds the dn bias while dn switches
 
-* dn branch of twice icp, two unit pairs
-xndn dncom x VSS VSS sg13_lv_nmos w=5u l=4u
-xdnpair1 dncom dnon1 dnoff1 vctl dump VSS cp_pair
-xdnpair2 dncom dnon2 dnoff2 vctl dump VSS cp_pair
+* dn branch of twice icp, always on, steered at its drain
+xdn x dnon dnoff vctl dump VSS cp_sink
 
-* dump follower on a bias of its own, so that it holds the dump before icp has started
-xfref fbias fbias VDD VDD sg13_lv_pmos w=2u l=2u
-xrfbias fbias VSS VSS rppd w=0.5u l=400u $ 200 kOhm, 2 to 5 uA over corners
-xftail ftail fbias VDD VDD sg13_lv_pmos w=8u l=2u $ four times the reference, the dn sink loads the dump with 10 to 50 uS
-xfin1 f1 vctl ftail VDD sg13_lv_pmos w=8u l=1u $ pmos input works at vctl down to 0.2 V
-xfin2 dump dumpfb ftail VDD sg13_lv_pmos w=8u l=1u
-xfload1 f1 f1 VSS VSS sg13_lv_nmos w=2u l=2u
-xfload2 dump f1 VSS VSS sg13_lv_nmos w=2u l=2u
-* 1 MOhm ties the dump to vctl, because without it the macro's operating point failed at ss for some
-* switch widths; it carries only the follower's offset, a few nA
-xrdumptie dump vctl VSS rhigh w=0.5u l=368u
-* 3 pF holds the dump's own triwave to about 20 mV and sets the follower's dominant pole
-xdumpcap dump VSS cap_cmim w=44u l=44u
+* dump level icp times 20 kOhm, near the locked vctl at every corner because icp is itself vctl over the rppd of vco_core
+xdumpsource VSS VDD pbias pcas VDD dumpgate VDD cp_upsource
+xdumpdiode dumpgate dumpgate dumpref VSS sg13_lv_nmos w=4u l=1u
+xrdump dumpref VSS VSS rppd w=2u l=154u $ twice the V-to-I resistor of vco_core
+xdumpfollow VDD dumpgate dump VSS sg13_lv_nmos w=10u l=1u $ 2.5 times the diode, equal density at 2.5 icp
+xdumpbleed dump x VSS VSS sg13_lv_nmos w=1.25u l=4u $ icp/2 keeps the follower on while dn runs
+* No capacitor on the dump, because the follower charges one while dn runs into vctl, and the level at the
+* next dn edge then depends on the data.
 
 * replica amplifier, y follows vctl
 xptail tail pbias VDD VDD sg13_lv_pmos w=2.5u l=2u $ half an up source, about 5 uA

@@ -8,7 +8,7 @@ xckb VDD VSS ringn ringp ib_cc2 ckb clkconv
 xref VDD VSS VBG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor biasx biasx ref
 xlf vctl VSS lf
 xpd VDD VSS DIN ck ckb hold up1 up2 dn RCLK RDATA pd
-xcp VDD VSS up1 up2 dn hold icp vctl cpy cpy cpdump cpdump cp
+xcp VDD VSS up1 up2 dn hold icp vctl cpy cpy cp
 xlos VDD VSS DIN LOS_FORCE vth ib_los hold LOS vpor los
 
 * wire loads, 0.1 fF/um over the estimated route lengths

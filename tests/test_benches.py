@@ -316,10 +316,11 @@ def test_pump_loops_opened_at_their_ports():
     import stability
     cell = (Path(__file__).resolve().parents[1] / "cells" / "cp.sp").read_text()
     ports = next(line for line in cell.splitlines() if line.startswith(".subckt cp ")).split()[2:]
-    for opened, expected in [("cp_dump", {"y": "cpy", "yfb": "cpy", "dump": "cpdump", "dumpfb": "cpdumpfb"}),
-                             ("cp_replica", {"y": "cpy", "yfb": "cpyfb", "dump": "cpdump", "dumpfb": "cpdump"})]:
+    for opened, expected in [("cp_replica", {"y": "cpy", "yfb": "cpyfb"}), ("ref_bias", {"y": "cpy", "yfb": "cpy"})]:
         line = next(line for line in stability.circuit(opened).splitlines() if line.startswith("xcp "))
-        joined = dict(zip(ports, line.split()[1:-1]))
+        nodes = line.split()[1:-1]
+        assert len(nodes) == len(ports)
+        joined = dict(zip(ports, nodes))
         assert {port: joined[port] for port in expected} == expected
 
 

@@ -45,16 +45,16 @@ crdata rdata 0 20f
 
 * whole pump, and one pump for each command alone
 iicp vdd icp 11.9u
-xcp vdd 0 up1 up2 dn hold icp pump y y dump dump cp
+xcp vdd 0 up1 up2 dn hold icp pump y y cp
 vpump pump vctl 0
 iicpu1 vdd icpu1 11.9u
-xcpu1 vdd 0 up1 0 0 hold icpu1 pumpu1 yu1 yu1 dumpu1 dumpu1 cp
+xcpu1 vdd 0 up1 0 0 hold icpu1 pumpu1 yu1 yu1 cp
 vpumpu1 pumpu1 vctl 0
 iicpu2 vdd icpu2 11.9u
-xcpu2 vdd 0 0 up2 0 hold icpu2 pumpu2 yu2 yu2 dumpu2 dumpu2 cp
+xcpu2 vdd 0 0 up2 0 hold icpu2 pumpu2 yu2 yu2 cp
 vpumpu2 pumpu2 vctl 0
 iicpdn vdd icpdn 11.9u
-xcpdn vdd 0 0 0 dn hold icpdn pumpdn ydn ydn dumpdn dumpdn cp
+xcpdn vdd 0 0 0 dn hold icpdn pumpdn ydn ydn cp
 vpumpdn vctl pumpdn 0
 
 * vctl held stiff

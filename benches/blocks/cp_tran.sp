@@ -37,7 +37,7 @@ crdata rdata 0 50f
 
 * vco_core stands in as icp = vctl/30k
 bicp vdd icp i=v(vctl)/30k
-xcp vddcp 0 up1 up2 dn hold icp pump cpy cpy cpdump cpdump cp
+xcp vddcp 0 up1 up2 dn hold icp pump cpy cpy cp
 vpump vctl pump 0
 
 * vctl held near vc
@@ -55,7 +55,7 @@ rstep1 step1 sup1 1k
 rstep2 step2 sup2 1k
 rstepd stepd sdn 1k
 bicps vdd icps i=v(vctl)/30k
-xcps vddcps 0 sup1 sup2 sdn 0 icps spump cpsy cpsy cpsdump cpsdump cp
+xcps vddcps 0 sup1 sup2 sdn 0 icps spump cpsy cpsy cp
 vspump set spump 0
 
 .control

@@ -104,6 +104,24 @@ The charge comes late from the UP sources. When the source switch opens, the sou
 
 Three of the review's checks are not met. The follower first ran at one unit of bias, which gave -0.010 UI at tt and -0.015 UI at ss, but at ff its loop gain never rose above one, because the DN sink sits near triode and loads the dump with 10 to 50 uS. At four units every loop holds at least 97 degrees (stability bench), and the offset at ff moved to -0.030 UI. The likely path is the make-before-break overlap, which joins the dump and vctl through two switches at every edge, with a charge set by the difference between them. That difference is 33 mV rms and up to 42 mV at the steering edges at ff, against the 10 mV that the review asked for, because vctl's own ripple on lf's 2 pF runs opposite to the dump's, and no dump capacitor removes it. The pairs' summed current falls to 0.76 to 0.83 Icp while they cross at ss, against 0.9 (benches/blocks/cp_crossing.sp), and 4 um switches, which reach 0.91, move the ff offset by about -0.006 UI for each added um. A 1 MOhm tie from the dump to vctl carries the follower's offset, about 3 nA with hold high. It was added when the macro's operating point failed at ss for some switch widths, before every deck started from a nodeset.
 
+**UP branches switched at their sources again.** The current-steering pump's follower offset acted through the make-before-break overlap and doubled the pump's random share of the offset, so UP1 and UP2 are again switched at their sources. While a branch is off, a second switch holds its source node at the level of a diode copy of the source device at Icp (cp_idle), which sits at pbias and follows the supply. The source device is then off with its tail charge gone. The pattern charge is -0.37 fC a transition at ff and -0.20 fC at tt (benches/blocks/cp_pattern.sp, tt with vctl at 0.285 V), against -0.63 fC at ff for the current-steering pump in the same deck and 6.7 fC for the first switched-source pump.
+
+The DN branch is still an always-on sink, because a switched-source DN cannot be held off (its source node would sit above vctl). It is steered at its drain by an NMOS pair whose drivers are cross-coupled NORs, so both switches are open while they cross. Its off side goes to a dump that an NMOS follower holds at Icp times 20 kOhm of rppd, with no loop and no capacitor. With every command low at ff, 1.32 V and 85 C, the DN branch's current into vctl is at most 7 pA over 0.2 to 0.4 V (0.4 pA at 0.25 V), and one held UP branch gives about 0.09 nA (benches/blocks/cp_off.sp). The crossing deck of the steering pairs went with them.
+
+Each source device's channel charge kicks pbias as its switch closes, about 8 mV on the 1.5 pF gate bypass, and pbias then took about 10 ns to recover. During a pulse the UP current at tt was 4% under its dc value, which put +0.042 UI on the offset at tt and +0.043 UI at ss. Each UP branch now has a twin on the same pbias, switched in antiphase into VSS, so that the channel charge on pbias stays constant.
+
+The node between each source device and its cascode loses the drain's share of the channel charge as the switch closes (it fell to -0.75 V at tt), and the source current first refills it. UP current therefore reaches vctl about 1.3 ns after the switch closes at tt, and the same charge comes back through the cascode after the switch opens. The charge per event is kept, but this delay belongs in the detector's latency.
+
+A 0.5 pF capacitor on the dump stored the follower's overshoot while DN ran into vctl, so the dump at the next DN edge depended on the data. It is gone. Icp times a fixed resistor does not follow the locked vctl over corners, because Icp is 0.35 of the V-to-I current at ss and 0.50 at ff, so the DN common node sits 90 mV below vctl at ss, 30 mV below at tt and 7 mV above at ff when DN turns on. With the twins and that dump, the offset was -0.010, -0.014 and -0.034 UI at tt, ss and ff, every corner on the UP side. The DN sink is now 2% wider than its replica, which moves every corner by about +0.022 UI.
+
+| Corner | Offset (UI) | Command share (UI) | Pump share (UI) |
+|---|---|---|---|
+| tt, 1.20 V, 27 C | +0.0132 | -0.0031 | +0.0163 |
+| ss, 1.08 V, 0 C | +0.0098 | -0.0052 | +0.0150 |
+| ff, 1.32 V, 85 C | -0.0131 | -0.0028 | -0.0102 |
+
+These are `signoff sim signoff/sevlock.toml offset --corner CORNER --samples 0` on the extracted vco_core. At ff over ten samples of another draw (`--samples 10 --seed 1`), the offset spread is 0.026 UI sigma and the pump share 0.006 UI sigma, against 0.015 UI for the current-steering pump and 0.008 UI for the first switched-source pump on CI's draw of 20. That draw's clock skew is 47 ps sigma, and offset_total is missed on it (-0.092 UI at 3 sigma).
+
 ## Simulation
 
 **Power-up benches started with a charged filter.** The first startup bench held the bandgap source at its final value while VDD ramped from zero, so the operating point at t = 0 already put vctl at the trim tap through the selector's leakage path, and the start-up time read short. The bandgap now rises with the supply in the startup and powerup benches, so the filter starts empty. The start-up noise current also had a non-zero value at t = 0, so the operating point of the unpowered ring put 0.75 V on ringp through its junctions. The noise now starts at zero, and in the power-up benches it begins at the end of the ramp. The first whole-macro power-up run was also 9.6 us long, shorter than the 9 to 13 us power-on hold, so it could never have shown the release. It is now 14 us.
