@@ -104,7 +104,7 @@ The charge comes late from the UP sources. When the source switch opens, the sou
 
 Three of the review's checks are not met. The follower first ran at one unit of bias, which gave -0.010 UI at tt and -0.015 UI at ss, but at ff its loop gain never rose above one, because the DN sink sits near triode and loads the dump with 10 to 50 uS. At four units every loop holds at least 97 degrees (stability bench), and the offset at ff moved to -0.030 UI. The likely path is the make-before-break overlap, which joins the dump and vctl through two switches at every edge, with a charge set by the difference between them. That difference is 33 mV rms and up to 42 mV at the steering edges at ff, against the 10 mV that the review asked for, because vctl's own ripple on lf's 2 pF runs opposite to the dump's, and no dump capacitor removes it. The pairs' summed current falls to 0.76 to 0.83 Icp while they cross at ss, against 0.9 (benches/blocks/cp_crossing.sp), and 4 um switches, which reach 0.91, move the ff offset by about -0.006 UI for each added um. A 1 MOhm tie from the dump to vctl carries the follower's offset, about 3 nA with hold high. It was added when the macro's operating point failed at ss for some switch widths, before every deck started from a nodeset.
 
-**UP branches switched at their sources again.** The current-steering pump's follower offset acted through the make-before-break overlap and doubled the pump's random share of the offset, so UP1 and UP2 are again switched at their sources. While a branch is off, a second switch holds its source node at the level of a diode copy of the source device at Icp (cp_idle), which sits at pbias and follows the supply. The source device is then off with its tail charge gone. The pattern charge is -0.37 fC a transition at ff and -0.20 fC at tt (benches/blocks/cp_pattern.sp, tt with vctl at 0.285 V), against -0.63 fC at ff for the current-steering pump in the same deck and 6.7 fC for the first switched-source pump.
+**UP branches switched at their sources again.** The current-steering pump's follower offset acted through the make-before-break overlap and doubled the pump's random share of the offset, so UP1 and UP2 are again switched at their sources. While a branch is off, a second switch holds its source node at the level of a diode copy of the source device at Icp (cp_idle), which sits at pbias and follows the supply. The source device is then off with its tail charge gone. The pattern charge is -0.37 fC a transition at ff, -0.20 fC at tt and -0.06 fC at ss (benches/blocks/cp_pattern.sp, with vctl at 0.285 V at tt and 0.325 V at ss), against -0.63 fC at ff for the current-steering pump in the same deck and 6.7 fC for the first switched-source pump.
 
 The DN branch is still an always-on sink, because a switched-source DN cannot be held off (its source node would sit above vctl). It is steered at its drain by an NMOS pair whose drivers are cross-coupled NORs, so both switches are open while they cross. Its off side goes to a dump that an NMOS follower holds at Icp times 20 kOhm of rppd, with no loop and no capacitor. With every command low at ff, 1.32 V and 85 C, the DN branch's current into vctl is at most 7 pA over 0.2 to 0.4 V (0.4 pA at 0.25 V), and one held UP branch gives about 0.09 nA (benches/blocks/cp_off.sp). The crossing deck of the steering pairs went with them.
 
@@ -121,6 +121,8 @@ A 0.5 pF capacitor on the dump stored the follower's overshoot while DN ran into
 | ff, 1.32 V, 85 C | -0.0131 | -0.0028 | -0.0102 |
 
 These are `signoff sim signoff/sevlock.toml offset --corner CORNER --samples 0` on the extracted vco_core. At ff over ten samples of another draw (`--samples 10 --seed 1`), the offset spread is 0.026 UI sigma and the pump share 0.006 UI sigma, against 0.015 UI for the current-steering pump and 0.008 UI for the first switched-source pump on CI's draw of 20. That draw's clock skew is 47 ps sigma, and offset_total is missed on it (-0.092 UI at 3 sigma).
+
+The replica loop keeps 80.3 degrees at ss and 76.2 degrees at ff (stability bench), and the dump follower's loop is gone from that bench.
 
 ## Simulation
 
