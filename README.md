@@ -54,6 +54,10 @@ cells/sevlock.sp joins the blocks with estimated wire loads (0.1 fF/um over the 
 
 vco_core is drawn by layout/vco_core.py with the kit's PCells (`make layout` writes build/gds/vco_core.gds). It is 24618 um2 with 741 fF of extracted wiring, and its own configuration, signoff/vco_core.toml, checks DRC and LVS and starts the drawn ring alone from a supply ramp (row ring_startup). signoff/sevlock.toml gives it its layout, so the macro's benches simulate its extraction, and the other blocks stay schematic with estimated wire loads.
 
+## Deviation from the specification
+
+The specification names a switched-source charge pump. The UP branches are switched at their sources, but the DN branch is an always-on sink steered at its drain. A DN source node would have to be held at 0.45 V or more to keep the sink off, which is above vctl at every corner, so vctl would become the sink's source and leak 0.5 to 1 uA into the filter at ff. The steered sink's current into vctl with DN low is at most 7 pA over vctl of 0.2 to 0.4 V at ff, 1.32 V and 85 C (benches/blocks/cp_off.sp, schematic).
+
 ## Results
 
 Every figure of the first table is from the CI sign-off run of commit 6311bbd on a clean clone (`.ci/run`, which runs `make test` and with it `signoff run` on every configuration), simulated in ngspice with the kit's models at each corner. vco_core is simulated from its extraction (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads and the kit's junction areas. The corners are tt at 1.20 V and 27 C, ss at 1.08 V and 0 C with resistors and capacitors at wcs, and ff at 1.32 V and 85 C at bcs. Mismatch samples are at tt with fixed seeds.
