@@ -329,3 +329,35 @@ A fresh reviewer read the specification and the first cut of the loop (the repli
      - minor
      - A second averaging pole, or less fast gain.
      - fast and slow nulls side by side.
+
+Review of the switched-source UP pump
+-------------------------------------
+
+A fresh reviewer read the specification and the pump as changed (UP sources switched at their sources with the source node held at a copy of pbias while off and a twin in antiphase, DN an always-on sink steered break-before-make into a dump held at Icp times 20 kOhm) and ran the pump alone with vctl held by a source, each branch's charge measured against the gaps before and after its pulse.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The node between each UP source device and its cascode floats while the branch is off. At ff, 1.32 V, 85 C and vctl 0.25 V it falls from 1.07 V to 0.88 V after 1 UI and 0.74 V after 7 UI, leaking into vctl, and at turn-on it is pulled below VSS, so current reaches vctl 1.3 to 1.9 ns late. The charge of an UP pulse runs from 33.5 to 37.95 fC with the gaps before and after it, UP1 and UP2 move together, and the net charge of a transition spans -5.7 to +2.8 fC (0.12 UI of UP1) at ff and -6.0 to +4.1 fC at ss. In the locked macro the wander without ripple rose from 0.034 to 0.050 UI at ff and the jitter with ripple from 0.053 to 0.073 UI at tt.
+     - serious
+     - Give the node a hard level while off, for example by switching each branch at its cascode gate.
+     - the reviewer's charge-per-pulse deck at ff and ss; lock bench wander at ff; jitter row.
+   * - Q2
+     - The DN sink runs 2% over twice Icp to centre the offset, a fixed ratio standing in for charge errors that scale as 1/Icp, so the pump's share moves by -0.0105 UI at ff from vctl 0.25 to 0.4 V.
+     - minor
+     - Cancel the charge terms at their source and measure the offset at both ends of vctl.
+     - offset bench at the locked vctl of each corner only.
+   * - Q3
+     - The dump sits -7 to -96 mV from vctl at ss and +23 to -27 mV at ff over vctl 0.2 to 0.4 V, and at ss with vctl at 0.4 V the dump source's cascode and the UP reference mirror are near triode. Each DN edge then draws about 1 fC from vctl (0.01 UI, hand estimate).
+     - minor
+     - Close a loop on the dump level, which break-before-make now allows without the overlap charge, and lower the drop to pcas.
+     - not covered yet.
+
+The reviewer found sound: the switches' drops and the sources' headroom at ss, the held sources staying off (0.25 to 0.27 nA into vctl with hold high at ff, against 7 pA for the DN branch alone), pbias held within 3.5 mV by the twins, and 170 uW for the pump at tt.

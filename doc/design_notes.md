@@ -121,6 +121,26 @@ Three of the review's checks are not met. The follower first ran at one unit of 
 
 **Dump tie outside the allowed devices.** A 1 MOhm rhigh resistor tied the dump node to vctl, added when the macro's operating point failed at ss for some switch widths. rhigh is not one of the macro's devices, and every deck now reaches its operating point through the nodeset ladder, so the tie was removed. Without it the lock bench at ss found its operating point on the first shunt and gave a lock time of 0.302 us, a static offset of -0.0115 UI and 0.018 UI of wander, as in the CI run of commit 6311bbd (`signoff sim signoff/sevlock.toml lock --corner ss_1p08V_0C --samples 0`, extracted vco_core), and the offset bench at ff gave -0.0276 UI against -0.0270 UI before.
 
+**UP branches switched at their sources again.** The current-steering pump's follower offset acted through the make-before-break overlap and doubled the pump's random share of the offset, so UP1 and UP2 are again switched at their sources. While a branch is off, a second switch holds its source node at the level of a diode copy of the source device at Icp (cp_idle), which sits at pbias and follows the supply. The source device is then off with its tail charge gone. The pattern charge is -0.37 fC a transition at ff, -0.20 fC at tt and -0.06 fC at ss (benches/blocks/cp_pattern.sp, with vctl at 0.285 V at tt and 0.325 V at ss), against -0.63 fC at ff for the current-steering pump in the same deck and 6.7 fC for the first switched-source pump.
+
+The DN branch is still an always-on sink, because a switched-source DN cannot be held off (its source node would sit above vctl). It is steered at its drain by an NMOS pair whose drivers are cross-coupled NORs, so both switches are open while they cross. Its off side goes to a dump that an NMOS follower holds at Icp times 20 kOhm of rppd, with no loop and no capacitor. With every command low at ff, 1.32 V and 85 C, the DN branch's current into vctl is at most 7 pA over 0.2 to 0.4 V (0.4 pA at 0.25 V), and one held UP branch gives about 0.09 nA (benches/blocks/cp_off.sp). The crossing deck of the steering pairs went with them.
+
+Each source device's channel charge kicks pbias as its switch closes, about 8 mV on the 1.5 pF gate bypass, and pbias then took about 10 ns to recover. During a pulse the UP current at tt was 4% under its dc value, which put +0.042 UI on the offset at tt and +0.043 UI at ss. Each UP branch now has a twin on the same pbias, switched in antiphase into VSS, so that the channel charge on pbias stays constant.
+
+The node between each source device and its cascode loses the drain's share of the channel charge as the switch closes (it fell to -0.75 V at tt), and the source current first refills it. UP current therefore reaches vctl about 1.3 ns after the switch closes at tt, and the same charge comes back through the cascode after the switch opens. The charge per event is kept, but this delay belongs in the detector's latency.
+
+A 0.5 pF capacitor on the dump stored the follower's overshoot while DN ran into vctl, so the dump at the next DN edge depended on the data. It is gone. Icp times a fixed resistor does not follow the locked vctl over corners, because Icp is 0.35 of the V-to-I current at ss and 0.50 at ff, so the DN common node sits 90 mV below vctl at ss, 30 mV below at tt and 7 mV above at ff when DN turns on. With the twins and that dump, the offset was -0.010, -0.014 and -0.034 UI at tt, ss and ff, every corner on the UP side. The DN sink is now 2% wider than its replica, which moves every corner by about +0.022 UI.
+
+| Corner | Offset (UI) | Command share (UI) | Pump share (UI) |
+|---|---|---|---|
+| tt, 1.20 V, 27 C | +0.0132 | -0.0031 | +0.0163 |
+| ss, 1.08 V, 0 C | +0.0098 | -0.0052 | +0.0150 |
+| ff, 1.32 V, 85 C | -0.0131 | -0.0028 | -0.0102 |
+
+These are `signoff sim signoff/sevlock.toml offset --corner CORNER --samples 0` on the extracted vco_core. At ff over ten samples of another draw (`--samples 10 --seed 1`), the offset spread is 0.026 UI sigma and the pump share 0.006 UI sigma, against 0.015 UI for the current-steering pump and 0.008 UI for the first switched-source pump on CI's draw of 20. That draw's clock skew is 47 ps sigma, and offset_total is missed on it (-0.092 UI at 3 sigma).
+
+The replica loop keeps 80.3 degrees at ss and 76.2 degrees at ff (stability bench), and the dump follower's loop is gone from that bench.
+
 ## Simulation
 
 **Power-up benches started with a charged filter.** The first startup bench held the bandgap source at its final value while VDD ramped from zero, so the operating point at t = 0 already put vctl at the trim tap through the selector's leakage path, and the start-up time read short. The bandgap now rises with the supply in the startup and powerup benches, so the filter starts empty. The start-up noise current also had a non-zero value at t = 0, so the operating point of the unpowered ring put 0.75 V on ringp through its junctions. The noise now starts at zero, and in the power-up benches it begins at the end of the ramp. The first whole-macro power-up run was also 9.6 us long, shorter than the 9 to 13 us power-on hold, so it could never have shown the release. It is now 14 us.
