@@ -141,6 +141,8 @@ These are `signoff sim signoff/sevlock.toml offset --corner CORNER --samples 0` 
 
 The replica loop keeps 80.3 degrees at ss and 76.2 degrees at ff (stability bench), and the dump follower's loop is gone from that bench.
 
+In the locked macro (`signoff sim signoff/sevlock.toml lock --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_85C --samples 0`, extracted vco_core) the pump locks in 0.199, 0.129 and 0.090 us at tt, ss and ff with no retiming error, settles at +0.020, +0.012 and +0.019 UI, and draws 0.895 mW at tt. The wander without ripple is 0.038, 0.037 and 0.050 UI, against 0.014, 0.017 and 0.034 UI with the current-steering pump, and the jitter with supply ripple at tt is 0.073 UI against 0.053 (`signoff sim signoff/sevlock.toml jitter --corner tt_1p20V_27C --samples 0`). Over CI's 20 samples at tt the offset is -0.047 to +0.077 UI at mean plus or minus 3 sigma, with a pump share of 0.0095 UI sigma against 0.0174 for the current-steering pump (`signoff sim signoff/sevlock.toml offset --corner tt_1p20V_27C --samples 20`). The larger wander has its cause in the node between each UP source device and its cascode, which floats while the branch is off, so that the charge of a pulse depends on the gaps around it (design review, Q1).
+
 ## Simulation
 
 **Power-up benches started with a charged filter.** The first startup bench held the bandgap source at its final value while VDD ramped from zero, so the operating point at t = 0 already put vctl at the trim tap through the selector's leakage path, and the start-up time read short. The bandgap now rises with the supply in the startup and powerup benches, so the filter starts empty. The start-up noise current also had a non-zero value at t = 0, so the operating point of the unpowered ring put 0.75 V on ringp through its junctions. The noise now starts at zero, and in the power-up benches it begins at the end of the ramp. The first whole-macro power-up run was also 9.6 us long, shorter than the 9 to 13 us power-on hold, so it could never have shown the release. It is now 14 us.
