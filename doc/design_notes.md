@@ -101,7 +101,15 @@ The layout figures below are from `signoff run -j 2 signoff/vco_core.toml` (SIGN
 - Turning the fast tail off when hold falls moved the integrator's mirror and common nodes by 0.3 and 0.25 V, kicked the trim by 0.14 V and the replica's width by about 165 ps, and the 80 nA slow integrator took about 2.5 us to slew back.
 - The five-transistor stage left about 17 mV (45 ps) of systematic offset, because its output sat 0.3 V below its mirror node.
 - Fully steered, the trim pair's drain sat 8 mV above its tail node at ss and ff, so the range above the null was 160 to 175 ps against about 200 ps at 3 sigma.
-The fixes being drawn are an integrator whose bias never switches, a loop gain changed at the input, a trim of both converters in opposite directions, and an operating point with the ring stopped (design review, skew correction loop).
+
+**Second cut of the loop.** The second cut keeps its integrator's bias constant: a symmetric OTA with a 2 uA tail, whose output current alone is split, one tenth always into the trim and nine tenths into a spill node that joins the trim while hold is high and trimref after it falls. One three-section RC filter averages each sense line in both modes, and strong-inversion pairs trim both converters in opposite directions. pd holds the toggle and both sense lines low while ck is stopped, from a clock-idle detector, so the macro has an operating point with the ring stopped, and the loop resets while both sense lines are low. It is not in the macro either:
+- A shunt between the two averages, tried first to cut the slow-mode gain at the input, multiplied the integrator's offset by its attenuation (about 21 times) and moved the width by -55 ps after hold fell at tt.
+- Switching a fast averaging path on the sense lines left the node between switch and resistor at a rail when hold fell, and dumped a differential charge into the averages, -130 ps of width. One fixed filter serves both modes now.
+- Three equal RC sections gave a dominant pole five times slower than one. Each section now has four times the impedance of the one before.
+- Weak-inversion trim pairs gave about 33 ps/mV and made the loop ring. Strong-inversion 1/2 um pairs give about 0.5 ps/mV.
+- It still misses. Fast mode settles within about 8 ps only 200 ns after the reset at tt and has not settled by 200 ns at ss, the step at the mode change is 9.3 ps at tt against 5 ps, and the trim reaches only -130 to +190 ps at ss and -139 ps at ff.
+- Without mismatch the replica's width differs from the ck-rise-to-ckb-rise interval by +24 ps at tt and +47 ps at ss, and over 20 samples of the second draw at ss that difference has a sigma of 18.7 ps. Each latch of the replica opens on whichever of ck and ckb switches first, so the width follows each clock's duty as well. A loop that nulls the width therefore leaves about 19 ps sigma of ck-to-ckb skew at ss, which the row clock_skew still allows.
+Both cuts are kept in the project's history (commits 384776a to 738f1c6) and not in the tree. The lock bench at tt with the second cut found its operating point and locked in 0.116 us with an offset of +0.005 UI (`signoff sim signoff/sevlock.toml lock --corner tt_1p20V_27C --samples 0`, extracted vco_core), and the skew bench on 20 samples of the second draw at ss gave 33.0 ps sigma of ck-to-ckb skew with about half the samples not yet at their null.
 
 ## Charge pump
 
