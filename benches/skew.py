@@ -1,4 +1,5 @@
-"""ck-to-ckb skew of the VCO subset in hold, and the ring's own share at ringp and ringn."""
+"""ck-to-ckb skew of the VCO subset in hold with the skew loop settled in its fast mode, and the ring's own
+share at ringp and ringn."""
 
 import sys
 
@@ -7,9 +8,12 @@ import rig
 import spice
 from measure import UI, MeasureError
 
-SETTLE = 40e-9
-STOP = 110e-9
-VECTORS = ["v(ck)", "v(ckb)", "v(xdut.ringp)", "v(xdut.ringn)"]
+# the skew loop, in its fast mode throughout since hold is high, settles about 190 ns after the reset that
+# the testbench releases at 20 ns, once the ring runs
+SETTLE = 230e-9
+STOP = 300e-9
+TRIM = "v(xdut.trim)"
+VECTORS = ["v(ck)", "v(ckb)", "v(xdut.ringp)", "v(xdut.ringn)", TRIM]
 
 def clock_figures(table, vdd, positive, negative, settle):
     """ck and ring skew, ring frequency, levels and ramp, and the converter delay, after settle."""
@@ -36,13 +40,15 @@ def main():
     # the skew hardly moves across one or two codes, and a trim would double the run
     code = rig.expected_code(corner.name)
     body = (rig.OPTIONS + "\n" + rig.supply(corner.vdd) + rig.bandgap(corner.vbg, corner.rbg)
-            + rig.pins(code, corner.vdd, 1) + rig.hold_on(corner.vdd) + rig.VCO_SUBSET
+            + rig.pins(code, corner.vdd, 1) + rig.hold_on(corner.vdd) + rig.VCO_SUBSET + rig.power_on_reset(corner.vdd)
             + rig.kick("xdut.ringp", corner.seed, span=rig.SHORT_KICK_SPAN)
             + ".control\nsave " + " ".join(VECTORS) + "\n"
             + f"tran 20p {STOP} 0 50p\n"
             + "wrdata skew.txt " + " ".join(VECTORS) + "\n.endc\n")
     spice.run(corner, "skew", body, cpu=cpu)
-    ring = clock_figures(spice.waves(corner, "skew", VECTORS), corner.vdd, "v(xdut.ringp)", "v(xdut.ringn)", SETTLE)
+    table = spice.waves(corner, "skew", VECTORS)
+    ring = clock_figures(table, corner.vdd, "v(xdut.ringp)", "v(xdut.ringn)", SETTLE)
+    trim = measure.average(table["time"], table[TRIM], SETTLE, STOP)
     print(f"trim_code = {code}")
     print(f"clock_skew_ps = {ring['clock_skew'] * 1e12:.2f}")
     print(f"ring_skew_ps = {ring['skew'] * 1e12:.2f}")
@@ -51,6 +57,7 @@ def main():
     print(f"ring_high_v = {ring['high']:.4f}")
     print(f"ring_ramp_ps = {ring['ramp'] * 1e12:.0f}")
     print(f"converter_delay_ps = {ring['delay'] * 1e12:.1f}")
+    print(f"trim_v = {trim:.4f}")
     print(f"cpu_s = {sum(cpu):.1f}")
 
 
