@@ -8,10 +8,10 @@ import rig
 import spice
 from measure import UI, MeasureError
 
-# the skew loop, in its fast mode throughout since hold is high, settles about 190 ns after the reset that
-# the testbench releases at 20 ns, once the ring runs
-SETTLE = 230e-9
-STOP = 300e-9
+# the skew loop, in its fast mode throughout since hold is high, settles within about 380 ns of the reset
+# that the testbench releases at 20 ns, once the ring runs
+SETTLE = 400e-9
+STOP = 470e-9
 TRIM = "v(xdut.trim)"
 VECTORS = ["v(ck)", "v(ckb)", "v(xdut.ringp)", "v(xdut.ringn)", TRIM]
 

@@ -39,7 +39,7 @@ xinn trim average common VSS sg13_lv_nmos w=16u l=10u
 xloadp mirror mirror VDD VDD sg13_lv_pmos w=8u l=4u $ 32 um2, strong inversion, its offset divided by about 3
 xloadn trim mirror VDD VDD sg13_lv_pmos w=8u l=4u
 xtailslow common nbias VSS VSS sg13_lv_nmos w=1u l=8u $ about 80 nA, slow mode crossover near 250 kHz
-xtailfast fastsource nbias VSS VSS sg13_lv_nmos w=12.8u l=1u $ 8 uA more while hold is high, 16 uA left the fast loop oscillating at ss
+xtailfast fastsource nbias VSS VSS sg13_lv_nmos w=4.3u l=1u $ 2.7 uA more while hold is high, 8 uA left the fast loop in a limit cycle at ss
 xtailsw common hold fastsource VSS sg13_lv_nmos w=4u l=0.13u
 xcint trim VSS cap_cmim w=25.8u l=25.8u $ 1 pF
 
