@@ -89,9 +89,17 @@ xckbload2 ckbdummy ckbdummy2 VDD VSS pd_inv wn=1.2u wp=2.4u
 xsense1 toggleb toggle ck ckb VDD VSS pd_dff
 xsense2 toggle toggle2 ckb ck VDD VSS pd_dff
 
-* The toggle is held while the supply is invalid. With the ring stopped ck and ckb are
-* both low, every latch passes, and the toggle loop would be a ring oscillator.
-xvalidinv validb valid VDD VSS pd_inv
+* The toggle and both sense lines are held while the supply is invalid or ck is stopped.
+* With the ring stopped ck and ckb are both low, every latch passes, and the toggle loop
+* would be a ring oscillator with no operating point for Newton to find.
+xidlep idle VSS VDD VDD sg13_lv_pmos w=0.15u l=4u $ about 0.2 uA, so each ck high empties idle
+xidlen idle ck VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xidlecap idle VSS cap_cmim w=5u l=5u $ 38 fF, about 30 mV of rise while ck is low
+xidledummy VSS ckb VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the same gate load on ckb
+xvalidpa validmid validb VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xvalidpb valid idle validmid VDD sg13_lv_pmos w=1.2u l=0.13u
+xvalidna valid validb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xvalidnb valid idle VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xtoggle toggle valid toggleb VDD VSS pd_nand
 xsensexor toggle toggle2 width VDD VSS pd_xor
 
@@ -100,7 +108,7 @@ xtoggleload toggle toggledummy VDD VSS pd_inv wn=0.9u wp=1.8u $ stands for q1's 
 xtoggle2load1 toggle2 toggle2dummy1 VDD VSS pd_inv wn=0.9u wp=1.8u $ stands for q2's second command input
 xtoggle2load2 toggle2 toggle2dummy2 VDD VSS pd_inv $ stands for the rdata driver
 
-* sense drivers, both low while the supply is invalid
+* sense drivers, both low while valid is low
 * Both outputs leave through equal strong inverters, so that their on-resistance, which
 * shifts each RC average, cancels between the two.
 xwidthinv width widthb VDD VSS pd_inv

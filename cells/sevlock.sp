@@ -12,7 +12,7 @@ xcp VDD VSS up1 up2 dn hold icp vctl cpy cpy cpdump cpdump cp
 xlos VDD VSS DIN LOS_FORCE vth ib_los hold LOS vpor validb los
 
 * after the blocks above, so that their mismatch draws stay as they were
-xskew VDD VSS sense senseb hold validb ib_skew ckminus ckplus ckbminus ckbplus trim skewloop
+xskew VDD VSS sense senseb hold ib_skew ckminus ckplus ckbminus ckbplus trim skewloop
 
 * wire loads, 0.1 fF/um over the estimated route lengths
 cw_vctl vctl VSS 30f

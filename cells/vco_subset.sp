@@ -14,7 +14,7 @@ xlosbias ib_los ib_los VDD VDD sg13_lv_pmos w=2u l=2u
 
 * the detector loads ck and ckb and carries the skew sense, validb stands for the supply detector
 xpd VDD VSS VSS ck ckb hold up1 up2 dn rclk rdata validb sense senseb pd
-xskew VDD VSS sense senseb hold validb ib_skew ckminus ckplus ckbminus ckbplus trim skewloop
+xskew VDD VSS sense senseb hold ib_skew ckminus ckplus ckbminus ckbplus trim skewloop
 
 * wire loads as in sevlock
 cw_vctl vctl VSS 30f
