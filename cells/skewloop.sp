@@ -26,7 +26,7 @@ xholdn holdb hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * averages, three poles near 6 ns
 * The filter is the same in both modes, so its ripple and its charge never shift the null
-* at a mode change. Three poles keep the 155 MHz ripple at the integrator near 6 mV. Each
+* at a mode change. Three poles keep the 155 MHz ripple at the integrator small. Each
 * section has four times the impedance of the one before, since an equal ladder has a
 * dominant pole five times slower than its sections.
 xpole0p sense average VSS rppd w=0.5u l=39u $ 20 kOhm
@@ -67,7 +67,7 @@ xspilltn spill hold trim VSS sg13_lv_nmos w=4u l=0.13u $ wide, since near 0.45 V
 xspilltp spill holdb trim VDD sg13_lv_pmos w=8u l=0.13u
 xspillsn spill holdb trimref VSS sg13_lv_nmos w=4u l=0.13u
 xspillsp spill hold trimref VDD sg13_lv_pmos w=8u l=0.13u
-xcint trim VSS cap_cmim w=25.8u l=25.8u $ 1 pF, fast crossover near 35 Mrad/s
+xcint trim VSS cap_cmim w=25.8u l=25.8u $ 1 pF
 
 * mid-range reset
 xresettn trim reset trimref VSS sg13_lv_nmos w=1u l=0.13u
@@ -83,9 +83,9 @@ xrefres refsource VSS VSS rppd w=0.5u l=62u $ 32 kOhm, 0.1 V of tail drain at ba
 * Sinking from the load nodes never starves the second stage, and each pair steers a fixed
 * tail, so the common-mode sink stays 3.1 uA on each node over the whole range. Each converter
 * carries half of the width change, so neither pair runs out of drain headroom.
-xtrimp ckminus trim tailck VSS sg13_lv_nmos w=1u l=2u $ strong inversion, about 1 ps/mV over +-0.3 V, since a weak-inversion pair gave 33 ps/mV
+xtrimp ckminus trim tailck VSS sg13_lv_nmos w=1u l=2u $ strong inversion, about 0.5 ps/mV, since an 8u/1u pair gave 33 ps/mV and made the loop ring
 xtrimn ckplus mirror tailck VSS sg13_lv_nmos w=1u l=2u
-xtailck tailck nbias VSS VSS sg13_lv_nmos w=10u l=1u $ 6.25 uA
+xtailck tailck nbias VSS VSS sg13_lv_nmos w=10u l=1u $ 6.25 uA, about -130 to +190 ps of width at ss
 xtrimbp ckbminus mirror tailckb VSS sg13_lv_nmos w=1u l=2u
 xtrimbn ckbplus trim tailckb VSS sg13_lv_nmos w=1u l=2u
 xtailckb tailckb nbias VSS VSS sg13_lv_nmos w=10u l=1u
