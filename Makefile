@@ -118,23 +118,15 @@ DRAW_JOBS := 4
 .PHONY: draw-skew draw-offset draw-lock draw-holdover draw-records
 draw-records: draw-skew draw-offset draw-lock draw-holdover
 
-draw-skew draw-offset: draw-%: layout
-	mkdir -p $(DRAW)
-	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) $* --corner $$corner --samples 20 --seed $(SECOND_DRAW) -j $(DRAW_JOBS) \
-	    --out $(DRAW)/$*.$$corner > $(DRAW)/$*.$$corner.txt 2>&1; \
-	done
+DRAW_CORNERS_skew := $(CORNERS)
+DRAW_CORNERS_offset := $(CORNERS)
+DRAW_CORNERS_lock := ss_1p08V_0C ff_1p32V_85C
+DRAW_CORNERS_holdover := ss_1p08V_0C ff_1p32V_85C
+DRAW_SAMPLES_lock := 10
 
-draw-lock: layout
+draw-skew draw-offset draw-lock draw-holdover: draw-%: layout
 	mkdir -p $(DRAW)
-	for corner in ss_1p08V_0C ff_1p32V_85C; do \
-	  signoff sim $(CONFIG) lock --corner $$corner --samples 10 --seed $(SECOND_DRAW) -j $(DRAW_JOBS) \
-	    --out $(DRAW)/lock.$$corner > $(DRAW)/lock.$$corner.txt 2>&1; \
-	done
-
-draw-holdover: layout
-	mkdir -p $(DRAW)
-	for corner in ss_1p08V_0C ff_1p32V_85C; do \
-	  signoff sim $(CONFIG) holdover --corner $$corner --samples 20 --seed $(SECOND_DRAW) -j $(DRAW_JOBS) \
-	    --out $(DRAW)/holdover.$$corner > $(DRAW)/holdover.$$corner.txt 2>&1; \
+	for corner in $(DRAW_CORNERS_$*); do \
+	  signoff sim $(CONFIG) $* --corner $$corner --samples $(or $(DRAW_SAMPLES_$*),20) --seed $(SECOND_DRAW) \
+	    -j $(DRAW_JOBS) --out $(DRAW)/$*.$$corner > $(DRAW)/$*.$$corner.txt 2>&1; \
 	done
