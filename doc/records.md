@@ -157,3 +157,14 @@ Skew bench, 20 samples of the second draw at each corner (`make draw-skew`). The
 On this draw the ring's duty error is the larger share at every corner, 52 to 56 ps sigma against 28 to 32 ps on the draws that the plan's review ran, and the row clock_skew (35 ps sigma) is missed at every corner. The converter share lies after the first stage. Its later-stage part follows the difference between the two converters' tail currents: each first stage's mean level is half its tail current times its 12.5 kOhm load, and the later-stage share against the difference of the two levels (ckb less ck) has a correlation of -0.81 at ss, -0.64 at tt and -0.43 at ff, with a slope of -2.5 ps/mV at ss (about -6 ps for each percent of tail current). The levels differ by 8.5 mV sigma at ss, 3.6% of tail current, which accounts for about 21 of the 27 ps. The bias path of each converter (its ref sink, its 1 um2 bias diode and its tails) carries that difference, and its devices were not separated. ss has the largest slope because its converters are the slowest (1.53 ns of delay). The converter deck of the first circuit (benches/blocks/clkconv_mismatch.sp) gave 10 ps at tt on ten samples with its own bias sinks, which leaves the ring and the corner out. Both shares are of the kind that a loop closed on the detector's own interval removes.
 
 Lock bench, 10 samples of the second draw at ss (`signoff sim signoff/sevlock.toml lock --corner ss_1p08V_0C --samples 10 --seed 1`): the static offset runs from -0.060 to +0.060 UI, with a mean of +0.002 UI and a sigma of 0.034 UI, so mean plus or minus 3 sigma is -0.101 to +0.105 UI, past the specification's 0.1 UI. Its correlation with each sample's ck-to-ckb skew is 0.95, at 0.00055 UI/ps. Every sample locked within 0.135 to 0.360 us with no retiming error, with 0.016 to 0.022 UI of wander and trim codes of 21 to 24. The macro took 301 to 336 CPU seconds per simulated microsecond.
+
+### Holdover on the second draw, commit 83a7ee5
+
+Holdover bench, 20 samples of the second draw at ss and ff (`make draw-holdover`), each sample trimmed at 1.2 V and 27 C and held at the corner's supply and temperature. Pushing is the specification's row on every mismatch sample (10 %/V).
+
+| Corner | Trim codes | Holdover error (%) | Pushing, least to largest (%/V) | Pushing, mean and sigma (%/V) | Mean plus 3 sigma (%/V) | Tail margin, least to largest (mV) |
+|---|---|---|---|---|---|---|
+| ss, 1.08 V, 0 C | 19 to 24 | 0.00 to 1.51 | 3.29 to 8.87 | 5.78, 1.52 | 10.35 | 21.2 to 81.5 |
+| ff, 1.32 V, 85 C | 3 to 8 | 0.03 to 1.27 | 1.87 to 4.21 | 3.07, 0.47 | 4.49 | 464 to 520 |
+
+Every sample meets 10 %/V, and at ss the mean plus 3 sigma does not. The sample with the least margin (10003, 21 mV) has the most pushing, as in the ten-sample run of the design notes (a lower vsw).
