@@ -6,7 +6,7 @@ sevlock recovers the clock of 155.52 Mb/s NRZ data and retimes the data. When th
 
 In normal operation DIN carries data and the loop is locked. The detector's first flip-flop samples DIN on the rising edge of ck at the eye centre. RCLK is ck buffered, and RDATA is the retimed data, which changes on the falling edge of RCLK so that the framer samples it on the rising edge.
 
-LOS is asserted about 20 bit periods after the last data transition. It raises hold, which steers every pump current away from the loop filter and closes the selector, so the loop filter settles at the trim tap and the ring runs at the holdover frequency. The first returning transition releases hold within a few nanoseconds, and the loop pulls in from the holdover frequency by phase alone, because the trimmed error lies well inside its lock-in range.
+LOS is asserted about 20 bit periods after the last data transition. It raises hold, which opens the pump's UP source switches, steers its DN current into the dump and closes the selector, so the loop filter settles at the trim tap and the ring runs at the holdover frequency. The first returning transition releases hold within a few nanoseconds, and the loop pulls in from the holdover frequency by phase alone, because the trimmed error lies well inside its lock-in range.
 
 At power-up the supply detector keeps the power-on timer reset until VDD is valid, and the timer then holds hold high for at least 6 us whatever DIN does, so the selector charges the loop filter to the tap before the loop starts.
 
