@@ -135,7 +135,11 @@ The DN branch is still an always-on sink, because a switched-source DN cannot be
 
 Each source device's channel charge kicks pbias as its switch closes, about 8 mV on the 1.5 pF gate bypass, and pbias then took about 10 ns to recover. During a pulse the UP current at tt was 4% under its dc value, which put +0.042 UI on the offset at tt and +0.043 UI at ss. Each UP branch now has a twin on the same pbias, switched in antiphase into VSS, so that the channel charge on pbias stays constant.
 
-The node between each source device and its cascode loses the drain's share of the channel charge as the switch closes (it fell to -0.75 V at tt), and the source current first refills it. UP current therefore reaches vctl about 1.3 ns after the switch closes at tt, and the same charge comes back through the cascode after the switch opens. The charge per event is kept, but this delay belongs in the detector's latency.
+**UP charge depended on the gaps around each pulse.** The node between each UP source device and its cascode floated while the branch was off. At ff, 1.32 V, 85 C and vctl = 0.25 V it fell from 1.07 V to 0.88 V after one UI off and to 0.74 V after seven, draining through the cascode into vctl, and at each turn-on the forming channel pulled it below ground, so current reached vctl 1.3 to 1.9 ns after the command. With vctl held and each branch on its own output, the charge per UP pulse ran from 33.5 fC (7 UI before, 1 UI after) to 38.0 fC (1 UI before, 7 UI after), and the net charge per transition from -5.7 to +2.8 fC at ff and from -6.0 to +4.1 fC at ss, 1.08 V, 0 C and vctl = 0.2 V. UP1 and UP2 see the same gaps, so the triwave does not cancel it, and the locked wander at ff rose from 0.034 UI (current-steering pump) to 0.050 UI peak to peak.
+
+A hold of that node at the idle level, together with the source node, was tried and backed out, so the failure remains open. Held as soon as the switch opens, the node lost the charge that refills it at turn-on, 12 fC of each UP pulse at ff, which had come back through the cascode before. With both holds engaged through a slow inverter (PMOS 0.15/0.7 um) 1.3 ns after the switch opens at ff and 2.1 ns at ss, the UP1 charge spread fell to 0.9 fC at ff and 0.7 fC at ss, and the net charge per transition spanned -4.1 to -1.3 fC at ff and -3.1 to 0.0 fC at ss (same deck, windows starting 0.02 UI before each command so that every pulse keeps its own tail, where the floating node gave -3.4 to +0.7 fC at ff and -2.9 to +1.3 fC at ss). Until the hold engages, the source node's own charge also runs into vctl, so the delay sets the UP charge. From 0.5 to 1 um of that PMOS the offset moved by -0.099, -0.108 and -0.110 UI at tt, ss and ff, and tt stayed about 0.05 UI above ss at every length, so no length or DN ratio put all three inside 0.02 UI (+0.022, -0.029 and -0.018 UI at 0.7 um). The lock run at ff gave 0.056 UI of wander and +0.027 UI of phase offset, against 0.050 UI with the floating node. At ss the PMOS holds pass the low idle level weakly, and the nodes were still 0.13 V above it 1 ns after the hold engaged, which can leave a gap dependence of its own. A fix must hold the node at a level that neither drains nor refills it, without a delay that varies over corners.
+
+Switching each cascode gate between pcas and VDD was also tried. Every turn-on of a cascode gate, in a branch or in its twin, dumps the gate charge into pcas, so pcas and pbias rose with the pulse density and the UP charge fell from 18 to 14 fC over a run of dense transitions at ff.
 
 A 0.5 pF capacitor on the dump stored the follower's overshoot while DN ran into vctl, so the dump at the next DN edge depended on the data. It is gone. Icp times a fixed resistor does not follow the locked vctl over corners, because Icp is 0.35 of the V-to-I current at ss and 0.50 at ff, so the DN common node sits 90 mV below vctl at ss, 30 mV below at tt and 7 mV above at ff when DN turns on. With the twins and that dump, the offset was -0.010, -0.014 and -0.034 UI at tt, ss and ff, every corner on the UP side. The DN sink is now 2% wider than its replica, which moves every corner by about +0.022 UI.
 
