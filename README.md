@@ -139,4 +139,4 @@ Run the tests, the measurement tests and `signoff run` on every configuration in
 
     make test
 
-Other targets draw the VCO core (`make layout`, and its picture with `make layout-plot`), run one bench at the typical corner (`make bench-holdover`, `bench-los`, `bench-startup`, `bench-stability`, `bench-jitter`, `bench-offset`, `bench-skew`), and run the recorded runs that are too long for CI (`make records`, `make crossings`, `make offset-records`, `make ripple-records`), whose results are kept in the Recorded runs document. `make plots` redraws the lock plot of the datasheet from the last `make lock`, with matplotlib.
+Other targets draw the VCO core (`make layout`, and its picture with `make layout-plot`), run one bench at the typical corner (`make bench-holdover`, `bench-los`, `bench-startup`, `bench-stability`, `bench-jitter`, `bench-offset`, `bench-skew`), and run the recorded runs that are too long for CI (`make records`, `make crossings`, `make offset-records`, `make ripple-records`, and `make draw-records` with its parts `draw-skew`, `draw-offset`, `draw-lock` and `draw-holdover` on a second draw of mismatch samples), whose results are kept in the Recorded runs document. `make plots` redraws the lock plot of the datasheet from the last `make lock`, with matplotlib.
