@@ -146,7 +146,7 @@ The plan was reviewed before design work by hand calculation and small loop mode
      - The first planted circuit fault had no element to remove, and the stability bench read a copy of the cell anyway.
      - serious
      - The fault leaves out the pump replica amplifier's compensation MIM (xccomp), which the stability bench sees in the cp netlist.
-     - stability row under the planted fault cp_no_compensation (30.6 degrees at tt against 45).
+     - stability row under the planted fault cp_no_compensation (30.0 degrees at tt against 45, CI run of bb097f9).
    * - m8
      - The development decks carried the first swing reference and older sizes.
      - minor

@@ -60,35 +60,37 @@ The specification names a switched-source charge pump. The UP branches are switc
 
 ## Results
 
-Every figure of the first table is from the CI sign-off run of commit 6311bbd on a clean clone (`.ci/run`, which runs `make test` and with it `signoff run` on every configuration), simulated in ngspice with the kit's models at each corner. vco_core is simulated from its extraction (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads and the kit's junction areas. The corners are tt at 1.20 V and 27 C, ss at 1.08 V and 0 C with resistors and capacitors at wcs, and ff at 1.32 V and 85 C at bcs. Mismatch samples are at tt with fixed seeds.
+Every figure of the first table is from the CI sign-off run of commit bb097f9 on a clean clone (`.ci/run`, which runs `make test` and with it `signoff run` on every configuration), simulated in ngspice with the kit's models at each corner. vco_core is simulated from its extraction (Magic, capacitance only) and the other blocks from their schematics with estimated wire loads and the kit's junction areas. The corners are tt at 1.20 V and 27 C, ss at 1.08 V and 0 C with resistors and capacitors at wcs, and ff at 1.32 V and 85 C at bcs. Mismatch samples are at tt with fixed seeds.
 
 | Row | Limit | tt | ss | ff | Mismatch samples at tt | Bench |
 |---|---|---|---|---|---|---|
 | Holdover error, 1.08 and 1.32 V, 0 and 85 C | 3% | 0.73 to 1.69% | 0.28 to 1.50% | 0.26 to 1.60% | 0.03 to 1.01% at 1.2 V, 27 C (10) | holdover |
 | Holdover supply pushing | 10 %/V | 2.58 to 4.28 | 2.79 to 5.42 | 2.27 to 4.11 | 2.79 to 3.74 (10) | holdover |
-| Lock time from holdover, first transition 0.45 UI off | 2 us | 0.244 us | 0.302 us | 0.090 us | 0.090 to 0.283 us (5) | lock |
+| Lock time from holdover, first transition 0.45 UI off | 2 us | 0.199 us | 0.129 us | 0.090 us | 0.090 to 0.232 us (5) | lock |
 | Retimed bit errors, last PRBS7 period | 0 | 0 | 0 | 0 | 0 (5) | lock |
-| Static sampling-phase offset | 0.1 UI | -0.012 | -0.012 | -0.028 | -0.040 to +0.005 (5) | lock |
-| Power while locked | 2 mW | 0.84 mW | | | | lock |
-| Recovered-clock jitter, 30 mVpp 10 MHz supply ripple | 0.1 UI | 0.053 | | | | jitter |
+| Static sampling-phase offset | 0.1 UI | +0.020 | +0.012 | +0.019 | -0.012 to +0.051 (5) | lock |
+| Power while locked | 2 mW | 0.89 mW | | | | lock |
+| Recovered-clock jitter, 30 mVpp 10 MHz supply ripple | 0.1 UI | 0.073 | | | | jitter |
 | LOS assertion after data stops | 50 bits | 19.8 | 24.6 | 16.0 | | los |
 | LOS assertions during PRBS7 | 0 | 0 | 0 | 0 | | los |
 | VCO at full swing after power-up, filter empty at the start | 1000 ns | 242 ns | 333 ns | 239 ns | | startup |
-| Least op-amp phase margin, ring held stopped | 45 deg | 67.8 | 67.5 | 69.6 | | stability |
+| Least op-amp phase margin, ring held stopped | 45 deg | 67.9 | 67.6 | 69.6 | | stability |
 | Drawn ring alone from a supply ramp (signoff/vco_core.toml) | 1000 ns | 65.1 ns | 60.7 ns | 115.2 ns | | ring |
-| Static offset of converters, detector and pump, no mismatch (own row) | 0.02 UI | -0.013 | -0.015 | -0.027 (pending) | | offset |
+| Static offset of converters, detector and pump, no mismatch (own row) | 0.02 UI | +0.013 | +0.010 | -0.013 | | offset |
 | ck-to-ckb skew, sigma (own row) | 35 ps | | | | 27.1 ps (20) | skew |
-| Static offset at 3 sigma about its mean (own row) | 0.085 UI | | | | 0.070 about a mean of -0.014, so -0.083 to +0.056 (20) | offset |
+| Static offset at 3 sigma about its mean (own row) | 0.085 UI | | | | 0.062 about a mean of +0.015, so -0.047 to +0.077 (20) | offset |
 | Power-on hold after a valid supply (own row) | at least 6 us | 10.8 us | 12.9 us | 9.3 us | | por |
 | Least and largest step between trim codes (own rows) | 0.2% to 1.8% | 1.586 to 1.589% | 1.582 to 1.587% | 1.586 to 1.591% | | taps |
 | Model lock time against the transistors | 25% | not built | | | | |
 | Trim logic bench, reset test and flow | | not built | | | | |
 
-Other figures from the same run: trim code 14 at tt (13 to 16 over ten samples), 22 at ss and 6 at ff; least ring tail margin 0.047 V at ss, 1.08 V, 0 C (holdover); phase wander while locked without ripple 0.014 UI at tt, 0.017 at ss and 0.034 at ff (lock); hold release after the first returning transition 4.3 ns (ss 5.2, ff 3.9, los); least margin of the pump's dump follower 97.8 degrees at ss (stability).
+Other figures from the same run: trim code 14 at tt (13 to 16 over ten samples), 22 at ss and 6 at ff; least ring tail margin 0.047 V at ss, 1.08 V, 0 C (holdover); phase wander while locked without ripple 0.038 UI at tt, 0.037 at ss and 0.050 at ff (lock); hold release after the first returning transition 4.3 ns (ss 5.2, ff 3.9, los); least margin of the pump's replica loop 76.2 degrees at ff (stability); pump share of the static offset 0.0095 UI sigma over the 20 samples of offset_total (offset).
+
+Every row of the specification that is built is met. The open items are in signoff/pending: the model and the trim logic are not built, the DN branch of the pump is a deviation from the specification's switched-source pump, the UP branches' charge still depends on the data pattern, and the skew correction loop and more tail headroom for the ring at ss, which hold the offset and the pushing on every mismatch draw, are not in the macro yet.
 
 The VCO figures on the schematic and on the extraction, side by side. The schematic columns are the first circuit's, from the last CI run before the layout (load MIMs of 6.85 um). The present schematic has smaller load MIMs, which the drawn ring's wiring makes up, so it runs about 17% fast and is not the design that is signed off; where it was run, its figure is given in the last column.
 
-| Figure | Corner | First circuit, schematic (last CI run before the layout) | Extracted vco_core (CI run of 6311bbd unless named) | Present schematic (signoff sim --schematic) |
+| Figure | Corner | First circuit, schematic (last CI run before the layout) | Extracted vco_core (CI run of bb097f9 unless named) | Present schematic (signoff sim --schematic) |
 |---|---|---|---|---|
 | Holdover error, 1.08 and 1.32 V, 0 and 85 C | tt | 0.01 to 1.68% | 0.73 to 1.69% | 0.09 to 1.52% |
 | | ss | 0.19 to 1.14% | 0.28 to 1.50% | |
@@ -100,32 +102,32 @@ The VCO figures on the schematic and on the extraction, side by side. The schema
 | Ring at vctl 0.30 V, vsw 0.40 V, 27 C (make ring-temperature, commit 7bbfa64) | tt, ss, ff | 155.3, 134.6, 181.2 MHz | 165.0, 142.5, 188.0 MHz | 193.1, 166.1, 221.2 MHz |
 | Ring drift from 27 C to 0 C and to 85 C at fixed vctl (commit 7bbfa64) | tt | +0.51%, -1.30% | +0.29%, -0.87% | +0.07%, +0.06% |
 | VCO start-up after power-up | tt, ss, ff | 222, 329, 311 ns | 242, 333, 239 ns | |
-| Lock time from holdover | tt, ss, ff | 0.077, 0.225, 0.257 us | 0.244, 0.302, 0.090 us | |
-| Phase wander while locked, no ripple | tt, ss, ff | 0.041, 0.029, 0.181 UI | 0.014, 0.017, 0.034 UI | |
-| Recovered-clock jitter with supply ripple | tt | 0.083 UI | 0.053 UI | |
+| Lock time from holdover | tt, ss, ff | 0.077, 0.225, 0.257 us | 0.199, 0.129, 0.090 us | |
+| Phase wander while locked, no ripple | tt, ss, ff | 0.041, 0.029, 0.181 UI | 0.038, 0.037, 0.050 UI | |
+| Recovered-clock jitter with supply ripple | tt | 0.083 UI | 0.073 UI | |
 | Drawn ring alone, start-up from a supply ramp (signoff/vco_core.toml) | tt, ss, ff | | 65.1, 60.7, 115.2 ns | |
 
-The first circuit and the runs before commit 5705bf9 had the switched-source pump, and the extracted column's lock, wander and jitter figures are with the current-steering pump. vco_core is 24618 um2 and carries 741 fF of extracted wiring capacitance, 22 to 33 fF on each ring node (signoff/vco_core.toml in the same run, which passed DRC, LVS and ring_startup).
+The first circuit had a switched-source pump whose source nodes floated while off. The extracted column's lock, wander and jitter figures are with the present pump, whose UP source nodes are held while off. With the current-steering pump that came between them (CI run of 6311bbd) they were 0.244, 0.302 and 0.090 us, 0.014, 0.017 and 0.034 UI, and 0.053 UI. vco_core is 24618 um2 and carries 741 fF of extracted wiring capacitance, 22 to 33 fF on each ring node (signoff/vco_core.toml in the same run, which passed DRC, LVS and ring_startup).
 
 ## Run time
 
-The CPU of every bench below is the time of its runs in the CI run of commit 6311bbd, read from the start and end of each run's folder, with all 8 cores busy. Each run is one ngspice process on one thread, so this is its CPU time on a fully loaded machine. The whole macro ran at 607 to 652 CPU seconds per simulated microsecond here, against 488 in a `signoff sim` run of the lock bench at tt with up to six other ngspice runs on the machine.
+The CPU of every bench below is the time of its runs in the CI run of commit bb097f9, read from the start and end of each run's folder, with all 8 cores busy. Each run is one ngspice process on one thread, so this is its CPU time on a fully loaded machine. The whole macro ran at 455 CPU seconds per simulated microsecond at tt in that run.
 
 | Bench | Runs in a whole sign-off | Time per run, least to most | Total |
 |---|---|---|---|
-| holdover | 22 (12 corner points, 10 samples) | 91 to 208 s | 55 min |
-| lock | 8 (3 corners, 5 samples) | 1068 to 1110 s | 146 min |
-| jitter | 1 | 1569 s | 26 min |
-| offset | 23 (3 corners, 20 samples) | 252 to 328 s | 115 min |
-| skew | 20 samples | 30 to 41 s | 12 min |
-| startup | 3 | 421 to 447 s | 22 min |
-| por | 3 | 335 to 428 s | 18 min |
-| los, stability, taps | 3, 3, 3 | 120 to 137 s, 29 to 50 s, 3 to 11 s | 9 min |
+| holdover | 22 (12 corner points, 10 samples) | 77 to 138 s | 38 min |
+| lock | 8 (3 corners, 5 samples) | 721 to 823 s | 102 min |
+| jitter | 1 | 919 s | 15 min |
+| offset | 23 (3 corners, 20 samples) | 142 to 206 s | 64 min |
+| skew | 20 samples | 17 to 27 s | 7 min |
+| startup | 3 | 254 to 292 s | 14 min |
+| por | 3 | 182 to 246 s | 11 min |
+| los, stability, taps | 3, 3, 3 | 65 to 84 s, 11 to 20 s, 2 to 6 s | 5 min |
 | stability under the planted fault | 3 | under a minute | under 1 min |
-| vco_core (DRC, LVS, ring, fault), beside the macro | 3 ring runs | 257 to 258 s for the ring rows | about 14 min |
-| Total | | | about 417 min |
+| vco_core (DRC, LVS, ring, fault), beside the macro | 3 ring runs | 159 to 176 s for the ring rows | about 9 min |
+| Total | | | about 266 min |
 
-That run took 53 minutes on 8 cores, within the 60-minute limit; the table's 417 CPU minutes are 52 minutes of 8 cores, so the cores were busy nearly throughout, and they exceed the 240 CPU-minute budget (30 minutes on 8 cores). The rows run in the order of the specification, so the jitter run, the longest, starts only when a lock run ends, 24 minutes in, and ends 50 minutes in, while the other seven cores run the offset samples of the project's own row offset_total. Against the CI run of commit c24ba3d (80 minutes, about 545 CPU minutes), the jitter run no longer goes past its first stop and ends once its window is decided; the lock bench runs as one ngspice session that writes the data into its run after holdover, in place of a separate holdover run; the trim walks from the corner's expected code to the code that the search settles on, two transients instead of five or six; the runs that do not measure start-up start the ring with 2 ns of the noise instead of 15; and the por bench bounds its step at 1 ns between the data edges (design notes, simulation). The lock runs now end once their figures' window has run, about 1.47 us after the first transition, and the start-up runs take about 7 minutes each.
+That run took 34 minutes on 8 cores, within the 60-minute limit, and its 266 CPU minutes exceed the 240 CPU-minute budget (30 minutes on 8 cores) by about 11%. Against the CI run of commit 6311bbd (53 minutes, about 417 CPU minutes), the lock, jitter and offset runs took 25 to 40% less time, and the present pump locks sooner (0.199 against 0.244 us at tt). The runs of the benches whose netlists did not change (holdover, skew, startup, por) took 25 to 40% less time too, so much of the difference comes from the machine and not from the design. The two shares were not separated.
 
 ## Usage
 

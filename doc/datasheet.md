@@ -24,9 +24,9 @@ The benches find the code that these six decisions settle on from ck periods mea
 
 ## Characteristics
 
-The measured characteristics at each corner, with the bench that made each figure, are in the results table of the project overview. The plot below is the lock bench at the typical corner in the CI run of commit 6311bbd (`make lock`, then `make plots`, draws it again): the sampling phase of every data transition and the loop-filter voltage, from the first returning transition after holdover.
+The measured characteristics at each corner, with the bench that made each figure, are in the results table of the project overview. The plot below is the lock bench at the typical corner in the CI run of commit bb097f9 (`make lock`, then `make plots`, draws it again): the sampling phase of every data transition and the loop-filter voltage, from the first returning transition after holdover.
 
-![Lock from holdover to PRBS7 at tt, 1.2 V, 27 C, extracted vco_core, CI run of commit 6311bbd](lock_typical.png)
+![Lock from holdover to PRBS7 at tt, 1.2 V, 27 C, extracted vco_core, CI run of commit bb097f9](lock_typical.png)
 
 ## Layout of the VCO core
 
