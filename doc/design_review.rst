@@ -135,7 +135,7 @@ The plan was reviewed before design work by hand calculation and small loop mode
    * - R13
      - The named savings left about 280 CPU minutes before the model, the logic, the analog configuration and the faults.
      - serious
-     - The holdover bench runs its trim and two held points in one ngspice session, the lock bench runs as one session that writes the data in after holdover and ends once its figures are decided, the trim walks from the corner's expected code, the runs that do not measure start-up take a 2 ns start kick, and start-up and por end once their figure is decided. The CPU of every bench is measured again on the extracted vco_core. reltol of 2e-3, the trim mux without its PMOS devices and an offset bench of one segment took the CI run from 87 minutes (commit 3d6a6d5) to 80 (commit c24ba3d), and the changes above to 53 minutes and about 417 CPU minutes (commit 6311bbd), within the 60-minute limit. The 240 CPU-minute budget is still exceeded, and the run-time table says so.
+     - The holdover bench runs its trim and two held points in one ngspice session, the lock bench runs as one session that writes the data in after holdover and ends once its figures are decided, the trim walks from the corner's expected code, the runs that do not measure start-up take a 2 ns start kick, and start-up and por end once their figure is decided. The CPU of every bench is measured again on the extracted vco_core. reltol of 2e-3, the trim mux without its PMOS devices and an offset bench of one segment took the CI run from 87 minutes (commit 3d6a6d5) to 80 (commit c24ba3d), and the changes above to 53 minutes and about 417 CPU minutes (commit 6311bbd), within the 60-minute limit. The CI run of commit bb097f9, with the switched-source UP pump, took 34 minutes and about 266 CPU minutes. The 240 CPU-minute budget is still exceeded, and the run-time table says so.
      - run-time table of the project overview, from the last whole CI run.
    * - R14
      - A model with an ideal detector cannot agree within 25% with transistors that settle 0.03 to 0.05 UI off centre.
