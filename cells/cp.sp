@@ -36,8 +36,8 @@ xoff n on off VDD VSS cp_nor
 
 * up source of icp switched at its source, whose node is held at idle through rest_b while run_b is high
 .subckt cp_upsource run_b rest_b pbias pcas idle out VDD
-xswitch s run_b VDD VDD sg13_lv_pmos w=2u l=0.13u
-xrest s rest_b idle VDD sg13_lv_pmos w=1u l=0.13u
+xswitch s run_b VDD VDD sg13_lv_pmos w=2u l=0.13u $ about 10 mV at icp, next to the source's 0.2 V
+xrest s rest_b idle VDD sg13_lv_pmos w=1u l=0.13u $ carries no dc current, only the node's charge
 * 10 um2 for 0.7 mV sigma vt
 xsource d pbias s VDD sg13_lv_pmos w=5u l=2u
 xcascode out pcas d VDD sg13_lv_pmos w=4u l=0.5u $ 0.5 um keeps its gain
@@ -53,8 +53,8 @@ xoff com off dump VSS sg13_lv_nmos w=3.2u l=0.13u
 
 * level of an idle up source node, a diode copy of the source device at icp, so that it sits at pbias
 .subckt cp_idle idle icp VDD VSS
-xdiode idle idle VDD VDD sg13_lv_pmos w=5u l=2u
-xsink idle icp VSS VSS sg13_lv_nmos w=8u l=2u
+xdiode idle idle VDD VDD sg13_lv_pmos w=5u l=2u $ same as a source device, so idle sits at pbias
+xsink idle icp VSS VSS sg13_lv_nmos w=8u l=2u $ one icp, as xnmirror
 xcap VDD idle VDD VDD sg13_lv_pmos w=10u l=10u $ 1.5 pF, the switch-off charges still lift it up to 0.1 V above pbias
 .ends cp_idle
 
