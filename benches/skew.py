@@ -12,6 +12,7 @@ STOP = 110e-9
 VECTORS = ["v(ck)", "v(ckb)", "v(xdut.ringp)", "v(xdut.ringn)"]
 STAGES = {"ck": ("v(xdut.xck.plus)", "v(xdut.xck.minus)"), "ckb": ("v(xdut.xckb.plus)", "v(xdut.xckb.minus)")}
 
+
 def following(starts, ends, limit=0.5 * UI):
     """Delay from each start to the first end after it, where that end comes within limit."""
     delays = []
