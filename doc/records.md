@@ -168,3 +168,15 @@ Holdover bench, 20 samples of the second draw at ss and ff (`make draw-holdover`
 | ff, 1.32 V, 85 C | 3 to 8 | 0.03 to 1.27 | 1.87 to 4.21 | 3.07, 0.47 | 4.49 | 464 to 520 |
 
 Every sample meets 10 %/V, and at ss the mean plus 3 sigma does not. The sample with the least margin (10003, 21 mV) has the most pushing, as in the ten-sample run of the design notes (a lower vsw).
+
+### Offset with the switched-source UP pump, commit d6839f0
+
+Offset bench, 20 samples of the second draw at each corner (`make draw-offset`), extracted vco_core, without the skew correction loop. The ring run of this bench lists the converters, lf, pd and cp first, so its samples draw other values for the ring than the skew bench's samples of the same number. The command share is the offset that the widths of UP1, DN and UP2 give at weights 1, 2 and 1, and carries the clock's skew. The pump share is the rest.
+
+| Corner | Offset without mismatch (UI) | Samples, least to largest (UI) | Mean (UI) | Sigma (UI) | Mean plus or minus 3 sigma (UI) | ck-to-ckb skew of the ring run, sigma (ps) | Command share, sigma (UI) | Pump share, sigma (UI) | CPU per sample (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 27 C | +0.0132 | -0.0482 to +0.0484 | +0.0054 | 0.0243 | -0.068 to +0.078 | 41.8 | 0.0191 | 0.0099 | 143 to 182 |
+| ss, 1.08 V, 0 C | +0.0098 | -0.0477 to +0.0642 | +0.0065 | 0.0298 | -0.083 to +0.096 | 50.9 | 0.0234 | 0.0121 | 160 to 208 |
+| ff, 1.32 V, 85 C | -0.0131 | -0.0687 to +0.0199 | -0.0199 | 0.0223 | -0.087 to +0.047 | 41.4 | 0.0195 | 0.0072 | 148 to 226 |
+
+On CI's draw at tt the same bench gives -0.047 to +0.077 UI with a pump share of 0.0095 UI sigma (row offset_total, CI run of bb097f9). The pump's share is 0.007 to 0.012 UI sigma on both draws, against 0.015 to 0.018 UI for the current-steering pump on CI's draw. The command share, which carries the skew, is about twice the pump's at every corner, and the budget of 0.085 UI at mean plus or minus 3 sigma is missed at ss (0.096) and ff (0.087) on this draw.
