@@ -77,12 +77,14 @@ Every figure of the first table is from the CI sign-off run of commit bb097f9 on
 | Least op-amp phase margin, ring held stopped | 45 deg | 67.9 | 67.6 | 69.6 | | stability |
 | Drawn ring alone from a supply ramp (signoff/vco_core.toml) | 1000 ns | 65.1 ns | 60.7 ns | 115.2 ns | | ring |
 | Static offset of converters, detector and pump, no mismatch (own row) | 0.02 UI | +0.013 | +0.010 | -0.013 | | offset |
-| ck-to-ckb skew, sigma (own row) | 35 ps | | | | 27.1 ps (20) | skew |
-| Static offset at 3 sigma about its mean (own row) | 0.085 UI | | | | 0.062 about a mean of +0.015, so -0.047 to +0.077 (20) | offset |
+| ck-to-ckb skew, sigma (own row) | 35 ps | | | | 27.1 ps (20); 60.9 ps on the second draw | skew |
+| Static offset at 3 sigma about its mean (own row) | 0.085 UI | | | | 0.062 about a mean of +0.015, so -0.047 to +0.077 (20); -0.068 to +0.078 on the second draw | offset |
 | Power-on hold after a valid supply (own row) | at least 6 us | 10.8 us | 12.9 us | 9.3 us | | por |
 | Least and largest step between trim codes (own rows) | 0.2% to 1.8% | 1.586 to 1.589% | 1.582 to 1.587% | 1.586 to 1.591% | | taps |
 | Model lock time against the transistors | 25% | not built | | | | |
 | Trim logic bench, reset test and flow | | not built | | | | |
+
+The second draw (`signoff sim` with `--seed 1`, 20 samples) is not part of CI, and its figures are in the Recorded runs document, section "A second mismatch draw". On it the skew row is missed at every corner (61 to 69 ps sigma), the offset at 3 sigma is missed at ss and ff (-0.083 to +0.096 and -0.087 to +0.047 UI), and the pushing at ss reaches 10.35 %/V at mean plus 3 sigma with every sample under 10 %/V.
 
 Other figures from the same run: trim code 14 at tt (13 to 16 over ten samples), 22 at ss and 6 at ff; least ring tail margin 0.047 V at ss, 1.08 V, 0 C (holdover); phase wander while locked without ripple 0.038 UI at tt, 0.037 at ss and 0.050 at ff (lock); hold release after the first returning transition 4.3 ns (ss 5.2, ff 3.9, los); least margin of the pump's replica loop 76.2 degrees at ff (stability); pump share of the static offset 0.0095 UI sigma over the 20 samples of offset_total (offset).
 
