@@ -180,3 +180,5 @@ Offset bench, 20 samples of the second draw at each corner (`make draw-offset`),
 | ff, 1.32 V, 85 C | -0.0131 | -0.0687 to +0.0199 | -0.0199 | 0.0223 | -0.087 to +0.047 | 41.4 | 0.0195 | 0.0072 | 148 to 226 |
 
 On CI's draw at tt the same bench gives -0.047 to +0.077 UI with a pump share of 0.0095 UI sigma (row offset_total, CI run of bb097f9). The pump's share is 0.007 to 0.012 UI sigma on both draws, against 0.015 to 0.018 UI for the current-steering pump on CI's draw. The command share, which carries the skew, is about twice the pump's at every corner, and the budget of 0.085 UI at mean plus or minus 3 sigma is missed at ss (0.096) and ff (0.087) on this draw.
+
+Lock bench, 10 samples of the second draw at ss with the switched-source UP pump (`signoff sim signoff/sevlock.toml lock --corner ss_1p08V_0C --samples 10 --seed 1`, commit d6839f0): the static offset runs from -0.050 to +0.061 UI, with a mean of +0.010 UI and a sigma of 0.032 UI, so mean plus or minus 3 sigma is -0.085 to +0.105 UI, against -0.101 to +0.105 UI with the current-steering pump on the same samples. Every sample is within the specification's 0.1 UI, and the spread at 3 sigma is not. The correlation with each sample's skew is 0.94, so the skew still sets the spread. Every sample locked within 0.122 to 0.302 us with no retiming error, with 0.029 to 0.048 UI of wander. The lock bench at ff on this draw was not run.
