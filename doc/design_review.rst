@@ -232,8 +232,8 @@ The landed project was read as netlists, benches, layout script and records, and
    * - R18
      - The current-steering pump doubles the pump's random share through the dump follower's offset in the make-before-break overlap, and the specification names a switched-source pump.
      - serious
-     - UP branches switched at their sources, each source node held from a copy of pbias while open; DN a steered sink listed as a deviation (R24).
-     - cp_topology in signoff/pending until built.
+     - UP branches switched at their sources, each source node held at a diode copy of the source device while open, with a twin in antiphase; DN a steered sink listed as a deviation (R24). The pump's share is 0.007 to 0.012 UI sigma on the second draw and 0.0095 on CI's, but the node between source and cascode still floats (Q1).
+     - offset bench on both draws (recorded runs); offset_systematic and offset_total rows; cp_pattern_charge in signoff/pending.
    * - R19
      - The dump tie is an rhigh resistor, outside the macro's devices.
      - serious
@@ -262,8 +262,8 @@ The landed project was read as netlists, benches, layout script and records, and
    * - R24
      - A switched-source DN branch cannot be held off at ff, where about 0.5 to 1 uA would leak into vctl.
      - serious
-     - DN stays an always-on sink steered at its drain into vctl or a dump at a fixed level, listed as a deviation with its off current at ff.
-     - cp_topology in signoff/pending.
+     - DN stays an always-on sink steered at its drain into vctl or a dump at a fixed level, listed as a deviation with its off current at ff (at most 7 pA).
+     - cp_dn_steered in signoff/pending; benches/blocks/cp_off.sp.
    * - R25
      - Pushing at ss under mismatch follows the ring tails' margin, and a sample at 3 sigma lands near 10 %/V.
      - serious

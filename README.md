@@ -84,7 +84,7 @@ Every figure of the first table is from the CI sign-off run of commit bb097f9 on
 | Model lock time against the transistors | 25% | not built | | | | |
 | Trim logic bench, reset test and flow | | not built | | | | |
 
-The second draw (`signoff sim` with `--seed 1`, 20 samples) is not part of CI, and its figures are in the Recorded runs document, section "A second mismatch draw". On it the skew row is missed at every corner (61 to 69 ps sigma), the offset at 3 sigma is missed at ss and ff (-0.083 to +0.096 and -0.087 to +0.047 UI), and the pushing at ss reaches 10.35 %/V at mean plus 3 sigma with every sample under 10 %/V.
+The second draw (`signoff sim` with `--seed 1`, 20 samples) is not part of CI, and its figures are in the Recorded runs document, section "A second mismatch draw". On it the skew row is missed at every corner (61 to 69 ps sigma), the offset at 3 sigma is missed at ss and ff (-0.083 to +0.096 and -0.087 to +0.047 UI), and the pushing at ss reaches 10.35 %/V at mean plus 3 sigma with every sample under 10 %/V. Ten of its samples of the whole macro at ss each settle within 0.1 UI, at -0.050 to +0.061 UI, but reach -0.085 to +0.105 UI at mean plus or minus 3 sigma.
 
 Other figures from the same run: trim code 14 at tt (13 to 16 over ten samples), 22 at ss and 6 at ff; least ring tail margin 0.047 V at ss, 1.08 V, 0 C (holdover); phase wander while locked without ripple 0.038 UI at tt, 0.037 at ss and 0.050 at ff (lock); hold release after the first returning transition 4.3 ns (ss 5.2, ff 3.9, los); least margin of the pump's replica loop 76.2 degrees at ff (stability); pump share of the static offset 0.0095 UI sigma over the 20 samples of offset_total (offset).
 
