@@ -98,7 +98,7 @@ xdn x dnon dnoff vctl dump VSS cp_sink
 
 * dump level icp times 20 kOhm, near the locked vctl at every corner because icp is itself vctl over the rppd of vco_core
 xdumpsource VSS VDD pbias pcas VDD dumpgate VDD cp_upsource
-xdumpdiode dumpgate dumpgate dumpref VSS sg13_lv_nmos w=4u l=1u
+xdumpdiode dumpgate dumpgate dumpref VSS sg13_lv_nmos w=4u l=1u $ lifts the follower gate one vgs above the rppd drop, so the dump sits near icp times 20 kOhm
 xrdump dumpref VSS VSS rppd w=2u l=154u $ twice the V-to-I resistor of vco_core
 xdumpfollow VDD dumpgate dump VSS sg13_lv_nmos w=10u l=1u $ 2.5 times the diode, equal density at 2.5 icp
 xdumpbleed dump x VSS VSS sg13_lv_nmos w=1.25u l=4u $ icp/2 keeps the follower on while dn runs
