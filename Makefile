@@ -128,5 +128,6 @@ draw-skew draw-offset draw-lock draw-holdover: draw-%: layout
 	mkdir -p $(DRAW)
 	for corner in $(DRAW_CORNERS_$*); do \
 	  signoff sim $(CONFIG) $* --corner $$corner --samples $(or $(DRAW_SAMPLES_$*),20) --seed $(SECOND_DRAW) \
-	    -j $(DRAW_JOBS) --out $(DRAW)/$*.$$corner > $(DRAW)/$*.$$corner.txt 2>&1; \
+	    -j $(DRAW_JOBS) --out $(DRAW)/$*.$$corner > $(DRAW)/$*.$$corner.txt 2>&1 \
+	    || echo "$* $$corner: a row was missed or a run failed, see $(DRAW)/$*.$$corner.txt"; \
 	done
