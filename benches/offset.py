@@ -30,10 +30,10 @@ OFFSET_VECTORS = ["v(din)", "v(ck)", "v(ckb)", "v(up1)", "v(dn)", "v(up2)", "i(v
 # independent of the blocks under test. The offset run replaces those two by the macro's own bias
 # devices (ref's 4/8 um NMOS sinks, vco_core's 8/1 um PMOS pump mirror) with their gates held at
 # the voltages of the ring run.
-BLOCKS = """xck vdd 0 ringp ringn ib_cc1 ck clkconv
-xckb vdd 0 ringn ringp ib_cc2 ckb clkconv
+BLOCKS = """xck vdd 0 ringp ringn ib_cc1 ck ckminus ckplus clkconv
+xckb vdd 0 ringn ringp ib_cc2 ckb ckbminus ckbplus clkconv
 xlf vctl 0 lf
-xpd vdd 0 din ck ckb hold up1 up2 dn rclk rdata pd
+xpd vdd 0 din ck ckb hold up1 up2 dn rclk rdata 0 sense senseb pd
 xcp vdd 0 up1 up2 dn hold icp pump cpy cpy cp
 vpump pump vctl 0
 crclk rclk 0 50f
@@ -54,7 +54,7 @@ cw_din din 0 10f
 """
 
 RING = """xvco vdd 0 vctl vsw ib_vco ringp ringn icp visense visense clreplica clreplica vco_core
-xref vdd 0 vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor biasx biasx ref
+xref vdd 0 vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor biasx biasx ib_skew ref
 xlosbias ib_los ib_los vdd vdd sg13_lv_pmos w=2u l=2u
 cw_vsw vsw 0 15f
 cw_vth vth 0 15f

@@ -33,10 +33,10 @@ def circuit(opened):
     for name, (feedback, amplifier) in LOOPS.items():
         nodes[amplifier] = amplifier if name == opened else feedback
     return ("xvco vdd 0 vctl vsw ib_vco ringp ringn icp visense {vifb} clreplica {clampfb} vco_core\n"
-            "xck vdd 0 ringp ringn ib_cc1 ck clkconv\n"
-            "xckb vdd 0 ringn ringp ib_cc2 ckb clkconv\n"
+            "xck vdd 0 ringp ringn ib_cc1 ck ckminus ckplus clkconv\n"
+            "xckb vdd 0 ringn ringp ib_cc2 ckb ckbminus ckbplus clkconv\n"
             "xref vdd 0 vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor"
-            " biasx {biasfb} ref\n"
+            " biasx {biasfb} ib_skew ref\n"
             "xlf vctl 0 lf\n"
             "xcp vdd 0 0 0 0 hold icp vctl cpy {cpyfb} cp\n"
             "xlosbias ib_los ib_los vdd vdd sg13_lv_pmos w=2u l=2u\n").format(**nodes) + HELD
