@@ -108,12 +108,16 @@ xtoggleload toggle toggledummy VDD VSS pd_inv wn=0.9u wp=1.8u $ stands for q1's 
 xtoggle2load1 toggle2 toggle2dummy1 VDD VSS pd_inv wn=0.9u wp=1.8u $ stands for q2's second command input
 xtoggle2load2 toggle2 toggle2dummy2 VDD VSS pd_inv $ stands for the rdata driver
 
-* sense drivers, both low while valid is low
-* Both outputs leave through equal strong inverters, so that their on-resistance, which
-* shifts each RC average, cancels between the two.
+* sense drivers, both high while valid is low
+* Holding both lines high keeps the skew loop's integrator biased, with equal inputs, through
+* the reset, so that it does not turn on unbalanced when the reset ends. Both outputs leave
+* through equal strong inverters, so that their on-resistance, which shifts each RC average,
+* cancels between the two.
 xwidthinv width widthb VDD VSS pd_inv
-xsensegate width valid sensegated VDD VSS pd_nand
-xsensebgate widthb valid sensebgated VDD VSS pd_nand
-xsensedrv sensegated sense VDD VSS pd_inv wn=1.2u wp=2.4u
-xsensebdrv sensebgated senseb VDD VSS pd_inv wn=1.2u wp=2.4u
+xsensegate widthb valid sensegated VDD VSS pd_nand
+xsensebgate width valid sensebgated VDD VSS pd_nand
+xsenseinv sensegated sensemid VDD VSS pd_inv
+xsensebinv sensebgated sensebmid VDD VSS pd_inv
+xsensedrv sensemid sense VDD VSS pd_inv wn=1.2u wp=2.4u
+xsensebdrv sensebmid senseb VDD VSS pd_inv wn=1.2u wp=2.4u
 .ends pd
