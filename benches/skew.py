@@ -9,17 +9,22 @@ import rig
 import spice
 from measure import UI, MeasureError
 
-# the skew loop, in its fast mode throughout since hold is high, settles within 160 ns of the reset that
-# the testbench releases at 20 ns, once the ring runs
-SETTLE = 180e-9
-STOP = 250e-9
+# The testbench releases the skew loop's reset at 20 ns, once the ring runs. The loop, in its fast mode
+# throughout since hold is high, must be within 5 ps of its final width 160 ns later.
+RELEASE = 20e-9
+SETTLE = RELEASE + 160e-9
+STOP = 350e-9
+FINAL = STOP - 100e-9
 TRIM = "v(xdut.trim)"
 SENSE = "v(xdut.sense)"
 # with --modes, hold falls once the fast mode has settled and rises again 2 us later
-FALL = SETTLE + 20e-9
+FALL = FINAL
 RISE = FALL + 2e-6
 MODES_STOP = RISE + 300e-9
 WINDOW = 100e-9
+# The replica's two toggle states give widths about 100 ps apart, so every width is a mean over
+# whole pairs of sense pulses.
+PAIRS = 3
 VECTORS = ["v(ck)", "v(ckb)", "v(xdut.ringp)", "v(xdut.ringn)", TRIM, SENSE]
 
 STAGES = {"ck": ("v(xdut.ckplus)", "v(xdut.ckminus)"), "ckb": ("v(xdut.ckbplus)", "v(xdut.ckbminus)")}
@@ -75,20 +80,34 @@ def clock_figures(table, vdd, positive, negative, settle):
             "period": (clock[-1] - clock[0]) / (len(clock) - 1)}
 
 
+def pulse_width(time, sense, vdd, start, pairs=PAIRS):
+    """Mean of each sense pulse's high time less half its own period, over the first pairs of whole pulses
+    that rise after start. Each pulse's own period is used because the ring's frequency still drifts by up
+    to 0.8% at ss, which would otherwise read as width."""
+    rises = [t for t in measure.crossings(time, sense, vdd / 2, "rise", 0.1 * vdd) if t > start]
+    falls = measure.crossings(time, sense, vdd / 2, "fall", 0.1 * vdd)
+    widths = []
+    for rise, following in zip(rises, rises[1:]):
+        ends = [t for t in falls if rise < t < following]
+        if not ends:
+            break
+        widths.append(ends[0] - rise - (following - rise) / 2)
+        if len(widths) == 2 * pairs:
+            return measure.mean(widths)
+    raise MeasureError(f"fewer than {2 * pairs} whole sense pulses after {start * 1e9:.0f} ns")
+
+
 def width_steps(table, vdd, period):
-    """The replica's width in windows of WINDOW: its settled value in fast mode, and its largest move from
-    that value in the 2 us after hold falls and in the time after hold rises."""
+    """The replica's width before hold falls, and its largest move from that value in the 2 us after hold
+    falls and in the time after hold rises, from windows of WINDOW."""
     time, sense = table["time"], table[SENSE]
-
-    def width(start):
-        # half a period in, so that the cut at the window's start is not taken for a pulse
-        window = [v if start <= t < start + WINDOW + period else 0.0 for t, v in zip(time, sense)]
-        return measure.high_time(time, window, vdd / 2, start + period / 2) - period / 2
-
-    fast = width(SETTLE)
-    slow = [width(SETTLE + WINDOW * step) - fast for step in range(1, int((RISE - SETTLE) / WINDOW))]
-    back = width(RISE + WINDOW) - fast
-    return fast, measure.worst(slow), back
+    pairs = int(WINDOW / period / 2)
+    before = pulse_width(time, sense, vdd, FALL - WINDOW, pairs)
+    slow = [pulse_width(time, sense, vdd, FALL + WINDOW * step, pairs) - before
+            for step in range(int((RISE - FALL) / WINDOW) - 1)]
+    back = [pulse_width(time, sense, vdd, RISE + WINDOW * step, pairs) - before
+            for step in range(int((MODES_STOP - RISE) / WINDOW) - 1)]
+    return before, measure.worst(slow), measure.worst(back)
 
 
 def main():
@@ -107,7 +126,7 @@ def main():
                 f"{RISE + 1e-9:.4e} {corner.vdd})\nrhold holdsrc hold 1k\n")
         stop = MODES_STOP
     body = (rig.OPTIONS + "\n" + rig.supply(corner.vdd) + rig.bandgap(corner.vbg, corner.rbg)
-            + rig.pins(code, corner.vdd, 1) + hold + rig.VCO_SUBSET + rig.power_on_reset(corner.vdd)
+            + rig.pins(code, corner.vdd, 1) + hold + rig.VCO_SUBSET + rig.power_on_reset(corner.vdd, RELEASE)
             + rig.kick("xdut.ringp", corner.seed, span=rig.SHORT_KICK_SPAN)
             + ".control\nsave " + " ".join(vectors) + "\n"
             + f"tran 20p {stop} 0 50p\n"
@@ -123,12 +142,17 @@ def main():
         print(f"hold_rise_step_ps = {rise * 1e12:.2f}")
         print(f"cpu_s = {sum(cpu):.1f}")
         return
-    trim = measure.average(table["time"], table[TRIM], SETTLE, STOP)
+    trim = measure.average(table["time"], table[TRIM], FINAL, STOP)
+
     # the replica's DN width, which the loop nulls
-    width = measure.high_time(table["time"], table[SENSE], corner.vdd / 2, SETTLE) - ring["period"] / 2
+    final_pairs = int((STOP - FINAL) / ring["period"] / 2) - 1
+    width = pulse_width(table["time"], table[SENSE], corner.vdd, FINAL, final_pairs)
+    early = pulse_width(table["time"], table[SENSE], corner.vdd, SETTLE)
     print(f"trim_code = {code}")
     print(f"clock_skew_ps = {ring['clock_skew'] * 1e12:.2f}")
     print(f"sense_width_ps = {width * 1e12:.2f}")
+    print(f"settle_width_ps = {early * 1e12:.2f}")
+    print(f"settle_error_ps = {(early - width) * 1e12:.2f}")
     print(f"ring_skew_ps = {ring['skew'] * 1e12:.2f}")
     print(f"ring_mhz = {ring['frequency'] / 1e6:.3f}")
     print(f"ring_low_v = {ring['low']:.4f}")

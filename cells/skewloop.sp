@@ -65,7 +65,7 @@ xspilltn spill hold trim VSS sg13_lv_nmos w=4u l=0.13u $ wide, since near 0.75 V
 xspilltp spill holdb trim VDD sg13_lv_pmos w=8u l=0.13u
 xspillsn spill holdb trimref VSS sg13_lv_nmos w=4u l=0.13u
 xspillsp spill hold trimref VDD sg13_lv_pmos w=8u l=0.13u
-xcint trim VSS cap_cmim w=36.5u l=36.5u $ 2 pF, fast-mode crossover near 3.5 MHz at tt
+xcint trim VSS cap_cmim w=40.8u l=40.8u $ 2.5 pF, which keeps the fast mode at 45 degrees or more with the ss gain
 
 * reset
 * The inputs are shorted as well, so that the OTA puts no current into trimref while the
