@@ -110,9 +110,21 @@ def width_steps(table, vdd, period):
     return before, measure.worst(slow), measure.worst(back)
 
 
+def trim_range(corner, body, vectors, null, pairs, cpu):
+    """The replica's width with trim forced to each rail, less its width at the loop's null."""
+    for name, level in (("low", 0.0), ("high", corner.vdd)):
+        forced = body.replace(".control", f"vforcetrim forcetrim 0 dc {level}\nrforcetrim forcetrim xdut.trim 1\n.control", 1)
+        forced = forced.replace("wrdata skew.txt", f"wrdata skew_{name}.txt")
+        spice.run(corner, f"skew_{name}", forced, cpu=cpu)
+        table = spice.waves(corner, f"skew_{name}", vectors)
+        width = pulse_width(table["time"], table[SENSE], corner.vdd, FINAL, pairs)
+        print(f"trim_{name}_width_ps = {(width - null) * 1e12:.2f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--modes", action="store_true")
+    parser.add_argument("--range", action="store_true", help="also run with trim forced to each rail")
     args = parser.parse_args()
     corner = spice.Corner()
     cpu = []
@@ -148,6 +160,8 @@ def main():
     final_pairs = int((STOP - FINAL) / ring["period"] / 2) - 1
     width = pulse_width(table["time"], table[SENSE], corner.vdd, FINAL, final_pairs)
     early = pulse_width(table["time"], table[SENSE], corner.vdd, SETTLE)
+    if args.range:
+        trim_range(corner, body, vectors, width, final_pairs, cpu)
     print(f"trim_code = {code}")
     print(f"clock_skew_ps = {ring['clock_skew'] * 1e12:.2f}")
     print(f"sense_width_ps = {width * 1e12:.2f}")
