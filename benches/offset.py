@@ -51,6 +51,10 @@ cw_up2 up2 0 5f
 cw_dn dn 0 5f
 cw_hold hold 0 30f
 cw_din din 0 10f
+xskew vdd 0 sense senseb skewhold ib_skew ckminus ckplus ckbminus ckbplus trim skewloop
+cw_ibskew ib_skew 0 15f
+cw_sense sense 0 10f
+cw_senseb senseb 0 10f
 """
 
 RING = """xvco vdd 0 vctl vsw ib_vco ringp ringn icp visense visense clreplica clreplica vco_core
@@ -65,14 +69,19 @@ cw_vpor vpor 0 15f
 
 BIAS = """xmcc1 ib_cc1 nd 0 0 sg13_lv_nmos w=4u l=8u
 xmcc2 ib_cc2 nd 0 0 sg13_lv_nmos w=4u l=8u
+xmskew ib_skew nd 0 0 sg13_lv_nmos w=4u l=8u
 xicp icp vp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 """
 
 HOLD_RELEASE = 5e-9
 GUESS_VCTL = 0.30
-RING_STOP = 110e-9
-RING_SETTLE = 40e-9
-RING_VECTORS = ["v(ck)", "v(ckb)", "v(ringp)", "v(ringn)", "v(vctl)", "v(xvco.vp)", "v(xref.xbias.nd)"]
+# The skew loop, held in its fast mode through the ring run, is within 5 ps of its null 160 ns after its
+# reset (skew bench), and the ring's figures are taken once it has settled. The offset run holds trim at
+# the ring run's value, so that the clean clock meets the same converter thresholds.
+RING_STOP = 300e-9
+RING_SETTLE = 220e-9
+TRIM_SOURCE = "1k"
+RING_VECTORS = ["v(ck)", "v(ckb)", "v(ringp)", "v(ringn)", "v(vctl)", "v(xvco.vp)", "v(xref.xbias.nd)", "v(trim)"]
 
 
 def clock_pwl(transitions, first, second, ramp):
@@ -205,7 +214,8 @@ def ring_run(corner, cpu):
     code = rig.expected_code(corner.name)
     trim = "".join(f"vtrim{bit} trim{bit} 0 dc {rig.level(code >> bit & 1, corner.vdd)}\n" for bit in range(5))
     body = (common(corner, GUESS_VCTL) + rig.bandgap(corner.vbg, corner.rbg) + trim
-            + "vdin din 0 dc 0\n" + BLOCKS + RING + rig.kick("ringp", corner.seed, span=rig.SHORT_KICK_SPAN)
+            + "vdin din 0 dc 0\n" + f"vskewhold skewhold 0 dc {corner.vdd}\n"
+            + BLOCKS + RING + rig.kick("ringp", corner.seed, span=rig.SHORT_KICK_SPAN)
             + transient("ring", RING_VECTORS, RING_STOP))
     spice.run(corner, "ring", body, cpu=cpu)
     table = spice.waves(corner, "ring", RING_VECTORS)
@@ -215,6 +225,7 @@ def ring_run(corner, cpu):
     figures["locked_vctl"] = settled["v(vctl)"] * BIT_RATE / figures["frequency"]
     figures["vp"] = settled["v(xvco.vp)"]
     figures["nd"] = settled["v(xref.xbias.nd)"]
+    figures["trim"] = settled["v(trim)"]
     return figures
 
 
@@ -223,6 +234,7 @@ def offset_run(corner, ring, clock, bits, starts, stop, cpu):
     body = (common(corner, ring["locked_vctl"])
             + f"vndsrc ndsrc 0 dc {ring['nd']:.6f}\nrnd ndsrc nd 10k\n"
             + f"vvpsrc vpsrc 0 dc {ring['vp']:.6f}\nrvp vpsrc vp 1k\n"
+            + f"vtrimsrc trimsrc 0 dc {ring['trim']:.6f}\nrtrim trimsrc trim {TRIM_SOURCE}\nrskewhold skewhold hold 1\n"
             + f"vcleanp cleanp 0 {clock[0]}\nvcleann cleann 0 {clock[1]}\n"
             + f"rcleanp cleanp ringp {CLOCK_SOURCE}\nrcleann cleann ringn {CLOCK_SOURCE}\n"
             + f"vdin dsrc 0 pwl({data_pwl(bits, starts, corner.vdd)})\nrdin dsrc din 500\n"
@@ -278,6 +290,7 @@ def report(table, vdd, window, ring):
     print(f"clock_skew_ps = {skew * 1e12:.2f}")
     print(f"ring_mhz = {ring['frequency'] / 1e6:.3f}")
     print(f"locked_vctl_v = {ring['locked_vctl']:.4f}")
+    print(f"skew_trim_v = {ring['trim']:.4f}")
     print(f"converter_delay_ps = {ring['delay'] * 1e12:.1f}")
     # command widths against their ideals, and the offset that they alone would give; the rest is the pump's own
     excess = {"up1": widths["up1"] - (0.5 + phase) * UI, "dn": widths["dn"] - 0.5 * UI,
