@@ -37,7 +37,7 @@ vco_core is drawn by layout/vco_core.py with the kit's nmos, pmos, rppd and cmim
 | Group | As drawn |
 |---|---|
 | delay cells | stages 1 and 4 above the load array and 2 and 3 below it, two stages a row; sinks, clamps and pair devices split into halves and interdigitated ABBA, with a dummy at each end of every group |
-| unit PMOS array | 54 units of 4 um by 1 um in two rows of 27 with a dummy at each end; each half of the array is the point reflection of the other, so every group shares the array's centre, except that the centre pair is one xvi and one xrt unit |
+| unit PMOS array | 54 units of 8 um by 1 um in two rows of 27 with a dummy at each end; each half of the array is the point reflection of the other, so every group shares the array's centre, except that the centre pair is one xvi and one xrt unit |
 | xbnt | beside the array, in the op-amp PMOS row, because its 5 um fingers are not array units |
 | ring loads | upper row p1, ringp, ringn, p3 and lower row n1, p2, n2, n3 at an 11 um column pitch, so each pair sits on the side of the array where its wire runs and Metal5 spines pass between the columns |
 | Rvi | seven 11 um segments of 2 um rppd in series, joined head to head, with a shorted dummy segment at each end |
