@@ -267,8 +267,8 @@ The landed project was read as netlists, benches, layout script and records, and
    * - R25
      - Pushing at ss under mismatch follows the ring tails' margin, and a sample at 3 sigma lands near 10 %/V.
      - serious
-     - More headroom for the tails at ss. A lower vsw (0.665 of VBG) gave 11 to 15 mV more margin but no less pushing, and cost clamp-loop gain at ss, so it was not kept (design notes, VCO).
-     - tail_headroom in signoff/pending; holdover bench on ten samples of the second draw at ss.
+     - More headroom for the tails at ss. A lower vsw (0.665 of VBG) gave 11 to 15 mV more margin but no less pushing, and cost clamp-loop gain at ss, so it was not kept. The PMOS current units of vco_core grew to 8/1 um and the ring's pair devices to 16/0.13 um, which raised the least margin at ss from 46.5 to 123.7 mV (design notes, VCO).
+     - holdover bench on 20 samples of the second draw at ss and ff (recorded runs): mean plus 3 sigma of pushing 5.36 %/V at ss and 3.77 %/V at ff.
    * - m11
      - A trim of 180 ps needs about 90 mV at a converter's input, over half of its first pair's current.
      - minor

@@ -52,7 +52,7 @@ hold is high during LOS, LOS_FORCE or the power-on hold. It opens every UP sourc
 
 cells/sevlock.sp joins the blocks with estimated wire loads (0.1 fF/um over the expected route lengths). cells/vco_subset.sp holds the blocks that set the holdover frequency, in the same instance order, for the trim search and the holdover bench. Each op-amp's feedback input is a port of its cell, joined to its feedback node by the parent, so that the stability bench can open every loop in the netlist that is simulated.
 
-vco_core is drawn by layout/vco_core.py with the kit's PCells (`make layout` writes build/gds/vco_core.gds). It is 24618 um2 with 741 fF of extracted wiring, and its own configuration, signoff/vco_core.toml, checks DRC and LVS and starts the drawn ring alone from a supply ramp (row ring_startup). signoff/sevlock.toml gives it its layout, so the macro's benches simulate its extraction, and the other blocks stay schematic with estimated wire loads.
+vco_core is drawn by layout/vco_core.py with the kit's PCells (`make layout` writes build/gds/vco_core.gds). It is 26157 um2 with 827 fF of extracted wiring, and its own configuration, signoff/vco_core.toml, checks DRC and LVS and starts the drawn ring alone from a supply ramp (row ring_startup). signoff/sevlock.toml gives it its layout, so the macro's benches simulate its extraction, and the other blocks stay schematic with estimated wire loads.
 
 ## Deviation from the specification
 
@@ -107,9 +107,9 @@ The VCO figures on the schematic and on the extraction, side by side. The schema
 | Lock time from holdover | tt, ss, ff | 0.077, 0.225, 0.257 us | 0.199, 0.129, 0.090 us | |
 | Phase wander while locked, no ripple | tt, ss, ff | 0.041, 0.029, 0.181 UI | 0.038, 0.037, 0.050 UI | |
 | Recovered-clock jitter with supply ripple | tt | 0.083 UI | 0.073 UI | |
-| Drawn ring alone, start-up from a supply ramp (signoff/vco_core.toml) | tt, ss, ff | | 65.1, 60.7, 115.2 ns | |
+| Drawn ring alone, start-up from a supply ramp (signoff/vco_core.toml) | tt, ss, ff | | 73.8, 82.0, 117.6 ns | |
 
-The first circuit had a switched-source pump whose source nodes floated while off. The extracted column's lock, wander and jitter figures are with the present pump, whose UP source nodes are held while off. With the current-steering pump that came between them (CI run of 6311bbd) they were 0.244, 0.302 and 0.090 us, 0.014, 0.017 and 0.034 UI, and 0.053 UI. vco_core is 24618 um2 and carries 741 fF of extracted wiring capacitance, 22 to 33 fF on each ring node (signoff/vco_core.toml in the same run, which passed DRC, LVS and ring_startup).
+The first circuit had a switched-source pump whose source nodes floated while off. The extracted column's lock, wander and jitter figures are with the present pump, whose UP source nodes are held while off. With the current-steering pump that came between them (CI run of 6311bbd) they were 0.244, 0.302 and 0.090 us, 0.014, 0.017 and 0.034 UI, and 0.053 UI. vco_core is 26157 um2 and carries 827 fF of extracted wiring capacitance, 22 to 33 fF on each ring node (signoff/vco_core.toml in the same run, which passed DRC, LVS and ring_startup).
 
 ## Run time
 

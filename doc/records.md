@@ -181,4 +181,18 @@ Offset bench, 20 samples of the second draw at each corner (`make draw-offset`),
 
 On CI's draw at tt the same bench gives -0.047 to +0.077 UI with a pump share of 0.0095 UI sigma (row offset_total, CI run of bb097f9). The pump's share is 0.007 to 0.012 UI sigma on both draws, against 0.015 to 0.018 UI for the current-steering pump on CI's draw. The command share, which carries the skew, is about twice the pump's at every corner, and the budget of 0.085 UI at mean plus or minus 3 sigma is missed at ss (0.096) and ff (0.087) on this draw.
 
-Lock bench, 10 samples of the second draw at ss with the switched-source UP pump (`signoff sim signoff/sevlock.toml lock --corner ss_1p08V_0C --samples 10 --seed 1`, commit d6839f0): the static offset runs from -0.050 to +0.061 UI, with a mean of +0.010 UI and a sigma of 0.032 UI, so mean plus or minus 3 sigma is -0.085 to +0.105 UI, against -0.101 to +0.105 UI with the current-steering pump on the same samples. Every sample is within the specification's 0.1 UI, and the spread at 3 sigma is not. The correlation with each sample's skew is 0.94, so the skew still sets the spread. Every sample locked within 0.122 to 0.302 us with no retiming error, with 0.029 to 0.048 UI of wander. The lock bench at ff on this draw was not run.
+Lock bench, 10 samples of the second draw at ss with the switched-source UP pump (`signoff sim signoff/sevlock.toml lock --corner ss_1p08V_0C --samples 10 --seed 1`, commit d6839f0): the static offset runs from -0.050 to +0.061 UI, with a mean of +0.010 UI and a sigma of 0.032 UI, so mean plus or minus 3 sigma is -0.085 to +0.105 UI, against -0.101 to +0.105 UI with the current-steering pump on the same samples. Every sample is within the specification's 0.1 UI, and the spread at 3 sigma is not. The correlation with each sample's skew is 0.94, so the skew still sets the spread. Every sample locked within 0.122 to 0.302 us with no retiming error, with 0.029 to 0.048 UI of wander.
+
+The same bench at ff (`make draw-lock`, its ff part, commit e28241d): the static offset runs from -0.021 to +0.073 UI, with a mean of +0.025 UI and a sigma of 0.026 UI, so mean plus or minus 3 sigma is -0.053 to +0.103 UI. Every sample is within 0.1 UI and the 3-sigma spread is not. The offset follows each sample's ck-to-ckb skew in the locked macro (-56 to +127 ps, 50.8 ps sigma) with a correlation of 0.98 and a slope of 0.00050 UI/ps, about three times the skew in UI, as the detector's weights of 1, 2 and 1 give. What the skew leaves is +0.011 UI. Every sample locked within 0.077 to 0.244 us with no retiming error, with 0.045 to 0.063 UI of wander and trim codes of 4 to 8. The macro took 337 to 378 CPU seconds per simulated microsecond.
+
+### Holdover with the wider ring tails, commit 4d22268
+
+Holdover bench, 20 samples of the second draw at ss and ff, after the stage tails and the other PMOS current units of vco_core grew from 4/1 to 8/1 um units and the ring's pair devices from 8/0.13 to 16/0.13 um (`signoff sim signoff/sevlock.toml holdover --corner CORNER --samples 20 --seed 1`, extracted vco_core).
+
+| Corner | Trim codes | Holdover error (%) | Pushing, least to largest (%/V) | Pushing, mean and sigma (%/V) | Mean plus 3 sigma (%/V) | Tail margin, least to largest (mV) |
+|---|---|---|---|---|---|---|
+| ss, 1.08 V, 0 C | 21 to 24 | 0.15 to 1.65 | 2.00 to 4.67 | 3.46, 0.63 | 5.36 | 109 to 139 |
+| ff, 1.32 V, 85 C | 5 to 9 | 0.18 to 1.62 | 2.05 to 3.53 | 2.71, 0.35 | 3.77 | 555 to 588 |
+
+The same 20 samples of the skew bench at ss (`--samples 20 --seed 1`) give 58.0 ps sigma of ck-to-ckb skew against 69.2 ps before. The ring share fell from 51.5 to 30.9 ps, and the converter share rose from 27.4 to 36.8 ps, which was not explained.
+
