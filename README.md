@@ -45,7 +45,7 @@ hold is high during LOS, LOS_FORCE or the power-on hold. It opens every UP sourc
 | vco_core | cells/vco_core.sp, layout/vco_core.py | four full-steering PMOS-pair stages with half-tail NMOS sinks, clamps and MIM loads, op-amp V-to-I, clamp replica loop, pump current output; drawn |
 | clkconv | cells/clkconv.sp | differential-to-CMOS converter, two instances with swapped inputs give ck and ckb |
 | pd | cells/pd.sp | triwave Hogge detector: three static master-slave flip-flops, the DIN delay-match latch, three XOR command cells gated by hold, RCLK and RDATA drivers |
-| cp | cells/cp.sp | UP1 and UP2 of Icp, cascoded PMOS sources switched at their sources, each source node held at a copy of pbias while off, and a twin of each switched in antiphase; DN of 2 Icp always on, steered at its drain break-before-make into vctl or a dump set by Icp through an rppd resistor; DN bias from a replica whose drain is held at vctl |
+| cp | cells/cp.sp | UP1 and UP2 of Icp, PMOS sources without cascode switched at their sources, each source node held at a copy of pbias while off, and a twin of each switched in antiphase; DN of 2 Icp always on, steered at its drain break-before-make into vctl or a dump set by Icp through an rppd resistor; DN bias from a replica of both branches whose drains are held at vctl |
 | lf | cells/lf.sp | C1 = 30 pF in series with R = 7.2 kOhm, C2 = 2.0 pF |
 | los | cells/los.sp | transition detector, 1 pF timer, comparator with hysteresis, supply detector and power-on timer, hold gate |
 | ref | cells/ref.sp | 32-tap trim string, binary-tree tap mux of NMOS pass devices, selector, reference string for vsw, vth and vpor, bias reference |

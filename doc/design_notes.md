@@ -155,6 +155,30 @@ The replica loop keeps 80.3 degrees at ss and 76.2 degrees at ff (stability benc
 
 In the locked macro (`signoff sim signoff/sevlock.toml lock --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_85C --samples 0`, extracted vco_core) the pump locks in 0.199, 0.129 and 0.090 us at tt, ss and ff with no retiming error, settles at +0.020, +0.012 and +0.019 UI, and draws 0.895 mW at tt. The wander without ripple is 0.038, 0.037 and 0.050 UI, against 0.014, 0.017 and 0.034 UI with the current-steering pump, and the jitter with supply ripple at tt is 0.073 UI against 0.053 (`signoff sim signoff/sevlock.toml jitter --corner tt_1p20V_27C --samples 0`). Over CI's 20 samples at tt the offset is -0.047 to +0.077 UI at mean plus or minus 3 sigma, with a pump share of 0.0095 UI sigma against 0.0174 for the current-steering pump (`signoff sim signoff/sevlock.toml offset --corner tt_1p20V_27C --samples 20`). The larger wander has its cause in the node between each UP source device and its cascode, which floats while the branch is off, so that the charge of a pulse depends on the gaps around it (design review, Q1).
 
+**UP sources without a cascode.** The cascode is gone from every UP unit, so each 5/2 um source device drives vctl directly, and no node of an UP branch floats while it is off. Its source node is at VDD or at the idle level, its gate at pbias and its drain at vctl, so every pulse starts from the same state, and the channel charge that the drain draws from vctl at turn-on comes back at turn-off. The UP current now follows its drain a little (13.59 to 13.55 uA from vctl 0.2 to 0.4 V at ff, DC), so the replica's UP units must drain at vctl as the branches do. They cannot drain into the DN gate x, which sits 0.55 to 0.6 V up. The replica therefore drains two UP units and the DN copy into y, and the amplifier drives x so that y sits at vctl. The DN copy is then a second gain stage, and 0.5 pF from x to y with about 5 kOhm in series compensates the loop. The DN sink and the dump bleed take their gate from x through 20 kOhm, with the 200 um2 gate capacitor behind it.
+
+| Figure | Corner | Cascoded UP | UP without cascode |
+|---|---|---|---|
+| Pattern charge, dense less isolated (benches/blocks/cp_pattern.sp) | ff, tt, ss | -0.37, -0.20, -0.06 fC | -0.38, -0.21, -0.12 fC |
+| Charge of each UP1 pulse over the gaps (benches/blocks/cp_gaps.sp) | ff, vctl 0.25 V | 40.34 to 46.91 fC | 44.69 to 45.74 fC |
+| | ss, vctl 0.2 V | 30.95 to 44.03 fC | 38.83 to 40.49 fC |
+| Net charge per transition over the gaps (same deck) | ff | -4.88 to +6.70 fC | +0.62 to +1.26 fC |
+| | ss | -8.56 to +17.52 fC | +4.24 to +4.72 fC |
+| Static offset, no mismatch (offset bench) | tt, ss, ff | +0.013, +0.010, -0.013 UI | +0.011, +0.014, -0.012 UI |
+| Pump share of the offset, 20 samples of the second draw (offset bench) | tt | 0.0099 UI sigma | 0.0117 UI sigma |
+| Replica loop phase margin (stability bench) | tt, ss, ff | 78, 80.3, 76.2 degrees | 74.0, 70.0, 93.8 degrees |
+| One held UP branch into vctl, 0.2 to 0.4 V (benches/blocks/cp_off.sp) | ff | 0.090 to 0.096 nA | 0.047 to 0.054 nA |
+| Locked wander without ripple (lock bench) | tt, ss, ff | 0.038, 0.037, 0.050 UI | 0.021, 0.031, 0.039 UI |
+| Lock time (lock bench) | tt, ss, ff | 0.199, 0.129, 0.090 us | 0.199, 0.289, 0.090 us |
+| Settled phase (lock bench) | tt, ss, ff | +0.020, +0.012, +0.019 UI | +0.021, +0.011, +0.018 UI |
+| Jitter with supply ripple (jitter bench) | tt | 0.073 UI | 0.066 UI |
+
+The benches ran with the extracted vco_core and `--samples 0`, except the second draw (`--samples 20 --seed 1`). The charge of each UP pulse no longer follows the gaps. What is left of its spread alternates between falling and rising data edges (45.7 and 44.8 fC at ff), which the detector's command widths set. The DN charge per transition still rises by 0.4 to 0.5 fC in dense data at ff, as it did with the cascoded pump, and now sets the pattern charge. The wander is still above the current-steering pump's 0.014, 0.017 and 0.034 UI, and the jitter above its 0.053 UI. The pump share on the second draw is 18% above the cascoded pump's, about the standard error of a sigma from 20 samples (16%), and the pump's devices do not draw the same values as before, because the cell's device list changed.
+
+Three faults were met on the way. With the earlier 2/4 um load mirror, whose diode ran at a quarter of the DN copy's current density, the amplifier balanced with its output below the x that the DN copy needs, so y settled 3 to 6 mV above vctl at tt and ss and 22 mV above at ff and vctl 0.2 V, where the DN ratio moved by 7%. The loads now run at the DN device's current density (1/8 um), so the amplifier has no systematic offset. With the 10/2 um input pair, the tail sat only 0.46 V above vctl at ff, and the output device left saturation with x near 0.6 V. The input pair is now 7/3 um. With the DN sink's gate on x and no capacitor there, the DN drain edges kicked x, and the DN charge per transition in dense data at ff rose by 0.98 fC, against 0.44 fC with the filtered gate. At ff and vctl 0.2 V the input pair still leaves saturation, and y sits 5 mV above vctl, so the DN ratio falls there from about 2.3% to 0.2% over its replica (DC). At the locked vctl of 0.25 V it is 2.8%.
+
+The planted fault that leaves out xccomp still fails the stability row at tt (27.7 degrees) and ss (-7.7 degrees). At ff the replica loop keeps 114.7 degrees without xccomp, because the DN copy runs near triode there and the loop gain is 36 dB.
+
 ## Simulation
 
 **Power-up benches started with a charged filter.** The first startup bench held the bandgap source at its final value while VDD ramped from zero, so the operating point at t = 0 already put vctl at the trim tap through the selector's leakage path, and the start-up time read short. The bandgap now rises with the supply in the startup and powerup benches, so the filter starts empty. The start-up noise current also had a non-zero value at t = 0, so the operating point of the unpowered ring put 0.75 V on ringp through its junctions. The noise now starts at zero, and in the power-up benches it begins at the end of the ramp. The first whole-macro power-up run was also 9.6 us long, shorter than the 9 to 13 us power-on hold, so it could never have shown the release. It is now 14 us.
