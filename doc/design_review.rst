@@ -223,7 +223,7 @@ The landed project was read as netlists, benches, layout script and records, and
      - The offset and skew budgets hold on CI's draw only. The skew bench gives 60.9, 69.2 and 62.0 ps sigma at tt, ss and ff on the second draw, and the lock bench at ss a static offset of -0.101 to +0.105 UI at mean plus or minus 3 sigma, with a correlation of 0.95 to each sample's skew.
      - serious
      - A skew correction loop (R20 to R23) and a smaller pump share (R18), judged on two draws.
-     - recorded runs, a second mismatch draw; skew_loop in signoff/pending.
+     - recorded runs, a second mismatch draw; clock_skew, offset_total and offset_systematic rows.
    * - R17
      - The converters' share of the skew in the macro is 14 to 27 ps sigma against 10 ps in their own deck.
      - serious
@@ -232,7 +232,7 @@ The landed project was read as netlists, benches, layout script and records, and
    * - R18
      - The current-steering pump doubles the pump's random share through the dump follower's offset in the make-before-break overlap, and the specification names a switched-source pump.
      - serious
-     - UP branches switched at their sources, each source node held at a diode copy of the source device while open, with a twin in antiphase; DN a steered sink listed as a deviation (R24). The pump's share is 0.007 to 0.012 UI sigma on the second draw and 0.0095 on CI's, but the node between source and cascode still floats (Q1).
+     - UP branches switched at their sources, each source node held at a diode copy of the source device while open, with a twin in antiphase; DN a steered sink listed as a deviation (R24). The UP sources now drive vctl without a cascode, so no node of theirs floats (Q1).
      - offset bench on both draws (recorded runs); offset_systematic and offset_total rows; cp_pattern_charge in signoff/pending.
    * - R19
      - The dump tie is an rhigh resistor, outside the macro's devices.
@@ -242,8 +242,8 @@ The landed project was read as netlists, benches, layout script and records, and
    * - R20
      - A loop that servos the ck rise to ckb rise interval nulls the wrong quantity, since each detector flip-flop closes on ck and ckb together.
      - serious
-     - The sense is a toggling replica of the detector's first two flip-flops on the same clock wiring, and the actuator is a converter threshold.
-     - skew_loop in signoff/pending until built.
+     - The sense is a toggling replica of the detector's first two flip-flops on the same clock wiring, and the actuator is a threshold trim of both converters in opposite directions (cells/skewloop.sp).
+     - skew bench (sense_width_ps, settle_error_ps) and the row skew_loop_settling; lock and offset benches with the loop.
    * - R21
      - Latches set by ck and reset by ckb cannot set while the two overlap, so such a sense settles half the overlap away.
      - serious
@@ -258,7 +258,7 @@ The landed project was read as netlists, benches, layout script and records, and
      - A loop a decade under the PLL's crossover needs about 2.4 us to settle and has no operating point with the ring stopped, while the lock bench holds for 160 ns.
      - serious
      - A fast mode while hold is high, settling within 160 ns, the slow mode after release, and a reset to mid-range while the supply is invalid.
-     - as R20; the first cut missed it (K1, K2).
+     - as R20, with the stability rows skew_loop_fast_margin and skew_loop_slow_margin and the skew_modes bench; the first cut missed it (K1, K2).
    * - R24
      - A switched-source DN branch cannot be held off at ff, where about 0.5 to 1 uA would leak into vctl.
      - serious
@@ -312,22 +312,22 @@ A fresh reviewer read the specification and the first cut of the loop (the repli
    * - K1
      - When hold falls the integrator's fast tail turns off, its mirror node rises from 0.61 to 0.93 V and its common node from 0.27 to 0.52 V, and the trim rises from 0.40 to 0.54 V. The replica's width moves from +50 to +217 ps, and the slow integrator, slew-limited at 80 mV/us, still leaves +188 ps 970 ns later, about 0.07 UI of sampling phase moving during lock (tt).
      - serious
-     - Keep the integrator's bias constant and change the loop gain where no node that the trim depends on moves.
+     - Keep the integrator's bias constant and change the loop gain where no node that the trim depends on moves. The third cut splits only the OTA's output current between the modes, and the width moves by at most 4.0 ps when hold falls and 2.9 ps when it rises.
      - a deck that drops hold after fast settling and records the width for 2 us.
    * - K2
      - Fast mode rings with a period of about 100 ns and settles within 5 ps only after about 330 ns (tt), because the input devices add about 1.4 pF to each average node and move the fast average's pole to about 7 MHz, near the crossover.
      - serious
-     - Size the average for the real input capacitance and put the crossover well below the poles.
+     - Size the average for the real input capacitance and put the crossover well below the poles. The third cut is within 2.2 ps of its final width 160 ns after the reset at every corner, with 48.8 to 54.3 degrees in fast mode.
      - settling from the reset at tt, ss and ff.
    * - K3
      - With the trim forced to its ends the width reaches +233 ps at ss and +221 ps at ff, so the range above a null of +60 ps is 160 to 175 ps against 186 to 207 ps at 3 sigma. Fully steered, the pair's drain sits 8 mV above its tail node.
      - serious
-     - Trim both converters in opposite directions, or give the pair's drains more headroom.
+     - Trim both converters in opposite directions, or give the pair's drains more headroom. The third cut does both and reaches -516 to +299 ps at ss and -428 to +309 ps at ff from the null.
      - forced-trim range at ss and ff.
    * - K4
      - The fast-mode null sits 9.3 mV (about 25 ps) off, from the 87 mVpp ripple on each average, and moves at the mode change.
      - minor
-     - A second averaging pole, or less fast gain.
+     - A second averaging pole, or less fast gain. One three-section filter now serves both modes, and the step at the mode change is within the 4.0 ps above.
      - fast and slow nulls side by side.
 
 Review of the switched-source UP pump
@@ -347,10 +347,10 @@ A fresh reviewer read the specification and the pump as changed (UP sources swit
    * - Q1
      - The node between each UP source device and its cascode floats while the branch is off. At ff, 1.32 V, 85 C and vctl 0.25 V it falls from 1.07 V to 0.88 V after 1 UI and 0.74 V after 7 UI, leaking into vctl, and at turn-on it is pulled below VSS, so current reaches vctl 1.3 to 1.9 ns late. The charge of an UP pulse runs from 33.5 to 37.95 fC with the gaps before and after it, UP1 and UP2 move together, and the net charge of a transition spans -5.7 to +2.8 fC (0.12 UI of UP1) at ff and -6.0 to +4.1 fC at ss. In the locked macro the wander without ripple rose from 0.034 to 0.050 UI at ff and the jitter with ripple from 0.053 to 0.073 UI at tt.
      - serious
-     - Give the node a hard level while off, for example by switching each branch at its cascode gate.
-     - the reviewer's charge-per-pulse deck at ff and ss; lock bench wander at ff; jitter row.
+     - Give the node a hard level while off. Switching each branch at its cascode gate was tried and failed (cp_pattern_charge in signoff/pending). The UP sources now drive vctl without a cascode, and the charge of an UP1 pulse runs from 44.7 to 45.7 fC over the gaps at ff.
+     - benches/blocks/cp_gaps.sp at ff and ss; lock bench wander at ff; jitter row.
    * - Q2
-     - The DN sink runs 2% over twice Icp to centre the offset, a fixed ratio standing in for charge errors that scale as 1/Icp, so the pump's share moves by -0.0105 UI at ff from vctl 0.25 to 0.4 V.
+     - The DN sink runs 2% (now 0.8%) over twice Icp to centre the offset, a fixed ratio standing in for charge errors that scale as 1/Icp, so the pump's share moves by -0.0105 UI at ff from vctl 0.25 to 0.4 V.
      - minor
      - Cancel the charge terms at their source and measure the offset at both ends of vctl.
      - offset bench at the locked vctl of each corner only.
@@ -361,3 +361,60 @@ A fresh reviewer read the specification and the pump as changed (UP sources swit
      - not covered yet.
 
 The reviewer found sound: the switches' drops and the sources' headroom at ss, the held sources staying off (0.25 to 0.27 nA into vctl with hold high at ff, against 7 pA for the DN branch alone), pbias held within 3.5 mV by the twins, and 170 uW for the pump at tt.
+
+Review of the skew correction loop, third cut
+---------------------------------------------
+
+A fresh reviewer read the specification and the third cut (the replica in pd with both sense lines held high in reset, the skewloop cell and the converters' trim ports) and ran open-loop decks of the schematic at tt, with ck and ckb from pulse sources and trim held by a source, and DC mismatch runs of the OTA alone. The loop was not run closed. The sense slope was 0.38 mV at the integrator input for each ps of DN width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - trim settles at 0.71 to 0.76 V while the OTA's PMOS load diodes sit at 0.43 to 0.73 V and its NMOS mirror diode at 0.47 to 0.53 V, so both output copies work at other drain voltages than their diodes. With equal inputs the OTA sinks 77 nA from trim, and it balances at -2.7 to -3.1 mV of input over the corners, 7 to 8 ps of DN width.
+     - serious
+     - Put trim's null between the two diode levels (wider trim pairs, or a follower between trim and the pair gates), or longer copies and diodes.
+     - open; the static offset is re-centred over corners by the DN sink's size (offset bench).
+   * - L2
+     - The OTA's random offset is 2.7 mV sigma over 60 DC mismatch samples, 1.3 mV of it from the input pair and 2.7 mV from the loads and mirror, against the 0.7 mV in the cell's comment. That is about 7 ps sigma of DN width, which the loop cannot correct.
+     - serious
+     - Larger and longer loads and mirror devices, with their headroom at ss checked, or chopping the sense lines and the OTA inputs together.
+     - open; the offset and skew benches on two draws show its effect with the others.
+   * - L3
+     - The replica's second flip-flop has no third flip-flop on its output, while the detector's q2 drives ff3, whose input slows q2 by about 17 ps. The loop therefore settles the detector's interval about 17 ps long.
+     - serious
+     - A dummy flip-flop on toggle2, clocked as ff3.
+     - open; re-centred with L1.
+   * - L4
+     - The two sense lines read the flip-flop interval 14 ps short, and sense has one more gate than senseb, which accounts for about 4 ps of it.
+     - serious
+     - Both lines gate for gate alike, for example senseb from a second exclusive-or with the same number of stages.
+     - open; re-centred with L1.
+   * - L5
+     - A rise-to-rise skew is not what the detector sees: delaying ckb by 30 ps moved the mean DN width by -1.7 ps, a 30 ps duty change by 30.0 ps.
+     - minor
+     - Report the replica's interval or the static phase beside the rise-to-rise skew.
+     - skew bench prints sense_width_ps; offset and lock benches give the phase.
+   * - L6
+     - The trim pairs' tail node sits at 52 mV at every corner tried, out of saturation, while pairref assumes 0.116 V, so the trim gain follows the converters' first-stage level.
+     - minor
+     - Wider pair devices, with pairref resized.
+     - open.
+   * - L7
+     - The idle detector sees only ck stopped low. A ring stalled at its balance point could leave valid high, and the integrator could wind to a rail (about 60 ns to recover in fast mode and 310 ns in slow mode, hand estimate).
+     - minor
+     - Empty the idle node on each ck rising edge instead of ck's level, and add a start-up case with the ring held at balance.
+     - open; startup and powerup benches start the ring from a kick.
+   * - L8
+     - The stability rows leave out the detector's transport delay of about 3.5 ns, about 5 to 6 degrees at the fast crossover of 4 to 5 MHz (hand estimate).
+     - minor
+     - Check the margin from a transient step at ss, or add the delay to the loop.
+     - skew bench settling at three corners (within 2.2 ps at 160 ns) shows no ringing; the margin itself is open.
+
+The reviewer found sound: the loop's polarity and slope, the drivers' on-resistance cancelling at 50% duty, the reset and its release, the unchanged offset and gain ratio at the mode change, the OTA's headroom at ss (tail node 0.165 V), the replica toggling whatever the data, and about 18 mVpp of antiphase ripple at the integrator inputs.
