@@ -43,7 +43,7 @@ xs4 VDD VSS p3 n3 ringp ringn vp vbn vcl cs4 vco_stage side=4.2u $ smaller mim, 
 xvi csvi vp VDD VDD sg13_lv_pmos w=40u l=1u ng=5 $ half a stage tail
 xcross sense VSS csvi csvi sg13_lv_pmos w=2u l=0.13u $ narrow, so csvi sits near the mean drain voltage of a ring tail
 xrvi sense VSS VSS rppd w=2u l=77u $ 10 kOhm, 30 uA at vctl = 0.3 V, so that 155.52 MHz sits near mid-trim with vsw at 0.40 V
-xampvi VDD VSS vifb vctl vp ib vco_amp
+xampvi VDD VSS vifb vctl vp ib vco_amp fingers=8 $ four times the clamp op-amp tail, for a 30 MHz crossing against the gate load of the wide tails on vp
 
 * sink bias
 xbnt bnt vp VDD VDD sg13_lv_pmos w=20u l=1u ng=4 $ a quarter tail

@@ -279,7 +279,7 @@ close(row)
 # op-amp and bias pmos, each bulk its own well
 row = new_row()
 row.x = 1.0
-row.island("VDD", [("pmos", 32, 1, 8, "vi_cs", "ib", "VDD"), ("pmos", 8, 1, 2, "vi_fold", "vi_fold", "VDD"),
+row.island("VDD", [("pmos", 64, 1, 16, "vi_cs", "ib", "VDD"), ("pmos", 8, 1, 2, "vi_fold", "vi_fold", "VDD"),
                    ("pmos", 8, 1, 2, "vp", "vi_fold", "VDD"), ("pmos", 16, 1, 4, "sw_cs", "ib", "VDD"),
                    ("pmos", 8, 1, 2, "sw_fold", "sw_fold", "VDD"), ("pmos", 8, 1, 2, "gcl", "sw_fold", "VDD"),
                    ("pmos", 20, 1, 4, "bnt", "vp", "VDD")])
