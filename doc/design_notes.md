@@ -30,7 +30,9 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 
 **Loop gains read through the ring's own poles.** On the extracted vco_core at ff the stability bench gave the V-to-I loop 15 degrees, with a loop gain above one again at hundreds of megahertz. The ac analysis ran about the ring's balanced operating point, which is unstable, so the ring's own poles entered every loop that vp or vcl reaches. The bench now holds the ring stopped (ringp at vsw and ringn at VSS through 100 ohm), so that each stage steers its whole tail and half the outputs sit on their clamps as while the ring runs, and the four clamp replicas that stood in for the clamped outputs are gone. The least margin on the extraction is then 67.6 degrees at ss, 67.9 at tt and 69.8 at ff, and the clamp loop has 79 degrees at ff (stability bench, signoff sim). The clamp loop figures of the crossings record were taken the earlier way.
 
-**V-to-I bandwidth under 30 MHz.** Its loop crosses at 24.5 to 28.5 MHz over the corners, a little under ten times the PLL crossover. It is left as it is, because the lock and jitter rows are met with it.
+**V-to-I bandwidth under 30 MHz.** Its loop crossed at 24.5 to 28.5 MHz over the corners, a little under ten times the PLL crossover, and was left as it was, because the lock and jitter rows were met with it.
+
+**Supply ripple reached the tails through a slower V-to-I loop.** The wider current units (ring tails ran out of headroom, below) doubled the gate load on vp and cut the V-to-I loop's crossing to 18 to 20 MHz, and their lower overdrive turns a given error of vp into more current. With a 30 mVpp, 10 MHz square ripple on the supply (VCO subset in hold at tt, code 14, extracted vco_core), the ring's frequency between the ripple's halves moved by 0.74% against 0.43% before, the V-to-I loop's error (sense less vctl) doubled, and vcl and vctl moved as before. The jitter bench at tt rose from 0.073 to 0.093 UI. A 1.35 pF bypass from vp to VDD gave 0.77%, because vp already follows VDD through the gates and the error is the loop's. The V-to-I op-amp's tail was doubled to 64/1 um, which gives 0.31% in the same deck, a crossing of 27 to 31 MHz at 68 degrees or more, and 0.067 UI in the jitter bench at tt with the extra tail added to the extracted netlist. The op-amp's offset moved with it, so the ring at a fixed code runs about 0.5% faster, and the 2% stretch row reads 2.07% at tt and 2.05% at ff, at 85 C and 1.08 V.
 
 ## Layout of vco_core
 
