@@ -32,7 +32,7 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 
 **V-to-I bandwidth under 30 MHz.** Its loop crossed at 24.5 to 28.5 MHz over the corners, a little under ten times the PLL crossover, and was left as it was, because the lock and jitter rows were met with it.
 
-**Supply ripple reached the tails through a slower V-to-I loop.** The wider current units (ring tails ran out of headroom, below) doubled the gate load on vp and cut the V-to-I loop's crossing to 18 to 20 MHz, and their lower overdrive turns a given error of vp into more current. With a 30 mVpp, 10 MHz square ripple on the supply (VCO subset in hold at tt, code 14, extracted vco_core), the ring's frequency between the ripple's halves moved by 0.74% against 0.43% before, the V-to-I loop's error (sense less vctl) doubled, and vcl and vctl moved as before. The jitter bench at tt rose from 0.073 to 0.093 UI. A 1.35 pF bypass from vp to VDD gave 0.77%, because vp already follows VDD through the gates and the error is the loop's. The V-to-I op-amp's tail was doubled to 64/1 um, which gives 0.31% in the same deck, a crossing of 27 to 31 MHz at 68 degrees or more, and 0.067 UI in the jitter bench at tt with the extra tail added to the extracted netlist. The op-amp's offset moved with it, so the ring at a fixed code runs about 0.5% faster, and the 2% stretch row reads 2.07% at tt and 2.05% at ff, at 85 C and 1.08 V.
+**Supply ripple reached the tails through a slower V-to-I loop.** The wider current units (ring tails ran out of headroom, above) doubled the gate load on vp and cut the V-to-I loop's crossing to 18 to 20 MHz, and their lower overdrive turns a given error of vp into more current. With a 30 mVpp, 10 MHz square ripple on the supply (VCO subset in hold at tt, code 14, extracted vco_core), the ring's frequency between the ripple's halves moved by 0.74% against 0.43% before, the V-to-I loop's error (sense less vctl) doubled, and vcl and vctl moved as before. The jitter bench at tt rose from 0.073 to 0.093 UI. A 1.35 pF bypass from vp to VDD gave 0.77%, because vp already follows VDD through the gates and the error is the loop's. The V-to-I op-amp's tail was doubled to 64/1 um, which gives 0.31% in the same deck, a crossing of 27 to 31 MHz at 68 degrees or more, and 0.067 UI in the jitter bench at tt with the extra tail added to the extracted netlist. The op-amp's offset moved with it, so the ring at a fixed code runs about 0.5% faster, and the 2% stretch row reads 2.07% at tt and 2.05% at ff, at 85 C and 1.08 V.
 
 ## Layout of vco_core
 
