@@ -22,8 +22,7 @@ SETTLE = 0.35e-6
 CHECK_EVERY = 50e-9
 WINDOW = 1e-6
 RIPPLE = (0.030, 10e6)
-VECTORS = ["v(din)", "v(xdut.ck)", "v(xdut.ckb)", "v(rclk)", "v(rdata)", "v(xdut.vctl)", "v(vdd)", "i(vsup)",
-           "v(xdut.hold)", "v(xdut.trim)"]
+VECTORS = ["v(din)", "v(xdut.ck)", "v(xdut.ckb)", "v(rclk)", "v(rdata)", "v(xdut.vctl)", "v(vdd)", "i(vsup)"]
 
 
 def macro_body(corner, code, rest, ripple):
@@ -83,20 +82,8 @@ def main():
     table = spice.waves(corner, "lock", VECTORS)
     simulated = table["time"][-1]
     report(table, corner.vdd, sent, start, phase, code, held, args.ripple)
-    skew_trim(table, corner.vdd)
     print(f"trim_cpu_s = {trim_cpu:.1f}")
     print(f"macro_cpu_s_per_us = {sum(cpu[before:]) / (simulated * 1e6):.1f}")
-
-
-def skew_trim(table, vdd):
-    """The skew loop's trim just before hold falls and over the last PRBS7 period, which show whether its
-    fast mode had settled."""
-    time, trim = table["time"], table["v(xdut.trim)"]
-    falls = measure.crossings(time, table["v(xdut.hold)"], vdd / 2, "fall", 0.1 * vdd)
-    if not falls:
-        raise MeasureError("hold never fell")
-    print(f"trim_hold_fall_v = {measure.average(time, trim, falls[0] - 10e-9, falls[0]):.4f}")
-    print(f"trim_final_v = {measure.average(time, trim, time[-1] - PERIOD * UI, time[-1]):.4f}")
 
 
 def retiming(table, vdd, sent, start, after):

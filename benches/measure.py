@@ -168,20 +168,6 @@ def clock_skew(rises, inverted_rises):
     return mean(offsets)
 
 
-def high_time(time, value, level, after):
-    """Mean time that value spends above level in each whole pulse that starts after the given time."""
-    rises = [t for t in crossings(time, value, level, "rise", 0.1 * level) if t > after]
-    falls = crossings(time, value, level, "fall", 0.1 * level)
-    widths = []
-    for rise, following in zip(rises, rises[1:]):
-        ends = [t for t in falls if rise < t < following]
-        if ends:
-            widths.append(ends[0] - rise)
-    if not widths:
-        raise MeasureError("no whole pulse after the settle time")
-    return mean(widths)
-
-
 def differential_skew(time, positive, negative, after):
     """Duty error of a differential clock: from each rising zero crossing to the next falling one, less half the period."""
     difference = [p - n for p, n in zip(positive, negative)]

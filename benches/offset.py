@@ -30,10 +30,10 @@ OFFSET_VECTORS = ["v(din)", "v(ck)", "v(ckb)", "v(up1)", "v(dn)", "v(up2)", "i(v
 # independent of the blocks under test. The offset run replaces those two by the macro's own bias
 # devices (ref's 4/8 um NMOS sinks, vco_core's 16/1 um PMOS pump mirror) with their gates held at
 # the voltages of the ring run.
-BLOCKS = """xck vdd 0 ringp ringn ib_cc1 ck ckminus ckplus clkconv
-xckb vdd 0 ringn ringp ib_cc2 ckb ckbminus ckbplus clkconv
+BLOCKS = """xck vdd 0 ringp ringn ib_cc1 ck clkconv
+xckb vdd 0 ringn ringp ib_cc2 ckb clkconv
 xlf vctl 0 lf
-xpd vdd 0 din ck ckb hold up1 up2 dn rclk rdata 0 sense senseb pd
+xpd vdd 0 din ck ckb hold up1 up2 dn rclk rdata pd
 xcp vdd 0 up1 up2 dn hold icp pump cpy cpy cp
 vpump pump vctl 0
 crclk rclk 0 50f
@@ -51,14 +51,10 @@ cw_up2 up2 0 5f
 cw_dn dn 0 5f
 cw_hold hold 0 30f
 cw_din din 0 10f
-xskew vdd 0 sense senseb skewhold ib_skew ckminus ckplus ckbminus ckbplus trim skewloop
-cw_ibskew ib_skew 0 15f
-cw_sense sense 0 10f
-cw_senseb senseb 0 10f
 """
 
 RING = """xvco vdd 0 vctl vsw ib_vco ringp ringn icp visense visense clreplica clreplica vco_core
-xref vdd 0 vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor biasx biasx ib_skew ref
+xref vdd 0 vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor biasx biasx ref
 xlosbias ib_los ib_los vdd vdd sg13_lv_pmos w=2u l=2u
 cw_vsw vsw 0 15f
 cw_vth vth 0 15f
@@ -69,19 +65,14 @@ cw_vpor vpor 0 15f
 
 BIAS = """xmcc1 ib_cc1 nd 0 0 sg13_lv_nmos w=4u l=8u
 xmcc2 ib_cc2 nd 0 0 sg13_lv_nmos w=4u l=8u
-xmskew ib_skew nd 0 0 sg13_lv_nmos w=4u l=8u
 xicp icp vp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 """
 
 HOLD_RELEASE = 5e-9
 GUESS_VCTL = 0.30
-# The skew loop, held in its fast mode through the ring run, is within 5 ps of its null 160 ns after its
-# reset (skew bench), and the ring's figures are taken once it has settled. The offset run holds trim at
-# the ring run's value, so that the clean clock meets the same converter thresholds.
-RING_STOP = 300e-9
-RING_SETTLE = 220e-9
-TRIM_SOURCE = "1k"
-RING_VECTORS = ["v(ck)", "v(ckb)", "v(ringp)", "v(ringn)", "v(vctl)", "v(xvco.vp)", "v(xref.xbias.nd)", "v(trim)"]
+RING_STOP = 110e-9
+RING_SETTLE = 40e-9
+RING_VECTORS = ["v(ck)", "v(ckb)", "v(ringp)", "v(ringn)", "v(vctl)", "v(xvco.vp)", "v(xref.xbias.nd)"]
 
 
 def clock_pwl(transitions, first, second, ramp):
@@ -214,8 +205,7 @@ def ring_run(corner, cpu):
     code = rig.expected_code(corner.name)
     trim = "".join(f"vtrim{bit} trim{bit} 0 dc {rig.level(code >> bit & 1, corner.vdd)}\n" for bit in range(5))
     body = (common(corner, GUESS_VCTL) + rig.bandgap(corner.vbg, corner.rbg) + trim
-            + "vdin din 0 dc 0\n" + f"vskewhold skewhold 0 dc {corner.vdd}\n"
-            + BLOCKS + RING + rig.kick("ringp", corner.seed, span=rig.SHORT_KICK_SPAN)
+            + "vdin din 0 dc 0\n" + BLOCKS + RING + rig.kick("ringp", corner.seed, span=rig.SHORT_KICK_SPAN)
             + transient("ring", RING_VECTORS, RING_STOP))
     spice.run(corner, "ring", body, cpu=cpu)
     table = spice.waves(corner, "ring", RING_VECTORS)
@@ -225,7 +215,6 @@ def ring_run(corner, cpu):
     figures["locked_vctl"] = settled["v(vctl)"] * BIT_RATE / figures["frequency"]
     figures["vp"] = settled["v(xvco.vp)"]
     figures["nd"] = settled["v(xref.xbias.nd)"]
-    figures["trim"] = settled["v(trim)"]
     return figures
 
 
@@ -234,7 +223,6 @@ def offset_run(corner, ring, clock, bits, starts, stop, cpu):
     body = (common(corner, ring["locked_vctl"])
             + f"vndsrc ndsrc 0 dc {ring['nd']:.6f}\nrnd ndsrc nd 10k\n"
             + f"vvpsrc vpsrc 0 dc {ring['vp']:.6f}\nrvp vpsrc vp 1k\n"
-            + f"vtrimsrc trimsrc 0 dc {ring['trim']:.6f}\nrtrim trimsrc trim {TRIM_SOURCE}\nrskewhold skewhold hold 1\n"
             + f"vcleanp cleanp 0 {clock[0]}\nvcleann cleann 0 {clock[1]}\n"
             + f"rcleanp cleanp ringp {CLOCK_SOURCE}\nrcleann cleann ringn {CLOCK_SOURCE}\n"
             + f"vdin dsrc 0 pwl({data_pwl(bits, starts, corner.vdd)})\nrdin dsrc din 500\n"
@@ -290,7 +278,6 @@ def report(table, vdd, window, ring):
     print(f"clock_skew_ps = {skew * 1e12:.2f}")
     print(f"ring_mhz = {ring['frequency'] / 1e6:.3f}")
     print(f"locked_vctl_v = {ring['locked_vctl']:.4f}")
-    print(f"skew_trim_v = {ring['trim']:.4f}")
     print(f"converter_delay_ps = {ring['delay'] * 1e12:.1f}")
     # command widths against their ideals, and the offset that they alone would give; the rest is the pump's own
     excess = {"up1": widths["up1"] - (0.5 + phase) * UI, "dn": widths["dn"] - 0.5 * UI,

@@ -158,25 +158,15 @@ MACRO = ("xdut vdd 0 vbg din los_force trim4 trim3 trim2 trim1 trim0 rclk rdata 
 
 BIAS_LOADS = ("xpvco ib_vco ib_vco vdd vdd sg13_lv_pmos w=4u l=2u\n"
               "xpcc1 ib_cc1 ib_cc1 vdd vdd sg13_lv_pmos w=4u l=2u\n"
-              "xpcc2 ib_cc2 ib_cc2 vdd vdd sg13_lv_pmos w=4u l=2u\n"
-              "xpskew ib_skew ib_skew vdd vdd sg13_lv_pmos w=4u l=2u\n")
+              "xpcc2 ib_cc2 ib_cc2 vdd vdd sg13_lv_pmos w=4u l=2u\n")
 
 # los with the ref and lf that it meets in the macro, the other bias lines loaded by their diodes
-LOS_WITH_REF = ("xref vdd 0 vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor biasx biasx ib_skew ref\n"
+LOS_WITH_REF = ("xref vdd 0 vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor biasx biasx ref\n"
                 "xlf vctl 0 lf\n" + BIAS_LOADS
-                + "xlos vdd 0 din los_force vth ib_los hold los vpor validb los\nclos los 0 20f\n")
+                + "xlos vdd 0 din los_force vth ib_los hold los vpor los\nclos los 0 20f\n")
 
-VCO_SUBSET = ("xdut vdd 0 vbg trim4 trim3 trim2 trim1 trim0 hold ck ckb validb vco_subset\n"
+VCO_SUBSET = ("xdut vdd 0 vbg trim4 trim3 trim2 trim1 trim0 hold ck ckb vco_subset\n"
               ".include cells/vco_subset.sp\n")
-
-
-def power_on_reset(vdd, release=20e-9):
-    """validb of the VCO subset, high at the operating point and low from release, once the ring runs, as at
-    power-up, where the power-on hold then lasts 6 us.
-    The skew loop's integrator has no operating point of its own with the ring stopped (it saturates
-    through the converter and the sense flip-flops, and Newton fails), so every run starts it from the
-    mid-range reset that the supply detector gives on silicon."""
-    return f"vvalidb validbsrc 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 1e-9:.4e} 0)\nrvalidb validbsrc validb 1k\n"
 
 
 def hold_on(vdd):
@@ -286,7 +276,7 @@ def subset_session(corner, name, held=(), cpu=None, log=print):
     expected code on ck periods measured from the last waveform; the taps rise with the code (taps bench),
     and the measured codes are checked to rise."""
     body = (OPTIONS + "\n" + supply(TRIM_VDD) + bandgap(corner.vbg, corner.rbg) + pins(0, TRIM_VDD, 1)
-            + hold_on(TRIM_VDD) + VCO_SUBSET + power_on_reset(TRIM_VDD) + TAIL_COPY + kick("xdut.ringp", corner.seed, span=SHORT_KICK_SPAN))
+            + hold_on(TRIM_VDD) + VCO_SUBSET + TAIL_COPY + kick("xdut.ringp", corner.seed, span=SHORT_KICK_SPAN))
     measured = {}
     tables = {}
     with spice.Session(corner, name, body, temp=TRIM_TEMP, cpu=cpu) as session:

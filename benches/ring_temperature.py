@@ -20,7 +20,7 @@ def ring_frequency(corner, temp, cpu):
             + f"vctlsrc vctlsrc 0 dc {VCTL}\nrctl vctlsrc vctl 7k\ncctl vctl 0 2p\n"
             + f"vswsrc vswsrc 0 dc {VSW}\nrsw vswsrc vsw 10k\n"
             + "xvco vdd 0 vctl vsw ib_vco ringp ringn icp visense visense clreplica clreplica vco_core\n"
-            + "xck vdd 0 ringp ringn ib_cc1 ck ckminus ckplus clkconv\nxckb vdd 0 ringn ringp ib_cc2 ckb ckbminus ckbplus clkconv\n"
+            + "xck vdd 0 ringp ringn ib_cc1 ck clkconv\nxckb vdd 0 ringn ringp ib_cc2 ckb clkconv\n"
             + "cck ck 0 15f\ncckb ckb 0 10f\nxicpload icp icp 0 0 sg13_lv_nmos w=4u l=1u\n"
             + "ibvco ib_vco 0 5u\nibcc1 ib_cc1 0 5u\nibcc2 ib_cc2 0 5u\n"
             + rig.kick("ringp", corner.seed)

@@ -6,7 +6,7 @@ import sys
 import measure
 import rig
 import spice
-from measure import UI, MeasureError
+from measure import MeasureError
 
 # loop name: (feedback node, amplifier input)
 LOOPS = {
@@ -33,10 +33,10 @@ def circuit(opened):
     for name, (feedback, amplifier) in LOOPS.items():
         nodes[amplifier] = amplifier if name == opened else feedback
     return ("xvco vdd 0 vctl vsw ib_vco ringp ringn icp visense {vifb} clreplica {clampfb} vco_core\n"
-            "xck vdd 0 ringp ringn ib_cc1 ck ckminus ckplus clkconv\n"
-            "xckb vdd 0 ringn ringp ib_cc2 ckb ckbminus ckbplus clkconv\n"
+            "xck vdd 0 ringp ringn ib_cc1 ck clkconv\n"
+            "xckb vdd 0 ringn ringp ib_cc2 ckb clkconv\n"
             "xref vdd 0 vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor"
-            " biasx {biasfb} ib_skew ref\n"
+            " biasx {biasfb} ref\n"
             "xlf vctl 0 lf\n"
             "xcp vdd 0 0 0 0 hold icp vctl cpy {cpyfb} cp\n"
             "xlosbias ib_los ib_los vdd vdd sg13_lv_pmos w=2u l=2u\n").format(**nodes) + HELD
@@ -64,56 +64,21 @@ def phase_margin(frequency, magnitude, phase):
     raise MeasureError("the loop gain never falls through one")
 
 
-# The skew loop closes through the ring's edge timing and the detector's replica, which an ac analysis
-# cannot follow. Its row holds the ring at its crossing, so that both converters' first stages sit where
-# the trim acts, and closes the loop from the first-stage offset to the sense lines with the replica's
-# gain: each mV of first-stage offset, summed over both converters, lengthens the DN width by
-# SKEW_PS_PER_MV, and each ps of width moves each sense line's average by VDD/UI. Skew runs with the
-# trim forced gave 2.4 to 3.3 ps/mV over the corners, and the largest stands for all of them, since a
-# higher gain leaves less margin.
-SKEW_MODES = {"skew_fast": True, "skew_slow": False}
-SKEW_PS_PER_MV = 3.3
-SKEW_HELD = "eheld heldp 0 vsw 0 0.5\nrheldp heldp ringp 100\nrheldn heldp ringn 100\n"
-
-
-def skew_deck(corner, name):
-    """The skew loop opened at its sense ports, in its fast mode or its slow one."""
-    gain = corner.vdd / UI * SKEW_PS_PER_MV * 1e-12 / 1e-3
-    skew_hold = corner.vdd if SKEW_MODES[name] else 0.0
-    blocks = circuit(None).replace(HELD, SKEW_HELD)
-    return (rig.supply(corner.vdd) + rig.bandgap(corner.vbg, corner.rbg) + rig.pins(16, corner.vdd, 1)
-            + rig.hold_on(corner.vdd) + blocks
-            + f"vskewhold skewhold 0 dc {skew_hold}\n"
-            + "xskew vdd 0 sense senseb skewhold ib_skew ckminus ckplus ckbminus ckbplus trim skewloop\n"
-            + "* replica: each sense line about VDD/2, moved by the first-stage offset of both converters\n"
-            + f"breturn return 0 v = v(vdd) / 2 + {gain:.6g} * (v(ckplus) - v(ckminus) + v(ckbminus) - v(ckbplus))\n"
-            + "esenseb senseb 0 vdd sense 1\n"
-            + "* opening: dc closed through the inductor, ac driven through the capacitor\n"
-            + f"lopen return sense {OPENING_HENRY:g}\ncopen sense inject 1\nvinject inject 0 dc 0 ac 1\n"
-            + ".control\nop\nac dec 40 1k 3g\n"
-            + "let t = -v(return)/v(sense)\nlet mag_t = mag(t)\nlet ph_t = cph(t)\n"
-            + f"wrdata {name}.txt mag_t ph_t\n.endc\n")
-
-
-def margin_rows(corner, name, deck):
-    spice.run(corner, name, deck, guess=False)
-    table = spice.waves(corner, name, ["mag_t", "ph_t"], scale="frequency")
-    try:
-        margin, unity = phase_margin(table["frequency"], table["mag_t"], table["ph_t"])
-    except MeasureError as error:
-        raise MeasureError(f"{name} loop: {error}, dc loop gain {table['mag_t'][0]:.3g}") from None
-    print(f"{name}_margin_deg = {margin:.1f}")
-    print(f"{name}_unity_mhz = {unity / 1e6:.2f}")
-    print(f"{name}_dc_gain_db = {20 * math.log10(table['mag_t'][0]):.1f}")
-    return margin
-
-
 def main():
     corner = spice.Corner()
-    margins = [margin_rows(corner, name, loop_deck(corner, name)) for name in LOOPS]
+    margins = []
+    for name in LOOPS:
+        spice.run(corner, name, loop_deck(corner, name), guess=False)
+        table = spice.waves(corner, name, ["mag_t", "ph_t"], scale="frequency")
+        try:
+            margin, unity = phase_margin(table["frequency"], table["mag_t"], table["ph_t"])
+        except MeasureError as error:
+            raise MeasureError(f"{name} loop: {error}, dc loop gain {table['mag_t'][0]:.3g}") from None
+        print(f"{name}_margin_deg = {margin:.1f}")
+        print(f"{name}_unity_mhz = {unity / 1e6:.2f}")
+        print(f"{name}_dc_gain_db = {20 * math.log10(table['mag_t'][0]):.1f}")
+        margins.append(margin)
     print(f"phase_margin_deg = {measure.worst(margins, key=lambda x: -x):.1f}")
-    for name in SKEW_MODES:
-        margin_rows(corner, name, skew_deck(corner, name))
 
 
 if __name__ == "__main__":

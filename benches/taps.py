@@ -45,7 +45,7 @@ def main():
     control += ["op", "let tap = v(vctl)", 'echo "tap $&code $&tap"', "let code = code + 1", "end", ".endc"]
     body = (rig.supply(corner.vdd) + rig.bandgap(corner.vbg, corner.rbg) + rig.pins(0, corner.vdd, 1)
             + rig.hold_on(corner.vdd)
-            + "xref vdd 0 vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor biasx biasx ib_skew ref\n"
+            + "xref vdd 0 vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor biasx biasx ref\n"
             + "xlf vctl 0 lf\n" + LOADS + "\n".join(control) + "\n")
     log = spice.run(corner, "taps", body, guess=False)
     taps = read_taps(log.read_text())

@@ -1,5 +1,4 @@
-* minus and plus are the first stage's load nodes, where the skew loop trims the threshold
-.subckt clkconv VDD VSS inp inn ib out minus plus
+.subckt clkconv VDD VSS inp inn ib out
 
 * bias
 xbias ib ib VDD VDD sg13_lv_pmos w=2u l=0.5u $ diode for the 5 uA line, every tail is a whole multiple

@@ -44,8 +44,8 @@ xsource out pbias s VDD sg13_lv_pmos w=5u l=2u
 
 * dn sink of twice icp, steered at its drain into out or the dump
 .subckt cp_sink bias on off out dump VSS
-* 0.8% wider than its replica, which centres the static offset over corners with the skew loop's null
-xsink com bias VSS VSS sg13_lv_nmos w=5.04u l=4u
+* 2% wider than its replica, which centres the switching charge of both branches over corners
+xsink com bias VSS VSS sg13_lv_nmos w=5.1u l=4u
 xon com on out VSS sg13_lv_nmos w=3.2u l=0.13u $ twice the earlier 1.6 um unit switch, for 2 icp
 xoff com off dump VSS sg13_lv_nmos w=3.2u l=0.13u
 .ends cp_sink

@@ -41,7 +41,7 @@ xn2 out in nm VSS sg13_lv_nmos w=0.5u l=0.5u
 xn3 VDD out nm VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends los_schmitt
 
-.subckt los VDD VSS din los_force vth ib hold los vpor validb
+.subckt los VDD VSS din los_force vth ib hold los vpor
 
 * bias
 xpib ib ib VDD VDD sg13_lv_pmos w=8u l=4u ; pin 0.54 to 0.62 V below VDD

@@ -49,7 +49,7 @@ xgate x holdb yb VDD VSS pd_nand
 xdrive yb y VDD VSS pd_inv wn=0.6u wp=1.2u
 .ends pd_command
 
-.subckt pd VDD VSS din ck ckb hold up1 up2 dn rclk rdata validb sense senseb
+.subckt pd VDD VSS din ck ckb hold up1 up2 dn rclk rdata
 xholdinv hold holdb VDD VSS pd_inv
 
 * retiming chain
@@ -82,42 +82,4 @@ xrclk2 rclkb rclk VDD VSS pd_inv wn=1.2u wp=2.4u
 * ckb gets the same load as ck
 xckbload1 ckb ckbdummy VDD VSS pd_inv
 xckbload2 ckbdummy ckbdummy2 VDD VSS pd_inv wn=1.2u wp=2.4u
-
-* skew sense
-* A toggling copy of ff1 and ff2 on the same clock wiring, so that sense is high for exactly
-* the DN width, from each ck rise to the next ckb rise, whatever the data.
-xsense1 toggleb toggle ck ckb VDD VSS pd_dff
-xsense2 toggle toggle2 ckb ck VDD VSS pd_dff
-
-* The toggle and both sense lines are held while the supply is invalid or ck is stopped.
-* With the ring stopped ck and ckb are both low, every latch passes, and the toggle loop
-* would be a ring oscillator with no operating point for Newton to find.
-xidlep idle VSS VDD VDD sg13_lv_pmos w=0.15u l=4u $ about 0.2 uA, so each ck high empties idle
-xidlen idle ck VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xidlecap idle VSS cap_cmim w=5u l=5u $ 38 fF, about 30 mV of rise while ck is low
-xidledummy VSS ckb VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the same gate load on ckb
-xvalidpa validmid validb VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-xvalidpb valid idle validmid VDD sg13_lv_pmos w=1.2u l=0.13u
-xvalidna valid validb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xvalidnb valid idle VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xtoggle toggle valid toggleb VDD VSS pd_nand
-xsensexor toggle toggle2 width VDD VSS pd_xor
-
-* loads on toggle and toggle2 as on q1 and q2
-xtoggleload toggle toggledummy VDD VSS pd_inv wn=0.9u wp=1.8u $ stands for q1's second command input
-xtoggle2load1 toggle2 toggle2dummy1 VDD VSS pd_inv wn=0.9u wp=1.8u $ stands for q2's second command input
-xtoggle2load2 toggle2 toggle2dummy2 VDD VSS pd_inv $ stands for the rdata driver
-
-* sense drivers, both high while valid is low
-* Holding both lines high keeps the skew loop's integrator biased, with equal inputs, through
-* the reset, so that it does not turn on unbalanced when the reset ends. Both outputs leave
-* through equal strong inverters, so that their on-resistance, which shifts each RC average,
-* cancels between the two.
-xwidthinv width widthb VDD VSS pd_inv
-xsensegate widthb valid sensegated VDD VSS pd_nand
-xsensebgate width valid sensebgated VDD VSS pd_nand
-xsenseinv sensegated sensemid VDD VSS pd_inv
-xsensebinv sensebgated sensebmid VDD VSS pd_inv
-xsensedrv sensemid sense VDD VSS pd_inv wn=1.2u wp=2.4u
-xsensebdrv sensebmid senseb VDD VSS pd_inv wn=1.2u wp=2.4u
 .ends pd

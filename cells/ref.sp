@@ -144,7 +144,7 @@ xsp tap holdb vctl VDD sg13_lv_pmos w=1u l=0.13u
 
 .ends ref_trim
 
-.subckt ref_bias VDD VSS vbg vsw vth vpor ib_vco ib_cc1 ib_cc2 ib_los x xfb ib_skew
+.subckt ref_bias VDD VSS vbg vsw vth vpor ib_vco ib_cc1 ib_cc2 ib_los x xfb
 
 * reference string fractions of vbg
 .param rrefs=60k fsw=0.7000 fth=0.5145 fbias=0.4375 fpor=0.3940
@@ -181,12 +181,11 @@ xmvco ib_vco nd VSS VSS sg13_lv_nmos w=4u l=8u
 xmcc1 ib_cc1 nd VSS VSS sg13_lv_nmos w=4u l=8u
 xmcc2 ib_cc2 nd VSS VSS sg13_lv_nmos w=4u l=8u
 xmlos ib_los nd VSS VSS sg13_lv_nmos w=4u l=8u
-xmskew ib_skew nd VSS VSS sg13_lv_nmos w=4u l=8u
 
 .ends ref_bias
 
 * biasx is the bias loop's feedback node and biasfb its op-amp input, joined by the parent
-.subckt ref VDD VSS vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor biasx biasfb ib_skew
+.subckt ref VDD VSS vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor biasx biasfb
 xtrim VDD VSS vbg trim4 trim3 trim2 trim1 trim0 hold vctl ref_trim
-xbias VDD VSS vbg vsw vth vpor ib_vco ib_cc1 ib_cc2 ib_los biasx biasfb ib_skew ref_bias
+xbias VDD VSS vbg vsw vth vpor ib_vco ib_cc1 ib_cc2 ib_los biasx biasfb ref_bias
 .ends ref

@@ -3,16 +3,13 @@
 
 * holdover path first, in the order of vco_subset, so that both draw the same mismatch
 xvco VDD VSS vctl vsw ib_vco ringp ringn icp visense visense clreplica clreplica vco_core
-xck VDD VSS ringp ringn ib_cc1 ck ckminus ckplus clkconv
-xckb VDD VSS ringn ringp ib_cc2 ckb ckbminus ckbplus clkconv
-xref VDD VSS VBG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor biasx biasx ib_skew ref
+xck VDD VSS ringp ringn ib_cc1 ck clkconv
+xckb VDD VSS ringn ringp ib_cc2 ckb clkconv
+xref VDD VSS VBG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor biasx biasx ref
 xlf vctl VSS lf
-xpd VDD VSS DIN ck ckb hold up1 up2 dn RCLK RDATA validb sense senseb pd
+xpd VDD VSS DIN ck ckb hold up1 up2 dn RCLK RDATA pd
 xcp VDD VSS up1 up2 dn hold icp vctl cpy cpy cp
-xlos VDD VSS DIN LOS_FORCE vth ib_los hold LOS vpor validb los
-
-* after the blocks above, so that their mismatch draws stay as they were
-xskew VDD VSS sense senseb hold ib_skew ckminus ckplus ckbminus ckbplus trim skewloop
+xlos VDD VSS DIN LOS_FORCE vth ib_los hold LOS vpor los
 
 * wire loads, 0.1 fF/um over the estimated route lengths
 cw_vctl vctl VSS 30f
@@ -36,12 +33,4 @@ cw_din DIN VSS 10f
 cw_rclk RCLK VSS 20f
 cw_rdata RDATA VSS 20f
 cw_los LOS VSS 20f
-cw_ibskew ib_skew VSS 15f
-cw_sense sense VSS 10f
-cw_senseb senseb VSS 10f
-cw_validb validb VSS 15f
-cw_ckminus ckminus VSS 5f
-cw_ckplus ckplus VSS 5f
-cw_ckbminus ckbminus VSS 5f
-cw_ckbplus ckbplus VSS 5f
 .ends sevlock

@@ -6,11 +6,9 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import lock  # noqa: E402
 import los  # noqa: E402
 import measure  # noqa: E402
 import rig  # noqa: E402
-import skew  # noqa: E402
 import startup  # noqa: E402
 from measure import UI, MeasureError  # noqa: E402
 
@@ -754,78 +752,3 @@ def test_released_only_after_hold_stays_low():
     assert por.released(por_table(9.5e-6), 1.2)
     assert not por.released(por_table(9.2e-6), 1.2)
     assert not por.released(por_table(8.5e-6), 1.2)
-
-
-# skew loop sense width
-
-def alternating(first, second, period=6.4e-9, count=40, step=10e-12, start=0.0):
-    """Sense pulses whose high time alternates between first and second, as the replica's two toggle states give."""
-    time = [index * step for index in range(int(count * period / step))]
-    value = []
-    for t in time:
-        cycle = int((t - start) // period) if t >= start else -1
-        high = first if cycle % 2 == 0 else second
-        value.append(1.2 if cycle >= 0 and (t - start) % period < high else 0.0)
-    return time, value
-
-
-def test_pulse_width_of_known_pairs():
-    period = 6.4e-9
-    time, value = alternating(3.2e-9 + 60e-12, 3.2e-9 - 40e-12, period)
-    width = skew.pulse_width(time, value, 1.2, 10e-9)
-    assert width == pytest.approx(10e-12, abs=3e-12)
-
-
-def test_pulse_width_is_the_same_from_either_toggle_state():
-    period = 6.4e-9
-    time, value = alternating(3.2e-9 + 60e-12, 3.2e-9 - 40e-12, period)
-    assert skew.pulse_width(time, value, 1.2, 10e-9) == pytest.approx(
-        skew.pulse_width(time, value, 1.2, 10e-9 + period), abs=2e-12)
-
-
-def test_pulse_width_doubled_and_swapped():
-    period = 6.4e-9
-    time, value = alternating(3.2e-9 + 40e-12, 3.2e-9 + 40e-12, period)
-    single = skew.pulse_width(time, value, 1.2, 10e-9)
-    time, value = alternating(3.2e-9 + 80e-12, 3.2e-9 + 80e-12, period)
-    assert skew.pulse_width(time, value, 1.2, 10e-9) == pytest.approx(2 * single, abs=3e-12)
-    time, value = alternating(3.2e-9 - 40e-12, 3.2e-9 - 40e-12, period)
-    assert skew.pulse_width(time, value, 1.2, 10e-9) == pytest.approx(-single, abs=3e-12)
-
-
-def test_pulse_width_needs_whole_pairs():
-    period = 6.4e-9
-    time, value = alternating(3.2e-9, 3.2e-9, period, count=8)
-    with pytest.raises(MeasureError):
-        skew.pulse_width(time, value, 1.2, 10e-9)
-
-
-def test_pulse_width_ignores_a_drifting_period():
-    time, value, t, period = [], [], 0.0, 6.40e-9
-    while t < 40 * 6.4e-9:
-        start = t
-        while t < start + period:
-            time.append(t)
-            value.append(1.2 if t - start < period / 2 else 0.0)
-            t += 10e-12
-        period *= 1.001
-    assert skew.pulse_width(time, value, 1.2, 10e-9) == pytest.approx(0.0, abs=3e-12)
-
-
-# skew loop trim in the lock bench
-
-def test_skew_trim_reads_trim_before_hold_falls(capsys):
-    step = 1e-9
-    time = [index * step for index in range(2000)]
-    hold = [1.2 if t < 300e-9 else 0.0 for t in time]
-    trim = [0.70 if t < 320e-9 else 0.75 for t in time]
-    lock.skew_trim({"time": time, "v(xdut.hold)": hold, "v(xdut.trim)": trim}, 1.2)
-    printed = capsys.readouterr().out
-    assert "trim_hold_fall_v = 0.7000" in printed
-    assert "trim_final_v = 0.7500" in printed
-
-
-def test_skew_trim_needs_hold_to_fall():
-    time = [index * 1e-9 for index in range(2000)]
-    with pytest.raises(MeasureError):
-        lock.skew_trim({"time": time, "v(xdut.hold)": [1.2] * 2000, "v(xdut.trim)": [0.7] * 2000}, 1.2)

@@ -236,27 +236,3 @@ def test_clock_skew_missing_inverse_fails():
     rises = [index * UI for index in range(20)]
     with pytest.raises(MeasureError):
         measure.clock_skew(rises, [0.5 * UI])
-
-
-def pulses(high, period, count, step=10e-12):
-    time = [index * step for index in range(int(count * period / step))]
-    return time, [1.0 if (t % period) < high else 0.0 for t in time]
-
-
-def test_high_time_of_known_pulses():
-    time, value = pulses(2.5e-9, 6.4e-9, 20)
-    assert measure.high_time(time, value, 0.5, 10e-9) == pytest.approx(2.5e-9, abs=20e-12)
-
-
-def test_high_time_longer_and_shorter_in_both_orders():
-    time, value = pulses(4.0e-9, 6.4e-9, 20)
-    long = measure.high_time(time, value, 0.5, 0.0)
-    time, value = pulses(2.4e-9, 6.4e-9, 20)
-    short = measure.high_time(time, value, 0.5, 0.0)
-    assert long - short == pytest.approx(1.6e-9, abs=30e-12)
-
-
-def test_high_time_needs_a_whole_pulse():
-    time, value = pulses(2.5e-9, 6.4e-9, 3)
-    with pytest.raises(MeasureError):
-        measure.high_time(time, value, 0.5, 15e-9)

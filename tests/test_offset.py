@@ -247,8 +247,8 @@ def test_converter_split_sign_and_size(first, later):
     def square(stage, delay):
         return [1.2 if value > 0 else 0.0 for value in shifted(time, stage, delay)]
     table = {"time": time, "v(ringp)": positive, "v(ringn)": negative,
-             "v(xdut.ckplus)": [0.25 + 0.5 * v for v in ck_stage], "v(xdut.ckminus)": [0.25 - 0.5 * v for v in ck_stage],
-             "v(xdut.ckbplus)": [0.27 + 0.5 * v for v in ckb_stage], "v(xdut.ckbminus)": [0.27 - 0.5 * v for v in ckb_stage],
+             "v(xdut.xck.plus)": [0.25 + 0.5 * v for v in ck_stage], "v(xdut.xck.minus)": [0.25 - 0.5 * v for v in ck_stage],
+             "v(xdut.xckb.plus)": [0.27 + 0.5 * v for v in ckb_stage], "v(xdut.xckb.minus)": [0.27 - 0.5 * v for v in ckb_stage],
              "v(ck)": square(ck_stage, later[0]), "v(ckb)": square(ckb_stage, later[1])}
     split = skew.converter_split(table, 1.2, "v(ringp)", "v(ringn)", 2e-9)
     assert split["first"] == pytest.approx(first[1] - first[0], abs=6e-12)
@@ -260,7 +260,7 @@ def test_converter_split_needs_a_following_stage():
     time, positive, negative = differential(0.0)
     flat = [0.25] * len(time)
     table = {"time": time, "v(ringp)": positive, "v(ringn)": negative, "v(ck)": flat, "v(ckb)": flat,
-             "v(xdut.ckplus)": flat, "v(xdut.ckminus)": flat, "v(xdut.ckbplus)": flat, "v(xdut.ckbminus)": flat}
+             "v(xdut.xck.plus)": flat, "v(xdut.xck.minus)": flat, "v(xdut.xckb.plus)": flat, "v(xdut.xckb.minus)": flat}
     with pytest.raises(MeasureError):
         skew.converter_split(table, 1.2, "v(ringp)", "v(ringn)", 2e-9)
     with pytest.raises(KeyError):

@@ -22,8 +22,8 @@ xref biasref biasref 0 0 sg13_lv_nmos w=4u l=2u ng=2
 xsink1 ibck biasref 0 0 sg13_lv_nmos w=4u l=2u ng=2
 xsink2 ibckb biasref 0 0 sg13_lv_nmos w=4u l=2u ng=2
 
-xck vddck 0 ringp ringn ibck ck ckminus ckplus clkconv
-xckb vddckb 0 ringn ringp ibckb ckb ckbminus ckbplus clkconv
+xck vddck 0 ringp ringn ibck ck clkconv
+xckb vddckb 0 ringn ringp ibckb ckb clkconv
 xlck ck 0 cap_cmim w=3.2u l=3.2u
 xlckb ckb 0 cap_cmim w=2.6u l=2.6u
 

@@ -23,8 +23,8 @@ xref biasref biasref 0 0 sg13_lv_nmos w=4u l=2u ng=2
 xsink1 ibck biasref 0 0 sg13_lv_nmos w=4u l=2u ng=2
 xsink2 ibckb biasref 0 0 sg13_lv_nmos w=4u l=2u ng=2
 
-xck vddck 0 ringp ringn ibck ck ckminus ckplus clkconv
-xckb vddckb 0 ringn ringp ibckb ckb ckbminus ckbplus clkconv
+xck vddck 0 ringp ringn ibck ck clkconv
+xckb vddckb 0 ringn ringp ibckb ckb clkconv
 
 * two flip-flops and rclk on ck, one flip-flop and a dummy on ckb
 xlck ck 0 cap_cmim w=3.2u l=3.2u

@@ -39,7 +39,7 @@ rdin dindrive din 500
 * hold until the flip-flops have been clocked
 vhold hold 0 pwl(0 {vdd} {t0-2n} {vdd} {t0-1.9n} 0)
 
-xpd vdd 0 din ck ckb hold up1 up2 dn rclk rdata 0 sense senseb pd
+xpd vdd 0 din ck ckb hold up1 up2 dn rclk rdata pd
 crclk rclk 0 20f
 crdata rdata 0 20f
 

@@ -31,7 +31,7 @@ rdin dindrive din 1k
 vhold holddrive 0 {holdon*vdd}
 rhold holddrive hold 1k
 
-xpd vddpd 0 din ck ckb hold up1 up2 dn rclk rdata 0 sense senseb pd
+xpd vddpd 0 din ck ckb hold up1 up2 dn rclk rdata pd
 crclk rclk 0 50f
 crdata rdata 0 50f
 

@@ -23,7 +23,7 @@ xpcc1 ib_cc1 ib_cc1 VDD VDD sg13_lv_pmos w=4u l=2u
 xpcc2 ib_cc2 ib_cc2 VDD VDD sg13_lv_pmos w=4u l=2u
 xgsw 0 vsw 0 0 sg13_lv_nmos w=4u l=1u
 
-xlos VDD 0 din force vth ib_los hold los vpor validb los
+xlos VDD 0 din force vth ib_los hold los vpor los
 
 * prbs7 (x^7 + x^6 + 1, seed all ones) at 6.43 ns with 100 ps edges, repeated,
 * from a driver on the same supply

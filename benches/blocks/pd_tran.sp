@@ -24,7 +24,7 @@ rdin dindrive din 1k
 vhold holddrive 0 {holdon*vdd}
 rhold holddrive hold 1k
 
-xpd vddpd 0 din ck ckb hold up1 up2 dn rclk rdata 0 sense senseb pd
+xpd vddpd 0 din ck ckb hold up1 up2 dn rclk rdata pd
 
 * cp switch-driver inputs and the framer
 cup1 up1 0 3f

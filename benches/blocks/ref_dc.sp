@@ -25,7 +25,7 @@ rt3 c3 trim3 1k
 rt4 c4 trim4 1k
 rh h hold 1k
 
-x1 VDD 0 vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor biasx biasx ib_skew ref
+x1 VDD 0 vbg trim4 trim3 trim2 trim1 trim0 hold vctl vsw vth ib_vco ib_cc1 ib_cc2 ib_los vpor biasx biasx ref
 
 * loop filter
 xrlf vctl lfmid 0 rppd w=2u l=55.4u

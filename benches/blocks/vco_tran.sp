@@ -29,8 +29,8 @@ xsink3 ibckb biasref 0 0 sg13_lv_nmos w=4u l=2u ng=2
 xpump icp icp 0 0 sg13_lv_nmos w=2u l=1u
 
 xcore vddcore 0 vctl vsw ib ringp ringn icp visense visense clreplica clreplica vco_core
-xck vddconv 0 ringp ringn ibck ck ckminus ckplus clkconv
-xckb vddconv 0 ringn ringp ibckb ckb ckbminus ckbplus clkconv
+xck vddconv 0 ringp ringn ibck ck clkconv
+xckb vddconv 0 ringn ringp ibckb ckb clkconv
 
 * pd clock inputs and the rclk buffer
 xlck1 lck1 ck 0 0 sg13_lv_nmos w=0.5u l=0.13u
