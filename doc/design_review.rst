@@ -223,7 +223,7 @@ The landed project was read as netlists, benches, layout script and records, and
      - The offset and skew budgets hold on CI's draw only. The skew bench gives 60.9, 69.2 and 62.0 ps sigma at tt, ss and ff on the second draw, and the lock bench at ss a static offset of -0.101 to +0.105 UI at mean plus or minus 3 sigma, with a correlation of 0.95 to each sample's skew.
      - serious
      - A skew correction loop (R20 to R23) and a smaller pump share (R18), judged on two draws.
-     - recorded runs, a second mismatch draw; clock_skew, offset_total and offset_systematic rows.
+     - recorded runs, a second mismatch draw; skew_loop in signoff/pending.
    * - R17
      - The converters' share of the skew in the macro is 14 to 27 ps sigma against 10 ps in their own deck.
      - serious
@@ -243,7 +243,7 @@ The landed project was read as netlists, benches, layout script and records, and
      - A loop that servos the ck rise to ckb rise interval nulls the wrong quantity, since each detector flip-flop closes on ck and ckb together.
      - serious
      - The sense is a toggling replica of the detector's first two flip-flops on the same clock wiring, and the actuator is a threshold trim of both converters in opposite directions (cells/skewloop.sp).
-     - skew bench (sense_width_ps, settle_error_ps) and the row skew_loop_settling; lock and offset benches with the loop.
+     - skew_loop in signoff/pending; the third cut (commit 3912082) met its own figures without mismatch and failed to converge in three runs of the whole sign-off.
    * - R21
      - Latches set by ck and reset by ckb cannot set while the two overlap, so such a sense settles half the overlap away.
      - serious
@@ -258,7 +258,7 @@ The landed project was read as netlists, benches, layout script and records, and
      - A loop a decade under the PLL's crossover needs about 2.4 us to settle and has no operating point with the ring stopped, while the lock bench holds for 160 ns.
      - serious
      - A fast mode while hold is high, settling within 160 ns, the slow mode after release, and a reset to mid-range while the supply is invalid.
-     - as R20, with the stability rows skew_loop_fast_margin and skew_loop_slow_margin and the skew_modes bench; the first cut missed it (K1, K2).
+     - as R20; the first cut missed it (K1, K2), the third cut's skew_modes bench and stability rows met it.
    * - R24
      - A switched-source DN branch cannot be held off at ff, where about 0.5 to 1 uA would leak into vctl.
      - serious
@@ -350,7 +350,7 @@ A fresh reviewer read the specification and the pump as changed (UP sources swit
      - Give the node a hard level while off. Switching each branch at its cascode gate was tried and failed (cp_pattern_charge in signoff/pending). The UP sources now drive vctl without a cascode, and the charge of an UP1 pulse runs from 44.7 to 45.7 fC over the gaps at ff.
      - benches/blocks/cp_gaps.sp at ff and ss; lock bench wander at ff; jitter row.
    * - Q2
-     - The DN sink runs 2% (now 0.8%) over twice Icp to centre the offset, a fixed ratio standing in for charge errors that scale as 1/Icp, so the pump's share moves by -0.0105 UI at ff from vctl 0.25 to 0.4 V.
+     - The DN sink runs 2% over twice Icp to centre the offset, a fixed ratio standing in for charge errors that scale as 1/Icp, so the pump's share moves by -0.0105 UI at ff from vctl 0.25 to 0.4 V.
      - minor
      - Cancel the charge terms at their source and measure the offset at both ends of vctl.
      - offset bench at the locked vctl of each corner only.
@@ -380,7 +380,7 @@ A fresh reviewer read the specification and the third cut (the replica in pd wit
      - trim settles at 0.71 to 0.76 V while the OTA's PMOS load diodes sit at 0.43 to 0.73 V and its NMOS mirror diode at 0.47 to 0.53 V, so both output copies work at other drain voltages than their diodes. With equal inputs the OTA sinks 77 nA from trim, and it balances at -2.7 to -3.1 mV of input over the corners, 7 to 8 ps of DN width.
      - serious
      - Put trim's null between the two diode levels (wider trim pairs, or a follower between trim and the pair gates), or longer copies and diodes.
-     - open; the static offset is re-centred over corners by the DN sink's size (offset bench).
+     - open; the loop is not in the macro (skew_loop in signoff/pending).
    * - L2
      - The OTA's random offset is 2.7 mV sigma over 60 DC mismatch samples, 1.3 mV of it from the input pair and 2.7 mV from the loads and mirror, against the 0.7 mV in the cell's comment. That is about 7 ps sigma of DN width, which the loop cannot correct.
      - serious

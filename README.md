@@ -44,12 +44,11 @@ hold is high during LOS, LOS_FORCE or the power-on hold. It opens every UP sourc
 |---|---|---|
 | vco_core | cells/vco_core.sp, layout/vco_core.py | four full-steering PMOS-pair stages with half-tail NMOS sinks, clamps and MIM loads, op-amp V-to-I, clamp replica loop, pump current output; drawn |
 | clkconv | cells/clkconv.sp | differential-to-CMOS converter, two instances with swapped inputs give ck and ckb |
-| pd | cells/pd.sp | triwave Hogge detector: three static master-slave flip-flops, the DIN delay-match latch, three XOR command cells gated by hold, RCLK and RDATA drivers; a toggling copy of the first two flip-flops whose sense lines carry the DN width and its complement |
+| pd | cells/pd.sp | triwave Hogge detector: three static master-slave flip-flops, the DIN delay-match latch, three XOR command cells gated by hold, RCLK and RDATA drivers |
 | cp | cells/cp.sp | UP1 and UP2 of Icp, PMOS sources without cascode switched at their sources, each source node held at a copy of pbias while off, and a twin of each switched in antiphase; DN of 2 Icp always on, steered at its drain break-before-make into vctl or a dump set by Icp through an rppd resistor; DN bias from a replica of both branches whose drains are held at vctl |
 | lf | cells/lf.sp | C1 = 30 pF in series with R = 7.2 kOhm, C2 = 2.0 pF |
 | los | cells/los.sp | transition detector, 1 pF timer, comparator with hysteresis, supply detector and power-on timer, hold gate |
 | ref | cells/ref.sp | 32-tap trim string, binary-tree tap mux of NMOS pass devices, selector, reference string for vsw, vth and vpor, bias reference |
-| skewloop | cells/skewloop.sp | skew correction loop: three-section RC averages of the two sense lines, an NMOS-input OTA integrating onto 2.5 pF, and NMOS pairs that trim the first-stage threshold of both converters in opposite directions; fast while hold is high, a fifth of the gain after it falls, reset to its null while the supply is invalid or the clocks are stopped |
 
 cells/sevlock.sp joins the blocks with estimated wire loads (0.1 fF/um over the expected route lengths). cells/vco_subset.sp holds the blocks that set the holdover frequency, in the same instance order, for the trim search and the holdover bench. Each op-amp's feedback input is a port of its cell, joined to its feedback node by the parent, so that the stability bench can open every loop in the netlist that is simulated.
 

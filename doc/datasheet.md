@@ -8,8 +8,6 @@ In normal operation DIN carries data and the loop is locked. The detector's firs
 
 LOS is asserted about 20 bit periods after the last data transition. It raises hold, which opens the pump's UP source switches, steers its DN current into the dump and closes the selector, so the loop filter settles at the trim tap and the ring runs at the holdover frequency. The first returning transition releases hold within a few nanoseconds, and the loop pulls in from the holdover frequency by phase alone, because the trimmed error lies well inside its lock-in range.
 
-A skew correction loop keeps the detector's DN interval at half a clock period, so that mismatch between ck and ckb does not move the sampling phase. A toggling copy of the detector's first two flip-flops senses the interval, and an integrator trims the threshold of both clock converters in opposite directions. While hold is high it runs fast and settles within 160 ns of the reset that the supply detector or a stopped clock gives it, and after hold falls it runs at a fifth of that gain.
-
 At power-up the supply detector keeps the power-on timer reset until VDD is valid, and the timer then holds hold high for at least 6 us whatever DIN does, so the selector charges the loop filter to the tap before the loop starts.
 
 ## Trim procedure

@@ -115,7 +115,7 @@ The layout figures below are from `signoff run -j 2 signoff/vco_core.toml` (SIGN
 - Without mismatch the replica's width differs from the ck-rise-to-ckb-rise interval by +24 ps at tt and +47 ps at ss, and over 20 samples of the second draw at ss that difference has a sigma of 18.7 ps. Each latch of the replica opens on whichever of ck and ckb switches first, so the width follows each clock's duty as well. A loop that nulls the width therefore leaves about 19 ps sigma of ck-to-ckb skew at ss, which the row clock_skew still allows.
 The first two cuts are kept in the project's history (commits 384776a to 738f1c6). The lock bench at tt with the second cut found its operating point and locked in 0.116 us with an offset of +0.005 UI (`signoff sim signoff/sevlock.toml lock --corner tt_1p20V_27C --samples 0`, extracted vco_core), and the skew bench on 20 samples of the second draw at ss gave 33.0 ps sigma of ck-to-ckb skew with about half the samples not yet at their null.
 
-**Third cut of the loop.** The loop in the macro keeps the second cut's structure: the toggling replica in pd, one three-section RC filter on each sense line (5, 20 and 40 kOhm, about 14.5 ns in all), a symmetric OTA whose output current alone is split between the modes (all of it into the 2.5 pF trim node while hold is high, one fifth after it falls), and NMOS pairs that sink a 14 uA tail from the first-stage loads of both converters in opposite directions, with four 7 uA PMOS sources that return the pairs' common-mode current. Its faults on the way:
+**Third cut of the loop.** The third cut keeps the second cut's structure: the toggling replica in pd, one three-section RC filter on each sense line (5, 20 and 40 kOhm, about 14.5 ns in all), a symmetric OTA whose output current alone is split between the modes (all of it into the 2.5 pF trim node while hold is high, one fifth after it falls), and NMOS pairs that sink a 14 uA tail from the first-stage loads of both converters in opposite directions, with four 7 uA PMOS sources that return the pairs' common-mode current. Its faults on the way:
 - With both sense lines held low in reset the averages sat at 0 V and the OTA was off. As it turned on, one half of its output arrived through two mirrors and the other through one, and trim kicked by about 0.2 V. pd now holds both lines high, so the OTA stays biased with equal inputs through the reset.
 - With the trim pairs referenced to the OTA's mirror node, a slow pole sat in a direct path to the pairs, and with the spill also into that node the slow mode crossed at 13 MHz at -169 degrees. The pairs now have their own reference (pairref), and the reset level and the spill go to trimref, a copy 38 mV higher, near where trim settles at every corner.
 - The trim tail sat at 0.04 to 0.05 V, in triode, and the range above the null was only +135 ps at ss. The tail is 14 uA now, with 7 uA returned on each load node.
@@ -123,7 +123,7 @@ The first two cuts are kept in the project's history (commits 384776a to 738f1c6
 - The filter (27 ns Elmore) and the OTA's diode nodes (about 20 ns) gave 40 degrees or more of lag near 3 MHz. The filter is now 14.5 ns, the OTA runs at 4 uA with six-unit diode nodes, and the integrator is 2.5 pF.
 - Alternate sense pulses differ by about 100 ps, one toggle state against the other, and at ss the ring's frequency still drifts in the bench's window. The skew bench now averages whole pairs of pulses, each less half its own period.
 
-Without mismatch (skew, skew_modes and skew_range benches, extracted vco_core before the ring's wider tails) the width is within 2.2, 1.1 and 1.5 ps of its final value 160 ns after the reset at tt, ss and ff, moves by at most 4.0 ps when hold falls and 2.9 ps when it rises, and reaches -516 and +299 ps from the null at ss and -428 and +309 ps at ff with trim forced to a rail. The stability bench gives 48.8 to 54.3 degrees in fast mode and 81.6 to 83.2 degrees in slow mode. On 20 samples of the second draw at ss the ck-to-ckb skew is 25.1 ps sigma against 69.2 ps without the loop, the replica width 13.6 ps, and 5 samples are 5 to 9 ps from their final width 160 ns after the reset. The loop settles with the replica's width 11 to 29 ps short of zero (-19, -29 and -11 ps at tt, ss and ff), with 2 to 3 mV at the integrator's input, and the cause was not established. In the offset bench the detector's DN then runs 19, 37 and 19 ps long, so the systematic offset with the loop was +0.019, +0.030 and -0.002 UI at tt, ss and ff. The DN sink of the pump went from 5.1 to 5.04 um (1.2% less current), which moves every corner by about -0.014 UI and re-centres them. The loop and the pulses of the sense lines add about 0.24 mW to the macro at tt (lock bench, 1.14 against 0.90 mW).
+Without mismatch (skew, skew_modes and skew_range benches, extracted vco_core before the ring's wider tails) the width is within 2.2, 1.1 and 1.5 ps of its final value 160 ns after the reset at tt, ss and ff, moves by at most 4.0 ps when hold falls and 2.9 ps when it rises, and reaches -516 and +299 ps from the null at ss and -428 and +309 ps at ff with trim forced to a rail. The stability bench gives 48.8 to 54.3 degrees in fast mode and 81.6 to 83.2 degrees in slow mode. On 20 samples of the second draw at ss the ck-to-ckb skew is 25.1 ps sigma against 69.2 ps without the loop, the replica width 13.6 ps, and 5 samples are 5 to 9 ps from their final width 160 ns after the reset. The loop settles with the replica's width 11 to 29 ps short of zero (-19, -29 and -11 ps at tt, ss and ff), with 2 to 3 mV at the integrator's input, and the cause was not established. In the offset bench the detector's DN then runs 19, 37 and 19 ps long, so the systematic offset with the loop was +0.019, +0.030 and -0.002 UI at tt, ss and ff. A DN sink of 5.04 um in place of 5.1 um (1.2% less current) moved every corner by about -0.014 UI and re-centred them at +0.005, +0.016 and -0.015 UI. The loop and the pulses of the sense lines added about 0.24 mW to the macro at tt (lock bench, 1.14 against 0.90 mW). In the whole sign-off with the loop and the V-to-I op-amp's doubled tail (CI run of commit 7bb9a54) three runs found no solution: the holdover bench at tt, 0 C and 1.08 V and on sample 10 (timestep too small at about 116 and 144 ns), the lock bench at ss (its transient operating point) and the offset bench's ring run on sample 5 at tt (no operating point with any guess shunt). The loop therefore left the macro again, with the DN sink back at 5.1 um. It is kept in the history at commit 3912082, and its fresh review's findings L1 to L8 stand open.
 
 ## Charge pump
 
