@@ -242,7 +242,7 @@ The landed project was read as netlists, benches, layout script and records, and
    * - R20
      - A loop that servos the ck rise to ckb rise interval nulls the wrong quantity, since each detector flip-flop closes on ck and ckb together.
      - serious
-     - The sense is a toggling replica of the detector's first two flip-flops on the same clock wiring, and the actuator is a threshold trim of both converters in opposite directions (cells/skewloop.sp).
+     - The sense is a toggling replica of the detector's first two flip-flops on the same clock wiring, and the actuator is a threshold trim of both converters in opposite directions (cells/skewloop.sp of commit 3912082).
      - skew_loop in signoff/pending; the third cut (commit 3912082) met its own figures without mismatch and failed to converge in three runs of the whole sign-off.
    * - R21
      - Latches set by ck and reset by ckb cannot set while the two overlap, so such a sense settles half the overlap away.
