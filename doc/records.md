@@ -196,3 +196,19 @@ Holdover bench, 20 samples of the second draw at ss and ff, after the stage tail
 
 The same 20 samples of the skew bench at ss (`--samples 20 --seed 1`) give 58.0 ps sigma of ck-to-ckb skew against 69.2 ps before. The ring share fell from 51.5 to 30.9 ps, and the converter share rose from 27.4 to 36.8 ps, which was not explained.
 
+### The skew loop's third cut, commit 61d4083
+
+Skew bench, 20 samples of the second draw at ss (`signoff sim signoff/sevlock.toml skew --corner ss_1p08V_0C --samples 20 --seed 1`), with the third cut of the skew correction loop, before the ring's wider tails. The loop is not in the macro (design notes, skew correction loop).
+
+| Figure | Sigma (ps) | Mean (ps) | Least to largest (ps) |
+|---|---|---|---|
+| ck-to-ckb skew | 25.1 | 45.9 | -2.1 to +93.6 |
+| replica width | 13.6 | -33.6 | -59.5 to -1.4 |
+| ring skew | 47.9 | | |
+| width 160 ns after the reset less the final width | 4.2 | | -9.3 to +5.5 |
+
+The same 20 samples give 69.2 ps sigma of ck-to-ckb skew without the loop. Five samples are more than 5 ps from their final width 160 ns after the reset. The skew and offset records after the change at tt and ff and the lock bench on the second draw with the loop were not run.
+
+### Offset with the UP sources without cascode, commit c4e486f
+
+Offset bench, 20 samples of the second draw at tt (`signoff sim signoff/sevlock.toml offset --corner tt_1p20V_27C --samples 20 --seed 1`), extracted vco_core before the ring's wider tails: the pump share is 0.0117 UI sigma against 0.0099 UI with the cascoded UP sources, and the offset at 3 sigma about the mean is 0.0749 UI. The cell's device list changed, so its samples draw other values than the cascoded pump's, and a sigma over 20 samples carries about 16% of statistical error.
