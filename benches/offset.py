@@ -28,7 +28,7 @@ OFFSET_VECTORS = ["v(din)", "v(ck)", "v(ckb)", "v(up1)", "v(dn)", "v(up2)", "i(v
 # Both runs list the converters, lf, pd and cp first and in the same order, so that they draw
 # the same mismatch in each. The ring run adds vco_core and ref behind them, whose draws are then
 # independent of the blocks under test. The offset run replaces those two by the macro's own bias
-# devices (ref's 4/8 um NMOS sinks, vco_core's 16/1 um PMOS pump mirror) with their gates held at
+# devices (ref's 4/8 um NMOS sinks, vco_core's 8/1 um PMOS pump mirror) with their gates held at
 # the voltages of the ring run.
 BLOCKS = """xck vdd 0 ringp ringn ib_cc1 ck clkconv
 xckb vdd 0 ringn ringp ib_cc2 ckb clkconv
@@ -65,7 +65,7 @@ cw_vpor vpor 0 15f
 
 BIAS = """xmcc1 ib_cc1 nd 0 0 sg13_lv_nmos w=4u l=8u
 xmcc2 ib_cc2 nd 0 0 sg13_lv_nmos w=4u l=8u
-xicp icp vp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+xicp icp vp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 """
 
 HOLD_RELEASE = 5e-9

@@ -179,7 +179,7 @@ def hold_on(vdd):
 TAIL_COPY = ("etailsource tailsource 0 vdd 0 1\n"
              "etailgate tailgate 0 xdut.xvco.vp 0 1\n"
              "etaildrain taildrain 0 xdut.xvco.cs1 0 1\n"
-             "xtailcopy taildrain tailgate tailsource tailsource sg13_lv_pmos w=80u l=1u ng=10\n")
+             "xtailcopy taildrain tailgate tailsource tailsource sg13_lv_pmos w=40u l=1u ng=10\n")
 TAIL_SOURCES = [f"v(xdut.xvco.cs{stage})" for stage in range(1, 5)]
 TAIL_SATURATION = "@n.xtailcopy.nsg13_lv_pmos[vdss]"
 HELD_VECTORS = ["v(ck)", "v(vdd)"] + TAIL_SOURCES + [TAIL_SATURATION]

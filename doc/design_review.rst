@@ -232,7 +232,7 @@ The landed project was read as netlists, benches, layout script and records, and
    * - R18
      - The current-steering pump doubles the pump's random share through the dump follower's offset in the make-before-break overlap, and the specification names a switched-source pump.
      - serious
-     - UP branches switched at their sources, each source node held at a diode copy of the source device while open, with a twin in antiphase; DN a steered sink listed as a deviation (R24). The UP sources now drive vctl without a cascode, so no node of theirs floats (Q1).
+     - UP branches switched at their sources, each source node held at a diode copy of the source device while open, with a twin in antiphase; DN a steered sink listed as a deviation (R24). The pump's share is 0.007 to 0.012 UI sigma on the second draw and 0.0095 on CI's, but the node between source and cascode still floats (Q1).
      - offset bench on both draws (recorded runs); offset_systematic and offset_total rows; cp_pattern_charge in signoff/pending.
    * - R19
      - The dump tie is an rhigh resistor, outside the macro's devices.
@@ -242,8 +242,8 @@ The landed project was read as netlists, benches, layout script and records, and
    * - R20
      - A loop that servos the ck rise to ckb rise interval nulls the wrong quantity, since each detector flip-flop closes on ck and ckb together.
      - serious
-     - The sense is a toggling replica of the detector's first two flip-flops on the same clock wiring, and the actuator is a threshold trim of both converters in opposite directions (cells/skewloop.sp of commit 3912082).
-     - skew_loop in signoff/pending; the third cut (commit 3912082) met its own figures without mismatch and failed to converge in three runs of the whole sign-off.
+     - The sense is a toggling replica of the detector's first two flip-flops on the same clock wiring, and the actuator is a converter threshold.
+     - skew_loop in signoff/pending until built.
    * - R21
      - Latches set by ck and reset by ckb cannot set while the two overlap, so such a sense settles half the overlap away.
      - serious
@@ -258,7 +258,7 @@ The landed project was read as netlists, benches, layout script and records, and
      - A loop a decade under the PLL's crossover needs about 2.4 us to settle and has no operating point with the ring stopped, while the lock bench holds for 160 ns.
      - serious
      - A fast mode while hold is high, settling within 160 ns, the slow mode after release, and a reset to mid-range while the supply is invalid.
-     - as R20; the first cut missed it (K1, K2), the third cut's skew_modes bench and stability rows met it.
+     - as R20; the first cut missed it (K1, K2).
    * - R24
      - A switched-source DN branch cannot be held off at ff, where about 0.5 to 1 uA would leak into vctl.
      - serious
@@ -267,8 +267,8 @@ The landed project was read as netlists, benches, layout script and records, and
    * - R25
      - Pushing at ss under mismatch follows the ring tails' margin, and a sample at 3 sigma lands near 10 %/V.
      - serious
-     - More headroom for the tails at ss. A lower vsw (0.665 of VBG) gave 11 to 15 mV more margin but no less pushing, and cost clamp-loop gain at ss, so it was not kept. The PMOS current units of vco_core grew to 8/1 um and the ring's pair devices to 16/0.13 um, which raised the least margin at ss from 46.5 to 123.7 mV (design notes, VCO).
-     - holdover bench on 20 samples of the second draw at ss and ff (recorded runs): mean plus 3 sigma of pushing 5.36 %/V at ss and 3.77 %/V at ff.
+     - More headroom for the tails at ss. A lower vsw (0.665 of VBG) gave 11 to 15 mV more margin but no less pushing, and cost clamp-loop gain at ss, so it was not kept (design notes, VCO).
+     - tail_headroom in signoff/pending; holdover bench on ten samples of the second draw at ss.
    * - m11
      - A trim of 180 ps needs about 90 mV at a converter's input, over half of its first pair's current.
      - minor
@@ -312,22 +312,22 @@ A fresh reviewer read the specification and the first cut of the loop (the repli
    * - K1
      - When hold falls the integrator's fast tail turns off, its mirror node rises from 0.61 to 0.93 V and its common node from 0.27 to 0.52 V, and the trim rises from 0.40 to 0.54 V. The replica's width moves from +50 to +217 ps, and the slow integrator, slew-limited at 80 mV/us, still leaves +188 ps 970 ns later, about 0.07 UI of sampling phase moving during lock (tt).
      - serious
-     - Keep the integrator's bias constant and change the loop gain where no node that the trim depends on moves. The third cut splits only the OTA's output current between the modes, and the width moves by at most 4.0 ps when hold falls and 2.9 ps when it rises.
+     - Keep the integrator's bias constant and change the loop gain where no node that the trim depends on moves.
      - a deck that drops hold after fast settling and records the width for 2 us.
    * - K2
      - Fast mode rings with a period of about 100 ns and settles within 5 ps only after about 330 ns (tt), because the input devices add about 1.4 pF to each average node and move the fast average's pole to about 7 MHz, near the crossover.
      - serious
-     - Size the average for the real input capacitance and put the crossover well below the poles. The third cut is within 2.2 ps of its final width 160 ns after the reset at every corner, with 48.8 to 54.3 degrees in fast mode.
+     - Size the average for the real input capacitance and put the crossover well below the poles.
      - settling from the reset at tt, ss and ff.
    * - K3
      - With the trim forced to its ends the width reaches +233 ps at ss and +221 ps at ff, so the range above a null of +60 ps is 160 to 175 ps against 186 to 207 ps at 3 sigma. Fully steered, the pair's drain sits 8 mV above its tail node.
      - serious
-     - Trim both converters in opposite directions, or give the pair's drains more headroom. The third cut does both and reaches -516 to +299 ps at ss and -428 to +309 ps at ff from the null.
+     - Trim both converters in opposite directions, or give the pair's drains more headroom.
      - forced-trim range at ss and ff.
    * - K4
      - The fast-mode null sits 9.3 mV (about 25 ps) off, from the 87 mVpp ripple on each average, and moves at the mode change.
      - minor
-     - A second averaging pole, or less fast gain. One three-section filter now serves both modes, and the step at the mode change is within the 4.0 ps above.
+     - A second averaging pole, or less fast gain.
      - fast and slow nulls side by side.
 
 Review of the switched-source UP pump
@@ -347,8 +347,8 @@ A fresh reviewer read the specification and the pump as changed (UP sources swit
    * - Q1
      - The node between each UP source device and its cascode floats while the branch is off. At ff, 1.32 V, 85 C and vctl 0.25 V it falls from 1.07 V to 0.88 V after 1 UI and 0.74 V after 7 UI, leaking into vctl, and at turn-on it is pulled below VSS, so current reaches vctl 1.3 to 1.9 ns late. The charge of an UP pulse runs from 33.5 to 37.95 fC with the gaps before and after it, UP1 and UP2 move together, and the net charge of a transition spans -5.7 to +2.8 fC (0.12 UI of UP1) at ff and -6.0 to +4.1 fC at ss. In the locked macro the wander without ripple rose from 0.034 to 0.050 UI at ff and the jitter with ripple from 0.053 to 0.073 UI at tt.
      - serious
-     - Give the node a hard level while off. Switching each branch at its cascode gate was tried and failed (cp_pattern_charge in signoff/pending). The UP sources now drive vctl without a cascode, and the charge of an UP1 pulse runs from 44.7 to 45.7 fC over the gaps at ff.
-     - benches/blocks/cp_gaps.sp at ff and ss; lock bench wander at ff; jitter row.
+     - Give the node a hard level while off, for example by switching each branch at its cascode gate.
+     - the reviewer's charge-per-pulse deck at ff and ss; lock bench wander at ff; jitter row.
    * - Q2
      - The DN sink runs 2% over twice Icp to centre the offset, a fixed ratio standing in for charge errors that scale as 1/Icp, so the pump's share moves by -0.0105 UI at ff from vctl 0.25 to 0.4 V.
      - minor

@@ -225,8 +225,6 @@ LOAD_PITCH = 11.0
 LOAD_SIDE = 5.5
 RING_LOAD_SIDE = 4.2
 ROW_GAP = 2.6
-UNIT_WIDTH = 8
-PAIR_WIDTH = 8
 
 rows = []
 
@@ -279,10 +277,10 @@ close(row)
 # op-amp and bias pmos, each bulk its own well
 row = new_row()
 row.x = 1.0
-row.island("VDD", [("pmos", 64, 1, 16, "vi_cs", "ib", "VDD"), ("pmos", 8, 1, 2, "vi_fold", "vi_fold", "VDD"),
-                   ("pmos", 8, 1, 2, "vp", "vi_fold", "VDD"), ("pmos", 16, 1, 4, "sw_cs", "ib", "VDD"),
+row.island("VDD", [("pmos", 16, 1, 4, "vi_cs", "ib", "VDD"), ("pmos", 8, 1, 2, "vi_fold", "vi_fold", "VDD"),
+                   ("pmos", 8, 1, 2, "vp", "vi_fold", "VDD"), ("pmos", 8, 1, 2, "sw_cs", "ib", "VDD"),
                    ("pmos", 8, 1, 2, "sw_fold", "sw_fold", "VDD"), ("pmos", 8, 1, 2, "gcl", "sw_fold", "VDD"),
-                   ("pmos", 20, 1, 4, "bnt", "vp", "VDD")])
+                   ("pmos", 10, 1, 2, "bnt", "vp", "VDD")])
 row.island("vi_cs", [("pmos", 20, 0.5, 4, "vi_m1", "vctl", "vi_cs"), ("pmos", 20, 0.5, 4, "vi_m2", "vifb", "vi_cs")])
 row.island("sw_cs", [("pmos", 20, 0.5, 4, "sw_m1", "vsw", "sw_cs"), ("pmos", 20, 0.5, 4, "sw_m2", "clampfb", "sw_cs")])
 row.island("csvi", [("pmos", 2, 0.13, 1, "sense", "VSS", "csvi")])
@@ -311,9 +309,9 @@ UNIT = {"t1": ("cs1", "vp"), "t2": ("cs2", "vp"), "t3": ("cs3", "vp"), "t4": ("c
 for sequence in (first, second):
     row = new_row()
     row.x = 1.0
-    units = [("pmos", UNIT_WIDTH, 1, 1, "VDD", "VDD", "VDD")]
-    units += [("pmos", UNIT_WIDTH, 1, 1, *UNIT[group], "VDD") for group in sequence]
-    units += [("pmos", UNIT_WIDTH, 1, 1, "VDD", "VDD", "VDD")]
+    units = [("pmos", 4, 1, 1, "VDD", "VDD", "VDD")]
+    units += [("pmos", 4, 1, 1, *UNIT[group], "VDD") for group in sequence]
+    units += [("pmos", 4, 1, 1, "VDD", "VDD", "VDD")]
     row.island("VDD", units)
     close(row)
 
@@ -334,9 +332,9 @@ def pair(row, stage):
     inp, inn, outp, outn = STAGES[stage]
     cs = f"cs{stage}"
     gates = {outn: inp, outp: inn}
-    units = [("pmos", PAIR_WIDTH, 0.13, 1, cs, cs, cs)]
-    units += [("pmos", PAIR_WIDTH, 0.13, 1, side, gates[side], cs) for side in (outn, outp, outp, outn)]
-    units += [("pmos", PAIR_WIDTH, 0.13, 1, cs, cs, cs)]
+    units = [("pmos", 4, 0.13, 1, cs, cs, cs)]
+    units += [("pmos", 4, 0.13, 1, side, gates[side], cs) for side in (outn, outp, outp, outn)]
+    units += [("pmos", 4, 0.13, 1, cs, cs, cs)]
     row.island(cs, units)
 
 

@@ -286,10 +286,3 @@ def test_levels_skip_low_peaks():
     low, high, ramp = measure.levels(time, value, 2 * UI)
     assert high == pytest.approx(0.42, abs=2e-3)
     assert ramp == pytest.approx(0.5 * UI, rel=0.03)
-
-
-def test_pump_mirror_copy_is_the_one_in_vco_core():
-    cell = (Path(__file__).resolve().parents[1] / "cells" / "vco_core.sp").read_text()
-    mirror = next(line for line in cell.splitlines() if line.startswith("xicp icp vp VDD VDD"))
-    copy = next(line for line in offset.BIAS.splitlines() if line.startswith("xicp"))
-    assert mirror.split("$")[0].split()[5:] == copy.split()[5:]

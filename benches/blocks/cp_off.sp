@@ -16,7 +16,7 @@ vset vctl 0 0.267
 
 * copies of one up branch and of the dn branch on the cell's own bias and idle nodes, each into vctl through its own meter
 xupsteer cmd holdb upon upoff vdd 0 cp_steer
-xup upoff upon xcp.pbias xcp.up1idle upout vdd cp_upsource
+xup upoff upon xcp.pbias xcp.pcas xcp.up1idle upout vdd cp_upsource
 vupout upout vctl 0
 xdnsteer cmd holdb dnon dnoff vdd 0 cp_steer_bbm
 xdn xcp.x dnon dnoff dnout dumpcopy 0 cp_sink

@@ -45,18 +45,18 @@ hold is high during LOS, LOS_FORCE or the power-on hold. It opens every UP sourc
 | vco_core | cells/vco_core.sp, layout/vco_core.py | four full-steering PMOS-pair stages with half-tail NMOS sinks, clamps and MIM loads, op-amp V-to-I, clamp replica loop, pump current output; drawn |
 | clkconv | cells/clkconv.sp | differential-to-CMOS converter, two instances with swapped inputs give ck and ckb |
 | pd | cells/pd.sp | triwave Hogge detector: three static master-slave flip-flops, the DIN delay-match latch, three XOR command cells gated by hold, RCLK and RDATA drivers |
-| cp | cells/cp.sp | UP1 and UP2 of Icp, PMOS sources without cascode switched at their sources, each source node held at a copy of pbias while off, and a twin of each switched in antiphase; DN of 2 Icp always on, steered at its drain break-before-make into vctl or a dump set by Icp through an rppd resistor; DN bias from a replica of both branches whose drains are held at vctl |
+| cp | cells/cp.sp | UP1 and UP2 of Icp, cascoded PMOS sources switched at their sources, each source node held at a copy of pbias while off, and a twin of each switched in antiphase; DN of 2 Icp always on, steered at its drain break-before-make into vctl or a dump set by Icp through an rppd resistor; DN bias from a replica whose drain is held at vctl |
 | lf | cells/lf.sp | C1 = 30 pF in series with R = 7.2 kOhm, C2 = 2.0 pF |
 | los | cells/los.sp | transition detector, 1 pF timer, comparator with hysteresis, supply detector and power-on timer, hold gate |
 | ref | cells/ref.sp | 32-tap trim string, binary-tree tap mux of NMOS pass devices, selector, reference string for vsw, vth and vpor, bias reference |
 
 cells/sevlock.sp joins the blocks with estimated wire loads (0.1 fF/um over the expected route lengths). cells/vco_subset.sp holds the blocks that set the holdover frequency, in the same instance order, for the trim search and the holdover bench. Each op-amp's feedback input is a port of its cell, joined to its feedback node by the parent, so that the stability bench can open every loop in the netlist that is simulated.
 
-vco_core is drawn by layout/vco_core.py with the kit's PCells (`make layout` writes build/gds/vco_core.gds). It is 26157 um2 with 827 fF of extracted wiring, and its own configuration, signoff/vco_core.toml, checks DRC and LVS and starts the drawn ring alone from a supply ramp (row ring_startup). signoff/sevlock.toml gives it its layout, so the macro's benches simulate its extraction, and the other blocks stay schematic with estimated wire loads.
+vco_core is drawn by layout/vco_core.py with the kit's PCells (`make layout` writes build/gds/vco_core.gds). It is 24618 um2 with 741 fF of extracted wiring, and its own configuration, signoff/vco_core.toml, checks DRC and LVS and starts the drawn ring alone from a supply ramp (row ring_startup). signoff/sevlock.toml gives it its layout, so the macro's benches simulate its extraction, and the other blocks stay schematic with estimated wire loads.
 
 ## Deviation from the specification
 
-The specification names a switched-source charge pump. The UP branches are switched at their sources, but the DN branch is an always-on sink steered at its drain. A DN source node would have to be held at 0.45 V or more to keep the sink off, which is above vctl at every corner, so vctl would become the sink's source, and the design review estimated 0.5 to 1 uA of leakage into the filter at ff (a hand estimate, not simulated). The steered sink's current into vctl with DN low is at most 7.6 pA over vctl of 0.2 to 0.4 V at ff, 1.32 V and 85 C (benches/blocks/cp_off.sp, schematic).
+The specification names a switched-source charge pump. The UP branches are switched at their sources, but the DN branch is an always-on sink steered at its drain. A DN source node would have to be held at 0.45 V or more to keep the sink off, which is above vctl at every corner, so vctl would become the sink's source, and the design review estimated 0.5 to 1 uA of leakage into the filter at ff (a hand estimate, not simulated). The steered sink's current into vctl with DN low is at most 7 pA over vctl of 0.2 to 0.4 V at ff, 1.32 V and 85 C (benches/blocks/cp_off.sp, schematic).
 
 ## Results
 
@@ -107,9 +107,9 @@ The VCO figures on the schematic and on the extraction, side by side. The schema
 | Lock time from holdover | tt, ss, ff | 0.077, 0.225, 0.257 us | 0.199, 0.129, 0.090 us | |
 | Phase wander while locked, no ripple | tt, ss, ff | 0.041, 0.029, 0.181 UI | 0.038, 0.037, 0.050 UI | |
 | Recovered-clock jitter with supply ripple | tt | 0.083 UI | 0.073 UI | |
-| Drawn ring alone, start-up from a supply ramp (signoff/vco_core.toml) | tt, ss, ff | | 73.8, 82.0, 117.6 ns | |
+| Drawn ring alone, start-up from a supply ramp (signoff/vco_core.toml) | tt, ss, ff | | 65.1, 60.7, 115.2 ns | |
 
-The first circuit had a switched-source pump whose source nodes floated while off. The extracted column's lock, wander and jitter figures are with the present pump, whose UP source nodes are held while off. With the current-steering pump that came between them (CI run of 6311bbd) they were 0.244, 0.302 and 0.090 us, 0.014, 0.017 and 0.034 UI, and 0.053 UI. vco_core is 26157 um2 and carries 827 fF of extracted wiring capacitance, 22 to 33 fF on each ring node (signoff/vco_core.toml in the same run, which passed DRC, LVS and ring_startup).
+The first circuit had a switched-source pump whose source nodes floated while off. The extracted column's lock, wander and jitter figures are with the present pump, whose UP source nodes are held while off. With the current-steering pump that came between them (CI run of 6311bbd) they were 0.244, 0.302 and 0.090 us, 0.014, 0.017 and 0.034 UI, and 0.053 UI. vco_core is 24618 um2 and carries 741 fF of extracted wiring capacitance, 22 to 33 fF on each ring node (signoff/vco_core.toml in the same run, which passed DRC, LVS and ring_startup).
 
 ## Run time
 

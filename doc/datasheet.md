@@ -30,7 +30,7 @@ The measured characteristics at each corner, with the bench that made each figur
 
 ## Layout of the VCO core
 
-vco_core is drawn by layout/vco_core.py (`make layout`, picture by `make layout-plot`). Its pairs, sinks and clamps are interdigitated with dummies, the PMOS current units of the tails, the V-to-I, the clamp replica, the pump reference and the bias diode share one common-centroid array, the eight ring loads form a 2 by 4 common-centroid array with stages 1 and 4 above it and 2 and 3 below, and Rvi is drawn in equal segments with a dummy at each end. The cell is 26157 um2 and carries 827 fF of extracted wiring capacitance (`signoff run signoff/vco_core.toml`).
+vco_core is drawn by layout/vco_core.py (`make layout`, picture by `make layout-plot`). Its pairs, sinks and clamps are interdigitated with dummies, the PMOS current units of the tails, the V-to-I, the clamp replica, the pump reference and the bias diode share one common-centroid array, the eight ring loads form a 2 by 4 common-centroid array with stages 1 and 4 above it and 2 and 3 below, and Rvi is drawn in equal segments with a dummy at each end. The cell is 24618 um2 and carries 741 fF of extracted wiring capacitance (`signoff run signoff/vco_core.toml`).
 
 ![vco_core layout](vco_core_layout.png)
 

@@ -236,3 +236,5 @@ The planted fault that leaves out xccomp still fails the stability row at tt (27
 **Offset bench stopped at its operating point at ss.** With hold low, the detector's clocks sit at mid-rail at the operating point, because the ring is balanced there, and the transient's operating point failed with a too-small timestep at ss. The bench holds hold high for the first 5 ns, as the power-on hold and los do in the macro.
 
 **Mismatch draws follow the netlist order.** A mismatch sample draws its random values in the order in which the devices are read, so two netlists with the same seed give the first device of each the same draw. The offset bench runs twice per sample (the ring with the converters, then the converters from the clock at the bit rate). Both runs list the converters, lf, pd and cp first and in the same order, so they are the same devices in both runs, and the ring run adds vco_core and ref behind them, whose draws are then independent of the blocks under test. Only the three bias devices of the second run (two converter sinks and the pump mirror) take the draws of vco_core's bias diode and first-stage devices. Had the ring run been the VCO subset, the converters of the second run would have drawn the ring's own values.
+
+**Changes backed out after the whole sign-off.** The wider ring tails (commit 4d22268), the UP sources without cascode (c4e486f), the V-to-I op-amp's doubled tail (9498551) and the skew loop's third cut (3912082) were signed off together in the CI run of commit 7bb9a54, where three runs with the loop found no solution, and without the loop in the CI run of commit d026bfd, where CI's own draw of mismatch samples at tt gave 43.1 ps sigma of ck-to-ckb skew (row clock_skew, 35 ps) and 0.089 UI of offset at 3 sigma (row offset_total, 0.085 UI), both met before. The macro's cells and benches are therefore those of commit e28241d again, and the notes above on these changes describe the history, not the present macro.
