@@ -26,13 +26,13 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 
 **A lower vsw does not buy tail headroom.** The ring tails keep 21 to 58 mV of margin at ss, 1.08 V and 0 C over ten samples of the second draw, and the pushing of those samples runs from 4.3 to 8.9 %/V (`signoff sim signoff/sevlock.toml holdover --corner ss_1p08V_0C --samples 10 --seed 1`, extracted vco_core). vsw was lowered from 0.700 to 0.665 of VBG with the trim taps scaled by the same 0.967, so that the code map stayed centred (codes 13, 22 and 5 at tt, ss and ff). Every sample gained 11 to 15 mV of margin, yet the worst pushing stayed at 8.9 %/V and the mean rose from 5.7 to 6.1 %/V. The holdover error at tt, 85 C and 1.08 V grew from 1.69 to 2.37%, because part of the ring's delay does not scale with the swing. The clamps need about 0.35 V of gate-source voltage at ss and 0 C, so vcl sits only about 45 mV above VSS and falls one for one with vsw. The clamp loop's DC gain at ss fell from 17.3 to 11.0 dB, and to 4.1 dB with ss devices against bcs passives, and at 0.630 of VBG it was 0.4 dB (stability bench). With less gain the clamp loop settles more slowly, inside the holdover bench's window from 150 to 200 ns. Runs of 800 ns on one sample and on the corner gave 7.9 and 5.4 %/V between 600 and 800 ns at 0.700 of VBG and 6.9 and 4.7 %/V at 0.665, so the pushing does fall with margin, by about 0.7 %/V for each 10 mV. vsw stays at 0.700 of VBG. More headroom has to come from inside vco_core (a tail device with a lower saturation voltage, or clamps that need less gate-source voltage), which changes the drawn core.
 
-**Ring tails ran out of headroom at ss.** At 1.08 V and 0 C the 40/1 um stage tail needed 0.18 V of saturation voltage, and each 8/0.13 um pair device 0.63 V of source-gate voltage at 60 uA. Stage 1, driven by ringp and ringn, crosses about 45 mV higher than the others, so its tail source reached 0.854 V and kept 46.5 mV of margin without mismatch and 21 to 82 mV over 20 samples of the second draw, where pushing reached 8.9 %/V. Every PMOS current unit of vco_core grew from 4/1 to 8/1 um, which keeps every ratio and current and brings the saturation voltage to 0.148 V, and the pair devices grew to 16/0.13 um. The least margin at ss is now 123.7 mV without mismatch and 109 to 139 mV over the same samples, with pushing of 2.0 to 4.7 %/V (holdover bench, recorded runs). Widening the crossing replicas (xcross, xbnc, xrc) with the pair was tried and dropped, because it put csvi at 0.628 V against a mean tail drain of 0.66 to 0.72 V, so the copies worked at another drain voltage than the tails and pushing at the ss corner rose from 3.35 to 4.45 %/V. The doubled gate load on vp took the V-to-I loop's unity-gain frequency from 23 to 27 MHz down to 18 to 20 MHz at 72 to 73 degrees. Code 14 at tt now lands 0.57% under the trim target, and the tt error at 85 C and 1.08 V is 2.66%, past the 2% stretch row.
+**Ring tails ran out of headroom at ss (a change backed out, last note).** At 1.08 V and 0 C the 40/1 um stage tail needed 0.18 V of saturation voltage, and each 8/0.13 um pair device 0.63 V of source-gate voltage at 60 uA. Stage 1, driven by ringp and ringn, crosses about 45 mV higher than the others, so its tail source reached 0.854 V and kept 46.5 mV of margin without mismatch and 21 to 82 mV over 20 samples of the second draw, where pushing reached 8.9 %/V. Every PMOS current unit of vco_core grew from 4/1 to 8/1 um, which keeps every ratio and current and brings the saturation voltage to 0.148 V, and the pair devices grew to 16/0.13 um. The least margin at ss is now 123.7 mV without mismatch and 109 to 139 mV over the same samples, with pushing of 2.0 to 4.7 %/V (holdover bench, recorded runs). Widening the crossing replicas (xcross, xbnc, xrc) with the pair was tried and dropped, because it put csvi at 0.628 V against a mean tail drain of 0.66 to 0.72 V, so the copies worked at another drain voltage than the tails and pushing at the ss corner rose from 3.35 to 4.45 %/V. The doubled gate load on vp took the V-to-I loop's unity-gain frequency from 23 to 27 MHz down to 18 to 20 MHz at 72 to 73 degrees. Code 14 at tt now lands 0.57% under the trim target, and the tt error at 85 C and 1.08 V is 2.66%, past the 2% stretch row.
 
 **Loop gains read through the ring's own poles.** On the extracted vco_core at ff the stability bench gave the V-to-I loop 15 degrees, with a loop gain above one again at hundreds of megahertz. The ac analysis ran about the ring's balanced operating point, which is unstable, so the ring's own poles entered every loop that vp or vcl reaches. The bench now holds the ring stopped (ringp at vsw and ringn at VSS through 100 ohm), so that each stage steers its whole tail and half the outputs sit on their clamps as while the ring runs, and the four clamp replicas that stood in for the clamped outputs are gone. The least margin on the extraction is then 67.6 degrees at ss, 67.9 at tt and 69.8 at ff, and the clamp loop has 79 degrees at ff (stability bench, signoff sim). The clamp loop figures of the crossings record were taken the earlier way.
 
-**V-to-I bandwidth under 30 MHz.** Its loop crossed at 24.5 to 28.5 MHz over the corners, a little under ten times the PLL crossover, and was left as it was, because the lock and jitter rows were met with it.
+**V-to-I bandwidth under 30 MHz.** Its loop crosses at 24.5 to 28.5 MHz over the corners, a little under ten times the PLL crossover. It is left as it is, because the lock and jitter rows are met with it.
 
-**Supply ripple reached the tails through a slower V-to-I loop.** The wider current units (ring tails ran out of headroom, above) doubled the gate load on vp and cut the V-to-I loop's crossing to 18 to 20 MHz, and their lower overdrive turns a given error of vp into more current. With a 30 mVpp, 10 MHz square ripple on the supply (VCO subset in hold at tt, code 14, extracted vco_core), the ring's frequency between the ripple's halves moved by 0.74% against 0.43% before, the V-to-I loop's error (sense less vctl) doubled, and vcl and vctl moved as before. The jitter bench at tt rose from 0.073 to 0.093 UI. A 1.35 pF bypass from vp to VDD gave 0.77%, because vp already follows VDD through the gates and the error is the loop's. The V-to-I op-amp's tail was doubled to 64/1 um, which gives 0.31% in the same deck, a crossing of 27 to 31 MHz at 68 degrees or more, and 0.067 UI in the jitter bench at tt with the extra tail added to the extracted netlist. The op-amp's offset moved with it, so the ring at a fixed code runs about 0.5% faster, and the 2% stretch row reads 2.07% at tt and 2.05% at ff, at 85 C and 1.08 V.
+**Supply ripple reached the tails through a slower V-to-I loop (backed out, last note).** The wider current units (ring tails ran out of headroom, above) doubled the gate load on vp and cut the V-to-I loop's crossing to 18 to 20 MHz, and their lower overdrive turns a given error of vp into more current. With a 30 mVpp, 10 MHz square ripple on the supply (VCO subset in hold at tt, code 14, extracted vco_core), the ring's frequency between the ripple's halves moved by 0.74% against 0.43% before, the V-to-I loop's error (sense less vctl) doubled, and vcl and vctl moved as before. The jitter bench at tt rose from 0.073 to 0.093 UI. A 1.35 pF bypass from vp to VDD gave 0.77%, because vp already follows VDD through the gates and the error is the loop's. The V-to-I op-amp's tail was doubled to 64/1 um, which gives 0.31% in the same deck, a crossing of 27 to 31 MHz at 68 degrees or more, and 0.067 UI in the jitter bench at tt with the extra tail added to the extracted netlist. The op-amp's offset moved with it, so the ring at a fixed code runs about 0.5% faster, and the 2% stretch row reads 2.07% at tt and 2.05% at ff, at 85 C and 1.08 V.
 
 ## Layout of vco_core
 
@@ -41,7 +41,7 @@ vco_core is drawn by layout/vco_core.py with the kit's nmos, pmos, rppd and cmim
 | Group | As drawn |
 |---|---|
 | delay cells | stages 1 and 4 above the load array and 2 and 3 below it, two stages a row; sinks, clamps and pair devices split into halves and interdigitated ABBA, with a dummy at each end of every group |
-| unit PMOS array | 54 units of 8 um by 1 um in two rows of 27 with a dummy at each end; each half of the array is the point reflection of the other, so every group shares the array's centre, except that the centre pair is one xvi and one xrt unit |
+| unit PMOS array | 54 units of 4 um by 1 um in two rows of 27 with a dummy at each end; each half of the array is the point reflection of the other, so every group shares the array's centre, except that the centre pair is one xvi and one xrt unit |
 | xbnt | beside the array, in the op-amp PMOS row, because its 5 um fingers are not array units |
 | ring loads | upper row p1, ringp, ringn, p3 and lower row n1, p2, n2, n3 at an 11 um column pitch, so each pair sits on the side of the array where its wire runs and Metal5 spines pass between the columns |
 | Rvi | seven 11 um segments of 2 um rppd in series, joined head to head, with a shorted dummy segment at each end |
@@ -68,11 +68,11 @@ The layout figures below are from `signoff run -j 2 signoff/vco_core.toml` (SIGN
 
 | Figure | Value |
 |---|---|
-| vco_core.area_um2 | 26157 |
-| vco_core.wiring_fF | 826.6 |
+| vco_core.area_um2 | 24618 |
+| vco_core.wiring_fF | 741.3 |
 | wiring on each ring node | 22 to 33 fF |
-| ring at code 16, tt, ss, ff | 158.2, 142.1, 175.6 MHz |
-| start_ns at tt, ss, ff | 73.8, 82.0, 117.6 ns |
+| ring at code 16, tt | 159.1 MHz (schematic 152.5 MHz with the former loads) |
+| start_ns at tt, ss, ff | 65.2, 60.7, 115.3 ns |
 
 **Rvi in segments reads 2% high.** Each rppd segment adds its two contact heads, about 35 Ohm um each, so seven segments of 11 um come to about 10.20 kOhm against 9.99 kOhm for one 77 um device. The segments keep the schematic's length, and the difference is left to the trim.
 
@@ -169,7 +169,7 @@ The replica loop keeps 80.3 degrees at ss and 76.2 degrees at ff (stability benc
 
 In the locked macro (`signoff sim signoff/sevlock.toml lock --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_85C --samples 0`, extracted vco_core) the pump locks in 0.199, 0.129 and 0.090 us at tt, ss and ff with no retiming error, settles at +0.020, +0.012 and +0.019 UI, and draws 0.895 mW at tt. The wander without ripple is 0.038, 0.037 and 0.050 UI, against 0.014, 0.017 and 0.034 UI with the current-steering pump, and the jitter with supply ripple at tt is 0.073 UI against 0.053 (`signoff sim signoff/sevlock.toml jitter --corner tt_1p20V_27C --samples 0`). Over CI's 20 samples at tt the offset is -0.047 to +0.077 UI at mean plus or minus 3 sigma, with a pump share of 0.0095 UI sigma against 0.0174 for the current-steering pump (`signoff sim signoff/sevlock.toml offset --corner tt_1p20V_27C --samples 20`). The larger wander has its cause in the node between each UP source device and its cascode, which floats while the branch is off, so that the charge of a pulse depends on the gaps around it (design review, Q1).
 
-**UP sources without a cascode.** The cascode is gone from every UP unit, so each 5/2 um source device drives vctl directly, and no node of an UP branch floats while it is off. Its source node is at VDD or at the idle level, its gate at pbias and its drain at vctl, so every pulse starts from the same state, and the channel charge that the drain draws from vctl at turn-on comes back at turn-off. The UP current now follows its drain a little (13.59 to 13.55 uA from vctl 0.2 to 0.4 V at ff, DC), so the replica's UP units must drain at vctl as the branches do. They cannot drain into the DN gate x, which sits 0.55 to 0.6 V up. The replica therefore drains two UP units and the DN copy into y, and the amplifier drives x so that y sits at vctl. The DN copy is then a second gain stage, and 0.5 pF from x to y with about 5 kOhm in series compensates the loop. The DN sink and the dump bleed take their gate from x through 20 kOhm, with the 200 um2 gate capacitor behind it.
+**UP sources without a cascode (backed out, last note).** The cascode is gone from every UP unit, so each 5/2 um source device drives vctl directly, and no node of an UP branch floats while it is off. Its source node is at VDD or at the idle level, its gate at pbias and its drain at vctl, so every pulse starts from the same state, and the channel charge that the drain draws from vctl at turn-on comes back at turn-off. The UP current now follows its drain a little (13.59 to 13.55 uA from vctl 0.2 to 0.4 V at ff, DC), so the replica's UP units must drain at vctl as the branches do. They cannot drain into the DN gate x, which sits 0.55 to 0.6 V up. The replica therefore drains two UP units and the DN copy into y, and the amplifier drives x so that y sits at vctl. The DN copy is then a second gain stage, and 0.5 pF from x to y with about 5 kOhm in series compensates the loop. The DN sink and the dump bleed take their gate from x through 20 kOhm, with the 200 um2 gate capacitor behind it.
 
 | Figure | Corner | Cascoded UP | UP without cascode |
 |---|---|---|---|
