@@ -390,17 +390,17 @@ A fresh reviewer read the specification and the third cut (the replica in pd wit
      - The replica's second flip-flop has no third flip-flop on its output, while the detector's q2 drives ff3, whose input slows q2 by about 17 ps. The loop therefore settles the detector's interval about 17 ps long.
      - serious
      - A dummy flip-flop on toggle2, clocked as ff3.
-     - open; re-centred with L1.
+     - open; the loop is not in the macro.
    * - L4
      - The two sense lines read the flip-flop interval 14 ps short, and sense has one more gate than senseb, which accounts for about 4 ps of it.
      - serious
      - Both lines gate for gate alike, for example senseb from a second exclusive-or with the same number of stages.
-     - open; re-centred with L1.
+     - open; the loop is not in the macro.
    * - L5
      - A rise-to-rise skew is not what the detector sees: delaying ckb by 30 ps moved the mean DN width by -1.7 ps, a 30 ps duty change by 30.0 ps.
      - minor
      - Report the replica's interval or the static phase beside the rise-to-rise skew.
-     - skew bench prints sense_width_ps; offset and lock benches give the phase.
+     - open; the skew bench of commit 3912082 printed sense_width_ps beside the rise-to-rise skew.
    * - L6
      - The trim pairs' tail node sits at 52 mV at every corner tried, out of saturation, while pairref assumes 0.116 V, so the trim gain follows the converters' first-stage level.
      - minor
@@ -415,6 +415,6 @@ A fresh reviewer read the specification and the third cut (the replica in pd wit
      - The stability rows leave out the detector's transport delay of about 3.5 ns, about 5 to 6 degrees at the fast crossover of 4 to 5 MHz (hand estimate).
      - minor
      - Check the margin from a transient step at ss, or add the delay to the loop.
-     - skew bench settling at three corners (within 2.2 ps at 160 ns) shows no ringing; the margin itself is open.
+     - open; the skew bench of commit 3912082 settled within 2.2 ps at 160 ns at three corners without ringing.
 
 The reviewer found sound: the loop's polarity and slope, the drivers' on-resistance cancelling at 50% duty, the reset and its release, the unchanged offset and gain ratio at the mode change, the OTA's headroom at ss (tail node 0.165 V), the replica toggling whatever the data, and about 18 mVpp of antiphase ripple at the integrator inputs.
