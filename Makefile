@@ -2,7 +2,7 @@ CONFIG := signoff/sevlock.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1p20V_27C
 CORNERS := tt_1p20V_27C ss_1p08V_0C ff_1p32V_85C
-BENCHES := holdover lock jitter los startup stability taps por offset skew
+BENCHES := holdover lock jitter los startup stability stability_running taps por offset skew
 RECORDS := build/records
 
 CROSSINGS := ss_1p32V_0C ff_1p08V_85C ss_bcs_1p08V_0C ff_wcs_1p32V_85C

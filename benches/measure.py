@@ -3,6 +3,8 @@
 import math
 from pathlib import Path
 
+import numpy
+
 BIT_RATE = 155.52e6
 UI = 1.0 / BIT_RATE
 
@@ -235,3 +237,24 @@ def worst(values, key=abs):
     if not values:
         raise MeasureError("no values")
     return max(values, key=key)
+
+
+def tones(time, value, frequencies, start, stop, step=50e-12):
+    """Complex amplitude (cosine less j times sine, phase from time zero) of each tone in value between start
+    and stop, fitted by least squares together with a parabola that takes up slow settling."""
+    span = stop - start
+    if not time or start < time[0] or stop > time[-1] or span <= 0:
+        raise MeasureError("window outside the waveform")
+    ordered = sorted(frequencies)
+    if not ordered or ordered[0] <= 0:
+        raise MeasureError("tones must have positive frequencies")
+    if any(upper - lower < 1 / span for lower, upper in zip(ordered, ordered[1:])) or ordered[0] < 1 / span:
+        raise MeasureError(f"tones closer than {1e-6 / span:.3g} MHz cannot be told apart in a {span * 1e6:.3g} us window")
+    grid = numpy.arange(start, stop, step)
+    samples = numpy.interp(grid, time, value)
+    reduced = 2 * (grid - start) / span - 1
+    columns = [numpy.ones_like(grid), reduced, reduced ** 2]
+    for frequency in frequencies:
+        columns += [numpy.cos(2 * math.pi * frequency * grid), numpy.sin(2 * math.pi * frequency * grid)]
+    fit = numpy.linalg.lstsq(numpy.stack(columns, axis=1), samples, rcond=None)[0]
+    return [complex(fit[3 + 2 * index], -fit[4 + 2 * index]) for index in range(len(frequencies))]

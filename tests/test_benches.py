@@ -752,3 +752,63 @@ def test_released_only_after_hold_stays_low():
     assert por.released(por_table(9.5e-6), 1.2)
     assert not por.released(por_table(9.2e-6), 1.2)
     assert not por.released(por_table(8.5e-6), 1.2)
+
+
+# loops with the ring running
+
+def running_table(gain, tones, start=0.0, stop=5e-6, step=1e-9):
+    """Both sides of a series injection into a loop of gain T(f): the amplifier input sees vinj / (1 + T)
+    and the feedback node -T times that."""
+    import stability
+    time, driven, returned = [], [], []
+    for index in range(round((stop - start) / step) + 1):
+        t = start + index * step
+        x = y = 0.0
+        for mhz in tones:
+            f = mhz * 1e6
+            response = 1 / (1 + gain(f))
+            rotation = complex(math.cos(2 * math.pi * f * t), math.sin(2 * math.pi * f * t))
+            # sin(wt) is the real part of -j e^{jwt}
+            x += (stability.tone_volts(mhz) * -1j * response * rotation).real
+            y += (stability.tone_volts(mhz) * -1j * -gain(f) * response * rotation).real
+        time.append(t)
+        driven.append(0.3 + x)
+        returned.append(0.3 + y)
+    return time, driven, returned
+
+
+def test_running_loop_gain_margin_of_two_pole_loop():
+    import stability
+    name = "vco_core_clamp"
+    feedback, amplifier = stability.LOOPS[name]
+    tones = stability.TONES_MHZ[name]
+
+    def gain(f):
+        return 300 / ((1 + 1j * f / 20e3) * (1 + 1j * f / 10e6))
+
+    time, driven, returned = running_table(gain, tones)
+    table = {"time": time, f"v({amplifier})": driven, f"v({feedback})": returned}
+    frequency, magnitude, phase = stability.loop_gain(table, name)
+    for f, m in zip(frequency, magnitude):
+        assert m == pytest.approx(abs(gain(f)), rel=0.02)
+    margin, unity = stability.phase_margin(frequency, magnitude, phase)
+    exact_unity = next(f for f in (1e6 + step * 1e3 for step in range(20000)) if abs(gain(f)) < 1)
+    exact = 180 - math.degrees(math.atan(exact_unity / 20e3) + math.atan(exact_unity / 10e6))
+    assert margin == pytest.approx(exact, abs=3)
+    assert unity == pytest.approx(exact_unity, rel=0.1)
+    # the two sides swapped read the inverse loop gain, which never falls through one
+    swapped = {"time": time, f"v({amplifier})": returned, f"v({feedback})": driven}
+    with pytest.raises(MeasureError):
+        stability.phase_margin(*stability.loop_gain(swapped, name))
+
+
+def test_running_injection_in_series():
+    import stability
+    for name in stability.RUNNING_LOOPS:
+        feedback, amplifier = stability.LOOPS[name]
+        lines = stability.injection(name).splitlines()
+        assert len(lines) == len(stability.TONES_MHZ[name])
+        assert lines[0].split()[1] == amplifier
+        assert lines[-1].split()[2] == feedback
+        chain = [line.split()[1:3] for line in lines]
+        assert all(upper[1] == lower[0] for upper, lower in zip(chain, chain[1:]))

@@ -236,3 +236,46 @@ def test_clock_skew_missing_inverse_fails():
     rises = [index * UI for index in range(20)]
     with pytest.raises(MeasureError):
         measure.clock_skew(rises, [0.5 * UI])
+
+
+# tone fit
+
+def tone_signal(parts, start=0.0, stop=4e-6, step=0.1e-9, drift=0.0, ripple=0.0):
+    """Sum of cosines (frequency, amplitude, phase), a slow parabolic drift and a ring-rate square ripple."""
+    time, value = [], []
+    for index in range(round((stop - start) / step) + 1):
+        t = start + index * step
+        v = 0.4 + drift * (t / stop) ** 2
+        v += sum(amplitude * math.cos(2 * math.pi * f * t + phase) for f, amplitude, phase in parts)
+        v += ripple if (t * 155.52e6) % 1 < 0.5 else -ripple
+        time.append(t)
+        value.append(v)
+    return time, value
+
+
+def test_tones_amplitude_and_phase():
+    parts = [(0.5e6, 1e-3, 0.3), (5e6, 0.4e-3, -2.0)]
+    time, value = tone_signal(parts, stop=4.5e-6, drift=20e-3, ripple=10e-3)
+    found = measure.tones(time, value, [f for f, _, _ in parts], 0.5e-6, 4.5e-6)
+    for (_, amplitude, phase), fitted in zip(parts, found):
+        assert abs(fitted) == pytest.approx(amplitude, rel=0.02)
+        assert math.atan2(fitted.imag, fitted.real) == pytest.approx(phase, abs=0.02)
+
+
+def test_tones_sine_lags_cosine():
+    time = [index * 1e-9 for index in range(4001)]
+    value = [1e-3 * math.sin(2 * math.pi * 1e6 * t) for t in time]
+    found = measure.tones(time, value, [1e6], 0.0, 4e-6)[0]
+    assert found == pytest.approx(-1e-3j, abs=1e-6)
+
+
+def test_tones_window_and_spacing_checked():
+    time, value = tone_signal([(1e6, 1e-3, 0.0)], stop=2e-6)
+    with pytest.raises(MeasureError):
+        measure.tones(time, value, [1e6], 1e-6, 4e-6)
+    with pytest.raises(MeasureError):
+        measure.tones(time, value, [1e6, 1.2e6], 0.0, 2e-6)
+    with pytest.raises(MeasureError):
+        measure.tones(time, value, [0.0], 0.0, 2e-6)
+    with pytest.raises(MeasureError):
+        measure.tones([], [], [1e6], 0.0, 2e-6)
