@@ -162,8 +162,8 @@ class Row:
         self.height = max(self.height, l + 0.5)
         self.x += SLOT_GAP
 
-    def mim(self, side, net):
-        # top plate to a landing beside the plate, bottom plate (VSS) straight down
+    def mim(self, side, net, bottom="VSS"):
+        # top plate to a landing beside the plate, bottom plate straight down
         x, y = self.x + 0.6, self.y + (0.0 if self.channel == "up" else 3.0) + 0.6
         device("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
         plate = (x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6)
@@ -186,7 +186,7 @@ class Row:
         xb = plate[0] + 0.5
         via(4, xb, yb)
         via(3, xb, yb)
-        self.stubs.append(("VSS", xb, yb))
+        self.stubs.append((bottom, xb, yb))
         self.x = plate[2] + 1.0
         self.height = max(self.height, side + 4.2)
 
@@ -251,8 +251,8 @@ def close(row):
 # bias mims
 row = new_row()
 row.x = 4.0
-for side, net in ((30, "vcl"), (20, "vbn"), (36.5, "gcl")):
-    row.mim(side, net)
+for side, net, bottom in ((30, "vcl", "VSS"), (20, "vbn", "VSS"), (36.5, "gcl", "vcl")):
+    row.mim(side, net, bottom)
 close(row)
 
 # op-amp and bias nmos
