@@ -418,3 +418,20 @@ A fresh reviewer read the specification and the third cut (the replica in pd wit
      - open; the skew bench of commit 3912082 settled within 2.2 ps at 160 ns at three corners without ringing.
 
 The reviewer found sound: the loop's polarity and slope, the drivers' on-resistance cancelling at 50% duty, the reset and its release, the unchanged offset and gain ratio at the mode change, the OTA's headroom at ss (tail node 0.165 V), the replica toggling whatever the data, and about 18 mVpp of antiphase ripple at the integrator inputs.
+
+A transient measurement of the loops with the ring running added one case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With the ring running, vcl is no longer held by a clamp, and the clamp loop has 25.7 degrees at ff.
+     - serious
+     - Compensation capacitor across the clamp driver, gcl to vcl.
+     - stability_running row at every corner.

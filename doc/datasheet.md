@@ -24,13 +24,13 @@ The benches find the code that these six decisions settle on from ck periods mea
 
 ## Characteristics
 
-The measured characteristics at each corner, with the bench that made each figure, are in the results table of the project overview. The plot below is the lock bench at the typical corner in the CI run of commit bb097f9 (`make lock`, then `make plots`, draws it again): the sampling phase of every data transition and the loop-filter voltage, from the first returning transition after holdover.
+The measured characteristics at each corner, with the bench that made each figure, are in the results table of the project overview. The plot below is the lock bench at the typical corner in the CI run of commit 262766f (`make lock`, then `make plots`, draws it again): the sampling phase of every data transition and the loop-filter voltage, from the first returning transition after holdover.
 
-![Lock from holdover to PRBS7 at tt, 1.2 V, 27 C, extracted vco_core, CI run of commit bb097f9](lock_typical.png)
+![Lock from holdover to PRBS7 at tt, 1.2 V, 27 C, extracted vco_core, CI run of commit 262766f](lock_typical.png)
 
 ## Layout of the VCO core
 
-vco_core is drawn by layout/vco_core.py (`make layout`, picture by `make layout-plot`). Its pairs, sinks and clamps are interdigitated with dummies, the PMOS current units of the tails, the V-to-I, the clamp replica, the pump reference and the bias diode share one common-centroid array, the eight ring loads form a 2 by 4 common-centroid array with stages 1 and 4 above it and 2 and 3 below, and Rvi is drawn in equal segments with a dummy at each end. The cell is 24618 um2 and carries 741 fF of extracted wiring capacitance (`signoff run signoff/vco_core.toml`).
+vco_core is drawn by layout/vco_core.py (`make layout`, picture by `make layout-plot`). Its pairs, sinks and clamps are interdigitated with dummies, the PMOS current units of the tails, the V-to-I, the clamp replica, the pump reference and the bias diode share one common-centroid array, the eight ring loads form a 2 by 4 common-centroid array with stages 1 and 4 above it and 2 and 3 below, and Rvi is drawn in equal segments with a dummy at each end. The clamp loop's 2 pF compensation capacitor stands in the bias row beside the vcl and vbn capacitors. The cell is 24618 um2 and carries 764 fF of extracted wiring capacitance (`signoff run signoff/vco_core.toml` in the CI run of commit 262766f).
 
 ![vco_core layout](vco_core_layout.png)
 

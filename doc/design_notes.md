@@ -28,7 +28,11 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 
 **Ring tails ran out of headroom at ss (a change backed out, last note).** At 1.08 V and 0 C the 40/1 um stage tail needed 0.18 V of saturation voltage, and each 8/0.13 um pair device 0.63 V of source-gate voltage at 60 uA. Stage 1, driven by ringp and ringn, crosses about 45 mV higher than the others, so its tail source reached 0.854 V and kept 46.5 mV of margin without mismatch and 21 to 82 mV over 20 samples of the second draw, where pushing reached 8.9 %/V. Every PMOS current unit of vco_core grew from 4/1 to 8/1 um, which keeps every ratio and current and brings the saturation voltage to 0.148 V, and the pair devices grew to 16/0.13 um. The least margin at ss is now 123.7 mV without mismatch and 109 to 139 mV over the same samples, with pushing of 2.0 to 4.7 %/V (holdover bench, recorded runs). Widening the crossing replicas (xcross, xbnc, xrc) with the pair was tried and dropped, because it put csvi at 0.628 V against a mean tail drain of 0.66 to 0.72 V, so the copies worked at another drain voltage than the tails and pushing at the ss corner rose from 3.35 to 4.45 %/V. The doubled gate load on vp took the V-to-I loop's unity-gain frequency from 23 to 27 MHz down to 18 to 20 MHz at 72 to 73 degrees. Code 14 at tt now lands 0.57% under the trim target, and the tt error at 85 C and 1.08 V is 2.66%, past the 2% stretch row.
 
-**Loop gains read through the ring's own poles.** On the extracted vco_core at ff the stability bench gave the V-to-I loop 15 degrees, with a loop gain above one again at hundreds of megahertz. The ac analysis ran about the ring's balanced operating point, which is unstable, so the ring's own poles entered every loop that vp or vcl reaches. The bench now holds the ring stopped (ringp at vsw and ringn at VSS through 100 ohm), so that each stage steers its whole tail and half the outputs sit on their clamps as while the ring runs, and the four clamp replicas that stood in for the clamped outputs are gone. The least margin on the extraction is then 67.6 degrees at ss, 67.9 at tt and 69.8 at ff, and the clamp loop has 79 degrees at ff (stability bench, signoff sim). The clamp loop figures of the crossings record were taken the earlier way.
+**Loop gains read through the ring's own poles.** On the extracted vco_core at ff the stability bench gave the V-to-I loop 15 degrees, with a loop gain above one again at hundreds of megahertz. The ac analysis ran about the ring's balanced operating point, which is unstable, so the ring's own poles entered every loop that vp or vcl reaches. The bench now holds the ring stopped (ringp at vsw and ringn at VSS through 100 ohm), so that each stage steers its whole tail and half the outputs sit on their clamps as while the ring runs, and the four clamp replicas that stood in for the clamped outputs are gone. The least margin on the extraction was then 67.6 degrees at ss, 67.9 at tt and 69.8 at ff, with 79 degrees for the clamp loop at ff (stability bench, signoff sim). A held ring hides the clamp loop's second pole, as the next note shows. The clamp loop figures of the crossings record were taken the earlier way.
+
+**Clamp loop rang while the ring ran.** With the ring held, ringp is fed from a stiff node through its clamp, which gives vcl a low impedance and puts the clamp loop's second pole far above its crossover. While the ring runs, every clamped output is fed by a current source, so vcl sees a high impedance and its pole (xccl and the clamps' sources) falls to about 15 MHz. The stability_running bench, which fits tones injected in series with each op-amp's feedback input while the ring runs at the trimmed code, gave the clamp loop 25.7 degrees at a 16.6 MHz crossover at ff, 69.1 degrees at tt and 94.0 at ss (signoff sim at commit b6d9baf, extracted vco_core). The crossover was highest at ff, where the bcs MIM makes the 2 pF on gcl smallest. That capacitor now runs from gcl to vcl, across xdrv, so that it splits the poles: the vcl pole sits at the driver's transconductance over the vcl capacitance, whatever the clamps present. At ss, where xdrv works in triode and its stage gain is below one, the capacitor acts much as before. The running loop's figures are in the results table of the overview.
+
+A first repair put 5 kOhm of rppd in series with the grounded capacitor, a zero near 16 MHz, and gave 61.2 degrees at 20.6 MHz at ff (signoff sim of the stability_running bench, extracted vco_core). The new resistor changed the order of the devices in the extracted netlist, so each mismatch sample drew other values, and the skew bench's default draw read 45.1 ps of sigma against the clock_skew row's 35 ps. Drawn in the Rvi row, its net also moved four spines of the ring and slowed the ring by 0.9%. The capacitor across the driver adds no device and leaves the draw and the ring's wiring as they were (clock_skew 26.8 ps of sigma in the CI run of commit 262766f). In the same run the drawn ring alone reached full swing 29 to 49 ns after its supply ramp, against 61 to 115 ns before, and its ff waveform shows one overshoot to 0.5 V during the ramp and then a steady swing of 0.05 to 0.36 V.
 
 **V-to-I bandwidth under 30 MHz.** Its loop crosses at 24.5 to 28.5 MHz over the corners, a little under ten times the PLL crossover. It is left as it is, because the lock and jitter rows are met with it.
 
@@ -64,15 +68,15 @@ vco_core is drawn by layout/vco_core.py with the kit's nmos, pmos, rppd and cmim
 
 **Converter loads without a layout.** clkconv is not drawn yet, so the ring bench loads the ring with copies of each converter's input stage (bias diode, tail, pair and rppd loads) as testbench devices. They give the ring the same gate load as the converters. The two full converters return to the bench once clkconv has its layout.
 
-The layout figures below are from `signoff run -j 2 signoff/vco_core.toml` (SIGNOFF PASS) on the extracted layout, with the ring bench's converter input stages as loads.
+The layout figures below are from `signoff run signoff/vco_core.toml` in the CI run of commit 262766f (SIGNOFF PASS) on the extracted layout, with the ring bench's converter input stages as loads.
 
 | Figure | Value |
 |---|---|
 | vco_core.area_um2 | 24618 |
-| vco_core.wiring_fF | 741.3 |
+| vco_core.wiring_fF | 764.3 |
 | wiring on each ring node | 22 to 33 fF |
-| ring at code 16, tt | 159.1 MHz (schematic 152.5 MHz with the former loads) |
-| start_ns at tt, ss, ff | 65.2, 60.7, 115.3 ns |
+| ring at code 16, tt | 159.3 MHz (schematic 152.5 MHz with the former loads) |
+| start_ns at tt, ss, ff | 41.0, 49.0, 29.2 ns |
 
 **Rvi in segments reads 2% high.** Each rppd segment adds its two contact heads, about 35 Ohm um each, so seven segments of 11 um come to about 10.20 kOhm against 9.99 kOhm for one 77 um device. The segments keep the schematic's length, and the difference is left to the trim.
 
