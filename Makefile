@@ -6,7 +6,7 @@ BENCHES := holdover lock jitter los startup stability stability_running taps por
 RECORDS := build/records
 
 CROSSINGS := ss_1p32V_0C ff_1p08V_85C ss_bcs_1p08V_0C ff_wcs_1p32V_85C
-CROSSING_BENCHES := stability taps los holdover
+CROSSING_BENCHES := stability stability_running taps los holdover
 
 .PHONY: all lock test unit signoff pending records crossings $(addprefix bench-,$(BENCHES)) ring-temperature powerup powerup-start plots layout layout-plot
 

@@ -88,12 +88,16 @@ The first run, on the schematic and with the stability bench still taking the lo
 |---|---|---|---|---|
 | stability, least margin (extracted vco_core) | 65.3 deg | 71.0 deg | 69.4 deg | 68.4 deg |
 | stability, clamp loop margin and DC gain (extracted vco_core) | 98.2 deg, 15.4 dB | 78.6 deg, 30.0 dB | 102.7 deg, 12.3 dB | 78.3 deg, 30.6 dB |
+| stability_running, least margin (extracted vco_core, commit 4f5cc37) | 63.8 deg | 71.7 deg | 67.8 deg | 69.4 deg |
+| stability_running, clamp loop margin and crossover (extracted vco_core, commit 4f5cc37) | 95.5 deg, 0.95 MHz | 75.7 deg, 5.1 MHz | 100.9 deg, 0.82 MHz | 76.1 deg, 4.1 MHz |
 | taps, least and largest step | 1.582%, 1.587% | 1.587%, 1.591% | 1.589%, 1.597% | 1.575%, 1.585% |
 | los, assertion after data stops | 23.4 bits | 16.6 bits | 17.1 bits | 23.0 bits |
 | los, assertions during PRBS7 | 0 | 0 | 0 | 0 |
 | holdover, trim code | | | 8 | 24 |
 | holdover, worst error over 1.08 to 1.32 V and 0 to 85 C | | | 1.25% | 0.81% |
 | holdover, worst pushing | | | 5.4 %/V | 3.9 %/V |
+
+The stability_running rows were run with the clamp loop's capacitor across its driver, one `signoff sim benches/crossings.toml stability_running` a crossing. The bench runs at the trim code of the signed-off corner of the same process, so the ring ran at 123 MHz with ff devices against wcs passives and 199 MHz with ss devices against bcs passives, not at a code trimmed for those passives.
 
 The los bench at ss, 1.32 V and 0 C first stopped at its 5 minute time-out on a loaded machine. Its limit is now 10 minutes, and it met both rows when run again.
 
