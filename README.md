@@ -135,7 +135,7 @@ That run took 25 minutes on 8 cores, within the 60-minute limit, and its 187 CPU
 
 ## Usage
 
-The project needs ngspice, KLayout with the kit's PCells, Python 3 with pytest, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failure stands in signoff/pending.
+The project needs ngspice, KLayout with the kit's PCells, Python 3 with pytest and NumPy, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failure stands in signoff/pending.
 
 Run the main job, the lock bench at the typical corner (it draws the VCO core first):
 
