@@ -22,7 +22,8 @@ LOOPS = {
 # The ring's balanced operating point is unstable, and an ac analysis about it mixes the ring's own
 # poles into every loop that vp or vcl reaches. The bench holds the ring stopped with ringp at vsw and
 # ringn at VSS, through 100 ohm, so that each stage steers its whole tail and half the outputs sit on
-# their clamps, as they do while it runs.
+# their clamps. The held ringp feeds its clamp from a stiff node and lowers the impedance at vcl, so the
+# loops that the ring reaches are also taken with it running (--running).
 HELD = "eheld heldp 0 vsw 0 1\nrheldp heldp ringp 100\nrheldn ringn 0 100\n"
 
 # An amplifier's output can be a high-impedance node, about 100 kOhm at dc, against which a 1 H opening
