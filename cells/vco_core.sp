@@ -61,7 +61,7 @@ xrd replica replica vcl VSS sg13_lv_nmos w=26u l=0.5u ng=4 $ same as a ring clam
 xampsw VDD VSS clampfb vsw gcl ib vco_amp fingers=2
 xdrv vcl gcl VSS VSS sg13_lv_nmos w=16u l=0.5u ng=4 $ sinks 150 uA in triode with vcl at 45 mV at ss cold, leaving the op-amp output off its rail
 xccl vcl VSS cap_cmim w=30u l=30u $ 1.35 pF holds vcl while the clamps hand over
-xcgcl gcl vcl cap_cmim w=36.5u l=36.5u $ 2 pF miller across xdrv keeps the vcl pole at its gm/C, since a running ring leaves vcl high impedance
+xcgcl gcl vcl cap_cmim w=36.5u l=36.5u $ 2 pF puts the running loop's crossover under 6 MHz at ff; across xdrv it keeps the vcl pole at gm/C of xdrv, since a running ring leaves vcl high impedance
 
 * pump reference
 xicp icp vp VDD VDD sg13_lv_pmos w=8u l=1u ng=2 $ 0.4 of the sense current

@@ -64,11 +64,11 @@ Every figure of the first table is from the CI sign-off run of commit 262766f on
 
 | Row | Limit | tt | ss | ff | Mismatch samples at tt | Bench |
 |---|---|---|---|---|---|---|
-| Holdover error, 1.08 and 1.32 V, 0 and 85 C | 3% | 0.71 to 1.72% | 0.36 to 1.81% | 0.37 to 1.67% | 0.04 to 1.03% at 1.2 V, 27 C (10) | holdover |
-| Holdover supply pushing | 10 %/V | 2.48 to 4.60 | 3.25 to 6.28 | 1.95 to 3.93 | 2.70 to 3.96 (10) | holdover |
-| Lock time from holdover, first transition 0.45 UI off | 2 us | 0.090 us | 0.257 us | 0.199 us | 0.116 to 0.244 us (5) | lock |
+| Holdover error, 1.08 and 1.32 V, 0 and 85 C | 3% | 0.71 to 1.72% | 0.36 to 1.81% | 0.37 to 1.67% | 0.04 to 1.03% at 1.2 V, 27 C (10); 0.02 to 0.94% on the second draw | holdover |
+| Holdover supply pushing | 10 %/V | 2.48 to 4.60 | 3.25 to 6.28 | 1.95 to 3.93 | 2.70 to 3.96 (10); 2.72 to 4.30 on the second draw | holdover |
+| Lock time from holdover, first transition 0.45 UI off | 2 us | 0.090 us | 0.257 us | 0.199 us | 0.116 to 0.244 us (5); 0.116 to 0.257 us on the second draw | lock |
 | Retimed bit errors, last PRBS7 period | 0 | 0 | 0 | 0 | 0 (5) | lock |
-| Static sampling-phase offset | 0.1 UI | +0.023 | +0.008 | +0.018 | -0.009 to +0.054 (5) | lock |
+| Static sampling-phase offset | 0.1 UI | +0.023 | +0.008 | +0.018 | -0.009 to +0.054 (5); -0.023 to +0.075 on the second draw | lock |
 | Power while locked | 2 mW | 0.89 mW | | | | lock |
 | Recovered-clock jitter, 30 mVpp 10 MHz supply ripple | 0.1 UI | 0.070 | | | | jitter |
 | LOS assertion after data stops | 50 bits | 19.8 | 24.6 | 16.0 | | los |
@@ -78,14 +78,14 @@ Every figure of the first table is from the CI sign-off run of commit 262766f on
 | Least phase margin of the V-to-I and clamp loops, ring running at the trimmed code (own row) | 45 deg | 67.9 | 66.2 | 70.6 | | stability_running |
 | Drawn ring alone from a supply ramp (signoff/vco_core.toml) | 1000 ns | 41.0 ns | 49.0 ns | 29.2 ns | | ring |
 | Static offset of converters, detector and pump, no mismatch (own row) | 0.02 UI | +0.013 | +0.008 | -0.006 | | offset |
-| ck-to-ckb skew, sigma (own row) | 35 ps | | | | 26.8 ps (20); 60.9 ps on the second draw | skew |
-| Static offset at 3 sigma about its mean (own row) | 0.085 UI | | | | 0.060 about a mean of +0.019, so -0.041 to +0.079 (20); -0.068 to +0.078 on the second draw | offset |
+| ck-to-ckb skew, sigma (own row) | 35 ps | | | | 26.8 ps (20); 61.5 ps on the second draw | skew |
+| Static offset at 3 sigma about its mean (own row) | 0.085 UI | | | | 0.060 about a mean of +0.019, so -0.041 to +0.079 (20); -0.063 to +0.084 on the second draw | offset |
 | Power-on hold after a valid supply (own row) | at least 6 us | 10.8 us | 12.9 us | 9.3 us | | por |
 | Least and largest step between trim codes (own rows) | 0.2% to 1.8% | 1.586 to 1.589% | 1.582 to 1.587% | 1.586 to 1.591% | | taps |
 | Model lock time against the transistors | 25% | not built | | | | |
 | Trim logic bench, reset test and flow | | not built | | | | |
 
-The second draw (`signoff sim` with `--seed 1`, 20 samples) is not part of CI, and its figures are in the Recorded runs document, section "A second mismatch draw". Those runs were made before the clamp loop's compensation capacitor moved across its driver and were not repeated after it. On it the skew row is missed at every corner (61 to 69 ps sigma), the offset at 3 sigma is missed at ss and ff (-0.083 to +0.096 and -0.087 to +0.047 UI), and the pushing at ss reaches 10.35 %/V at mean plus 3 sigma with every sample under 10 %/V. Ten of its samples of the whole macro at ss each settle within 0.1 UI, at -0.050 to +0.061 UI, but reach -0.085 to +0.105 UI at mean plus or minus 3 sigma.
+The second draw (`signoff sim` with `--seed 1`) is not part of CI, and its figures are in the Recorded runs document, section "A second mismatch draw". The second-draw figures in the table are tt runs of commit c09ea95 (extracted vco_core). Its runs at ss and ff were made on earlier circuits, before the clamp loop's compensation capacitor moved across its driver, and were not repeated. On them the skew row is missed at every corner (61 to 69 ps sigma), the offset at 3 sigma is missed at ss and ff (-0.083 to +0.096 and -0.087 to +0.047 UI), and the pushing at ss reaches 10.35 %/V at mean plus 3 sigma with every sample under 10 %/V. Ten of its samples of the whole macro at ss each settle within 0.1 UI, at -0.050 to +0.061 UI, but reach -0.085 to +0.105 UI at mean plus or minus 3 sigma.
 
 Other figures from the same run: trim code 14 at tt (13 to 16 over ten samples), 22 at ss and 6 at ff; least ring tail margin 0.045 V at ss, 1.08 V, 0 C (holdover); phase wander while locked without ripple 0.036 UI at tt, 0.040 at ss and 0.036 at ff (lock); hold release after the first returning transition 4.3 ns (ss 5.2, ff 3.9, los); least margin of the pump's replica loop 76.2 degrees at ff (stability); clamp loop with the ring running 81.3 degrees at a 3.8 MHz crossover at tt, 93.4 at 1.1 MHz at ss and 75.0 at 5.5 MHz at ff (stability_running); pump share of the static offset 0.0090 UI sigma over the 20 samples of offset_total (offset).
 
@@ -129,9 +129,9 @@ The CPU of every bench below is the time of its runs in the CI run of commit 262
 | los, stability, taps | 3, 3, 3 | 47 to 48 s, 10 to 13 s, 1 to 4 s | 3 min |
 | stability under the planted fault | 3 | under a minute | under 1 min |
 | vco_core (DRC, LVS, ring, fault), beside the macro | 3 ring runs | 113 to 124 s for the ring rows | about 6 min |
-| Total | | | about 187 min |
+| Total | | | about 193 min |
 
-That run took 25 minutes on 8 cores, within the 60-minute limit, and its 187 CPU minutes (the user time of `.ci/run`) are within the 240 CPU-minute budget. Against the CI run of commit bb097f9 (34 minutes, 266 CPU minutes) it adds the stability_running runs, and every other bench took 20 to 40% less time per run. The netlists changed only by the clamp capacitor's connection, so most of the difference comes from the machine.
+That run took 25 minutes on 8 cores, within the 60-minute limit, and its 187 CPU minutes (the user time of `.ci/run`; the folders' spans above add to about 193 because each span also holds the run's waits) are within the 240 CPU-minute budget. Against the CI run of commit bb097f9 (34 minutes, 266 CPU minutes) it adds the stability_running runs, and every other bench took 20 to 40% less time per run. The netlists changed only by the clamp capacitor's connection, so most of the difference comes from the machine.
 
 ## Usage
 

@@ -32,7 +32,7 @@ Each entry is a failure met while designing, with its cause and fix. Figures are
 
 **Clamp loop rang while the ring ran.** With the ring held, ringp is fed from a stiff node through its clamp, which gives vcl a low impedance and puts the clamp loop's second pole far above its crossover. While the ring runs, every clamped output is fed by a current source, so vcl sees a high impedance and its pole (xccl and the clamps' sources) falls to about 15 MHz. The stability_running bench, which fits tones injected in series with each op-amp's feedback input while the ring runs at the trimmed code, gave the clamp loop 25.7 degrees at a 16.6 MHz crossover at ff, 69.1 degrees at tt and 94.0 at ss (signoff sim at commit b6d9baf, extracted vco_core). The crossover was highest at ff, where the bcs MIM makes the 2 pF on gcl smallest. That capacitor now runs from gcl to vcl, across xdrv, so that it splits the poles: the vcl pole sits at the driver's transconductance over the vcl capacitance, whatever the clamps present. At ss, where xdrv works in triode and its stage gain is below one, the capacitor acts much as before. The running loop's figures are in the results table of the overview.
 
-A first repair put 5 kOhm of rppd in series with the grounded capacitor, a zero near 16 MHz, and gave 61.2 degrees at 20.6 MHz at ff (signoff sim of the stability_running bench, extracted vco_core). The new resistor changed the order of the devices in the extracted netlist, so each mismatch sample drew other values, and the skew bench's default draw read 45.1 ps of sigma against the clock_skew row's 35 ps. Drawn in the Rvi row, its net also moved four spines of the ring and slowed the ring by 0.9%. The capacitor across the driver adds no device and leaves the draw and the ring's wiring as they were (clock_skew 26.8 ps of sigma in the CI run of commit 262766f). In the same run the drawn ring alone reached full swing 29 to 49 ns after its supply ramp, against 61 to 115 ns before, and its ff waveform shows one overshoot to 0.5 V during the ramp and then a steady swing of 0.05 to 0.36 V.
+A first repair put 5 kOhm of rppd in series with the grounded capacitor, a zero near 16 MHz, and gave 61.2 degrees at 20.6 MHz at ff (signoff sim of the stability_running bench, extracted vco_core). The new resistor changed the order of the devices in the extracted netlist, so each mismatch sample drew other values, and the skew bench's default draw read 45.1 ps of sigma against the clock_skew row's 35 ps (signoff sim of the skew bench at tt, 20 samples, extracted vco_core). Drawn in the Rvi row, its net also moved four spines of the ring and slowed the ring by 0.9% (154.52 against 155.93 MHz at ff, stability_running bench, signoff sim). The capacitor across the driver adds no device and leaves the draw and the ring's wiring as they were (clock_skew 26.8 ps of sigma in the CI run of commit 262766f). In the same run the drawn ring alone reached full swing 29 to 49 ns after its supply ramp, against 61 to 115 ns before, and its ff waveform shows one overshoot to 0.5 V during the ramp and then a steady swing of 0.05 to 0.36 V.
 
 **V-to-I bandwidth under 30 MHz.** Its loop crosses at 24.5 to 28.5 MHz over the corners, a little under ten times the PLL crossover. It is left as it is, because the lock and jitter rows are met with it.
 
@@ -240,5 +240,7 @@ The planted fault that leaves out xccomp still fails the stability row at tt (27
 **Offset bench stopped at its operating point at ss.** With hold low, the detector's clocks sit at mid-rail at the operating point, because the ring is balanced there, and the transient's operating point failed with a too-small timestep at ss. The bench holds hold high for the first 5 ns, as the power-on hold and los do in the macro.
 
 **Mismatch draws follow the netlist order.** A mismatch sample draws its random values in the order in which the devices are read, so two netlists with the same seed give the first device of each the same draw. The offset bench runs twice per sample (the ring with the converters, then the converters from the clock at the bit rate). Both runs list the converters, lf, pd and cp first and in the same order, so they are the same devices in both runs, and the ring run adds vco_core and ref behind them, whose draws are then independent of the blocks under test. Only the three bias devices of the second run (two converter sinks and the pump mirror) take the draws of vco_core's bias diode and first-stage devices. Had the ring run been the VCO subset, the converters of the second run would have drawn the ring's own values.
+
+**Low tones of the running loop read wrong.** The first stability_running runs injected 1 mV at every tone and fitted each signal on its own loop's tones only. At ff the clamp loop's 0.25 MHz tone read +97 degrees and the gain rose from 18.6 to 25.0 dB between 0.25 and 1.5 MHz, and the margin was read 360 degrees off (385.4). With 30 dB of loop gain the amplifier input carries only vinj / (1 + T), about 0.03 mV, against about 0.05 mV of residue after the fit, and the V-to-I loop's tones, left out of the fit, leaked into it through the parabola that takes up settling. Every tone of both loops is now fitted in each signal, the tones below 5 MHz are larger (up to 4 mV), the tones lie on odd multiples of 0.25 MHz so that no product of two lands on a third, and the phase is taken from the lowest tone between -360 and 0 degrees. The next run at ff read 37.8 dB and -40 degrees at 0.25 MHz and a smooth fall to the crossover.
 
 **Changes backed out after the whole sign-off.** The wider ring tails (commit 4d22268), the UP sources without cascode (c4e486f), the V-to-I op-amp's doubled tail (9498551) and the skew loop's third cut (3912082) were signed off together in the CI run of commit 7bb9a54, where three runs with the loop found no solution, and without the loop in the CI run of commit d026bfd, where CI's own draw of mismatch samples at tt gave 43.1 ps sigma of ck-to-ckb skew (row clock_skew, 35 ps) and 0.089 UI of offset at 3 sigma (row offset_total, 0.085 UI), both met before. The macro's cells and benches are therefore those of commit e28241d again, and the notes above on these changes describe the history, not the present macro.

@@ -148,6 +148,19 @@ The last row is the same run at tt with the current-steering pump, on a machine 
 
 `signoff run` takes the default draw of mismatch samples. `make draw-skew`, `draw-offset`, `draw-lock` and `draw-holdover` run the same benches on a second draw (`signoff sim ... --seed 1`), named by SECOND_DRAW in the Makefile, each corner in a folder of its own under build/records/draw1. The figures below are on the extracted vco_core, with the other blocks as schematics.
 
+### With the clamp loop compensated across its driver, commit c09ea95
+
+The same benches at tt alone, each run once on the second draw (`signoff sim signoff/sevlock.toml BENCH --corner tt_1p20V_27C --samples N --seed 1`, extracted vco_core). The sections below were run on earlier circuits and were not repeated.
+
+| Bench, row | Samples | Second draw | CI's draw (CI run of 262766f) |
+|---|---|---|---|
+| skew, clock_skew sigma | 20 | 61.5 ps (missed, 35 ps) | 26.8 ps |
+| offset, offset_total at 3 sigma about the mean | 20 | -0.063 to +0.084 UI | -0.041 to +0.079 UI |
+| holdover, pushing_mismatch | 10 | 2.72 to 4.30 %/V | 2.70 to 3.96 %/V |
+| holdover, error at 1.2 V and 27 C | 10 | 0.02 to 0.94%, codes 12 to 16 | 0.04 to 1.03%, codes 13 to 16 |
+| lock, phase_offset | 5 | -0.023 to +0.075 UI | -0.009 to +0.054 UI |
+| lock, lock_time | 5 | 0.116 to 0.257 us | 0.116 to 0.244 us |
+
 ### Before the skew correction, commit ffc4a48
 
 Skew bench, 20 samples of the second draw at each corner (`make draw-skew`). The converter share is ckb's delay from the ring's falling crossing less ck's from the rising one, so that the clock skew is the ring share plus the converter share. It is split at each converter's first-stage crossing (plus against minus) into the first stage and the later stages.
