@@ -2,6 +2,7 @@ CONFIG := signoff/sevlock.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1p20V_27C
 CORNERS := tt_1p20V_27C ss_1p08V_0C ff_1p32V_85C
+COMMA := ,
 BENCHES := holdover lock jitter los startup stability stability_running taps por offset skew
 RECORDS := build/records
 
@@ -48,7 +49,7 @@ $(addprefix bench-,$(BENCHES)): bench-%: layout
 	signoff sim $(CONFIG) $* --corner $(TYPICAL) --samples 0
 
 # recorded runs, too long for CI; their figures are kept in doc/records.md
-records: ring-temperature powerup-start powerup crossings
+records: ring-temperature powerup-start powerup crossings settled-records
 
 ring-temperature:
 	mkdir -p $(RECORDS)
@@ -90,6 +91,14 @@ layout:
 layout-plot: layout
 	$(KLAYOUT) -r scripts/layout_png.py -rd gds=build/gds/vco_core.gds -rd png=doc/vco_core_layout.png \
 	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd width=520 -rd height=900
+
+# the holdover bench trimmed and held on a settled ring, at each process corner over the supply and
+# temperature ranges
+.PHONY: settled-records
+settled-records: layout
+	mkdir -p $(RECORDS)
+	signoff sim $(CONFIG) holdover_settled --corner $(subst $(eval) ,$(COMMA),$(CORNERS)) --at vdd=1.08,1.32 --at temp=0,85 \
+	  --samples 0 -j 8 | tee $(RECORDS)/holdover_settled.txt
 
 # the jitter bench, with its supply ripple, at the slow and fast corners
 .PHONY: ripple-records

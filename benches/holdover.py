@@ -1,5 +1,9 @@
-"""Holdover frequency and supply pushing of the trimmed VCO subset at the run's supply and temperature."""
+"""Holdover frequency and supply pushing of the trimmed VCO subset at the run's supply and temperature.
 
+With --settled the trim and the held points are read from 1.0 to 1.5 us, once the clamp loop has settled
+at every corner, as a part trimmed by the datasheet's procedure is: a recorded run, too long for CI."""
+
+import argparse
 import sys
 
 import measure
@@ -11,15 +15,19 @@ STEP = 0.05
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--settled", action="store_true", help="trim and hold on windows from 1.0 to 1.5 us")
+    windows = rig.SETTLED_WINDOWS if parser.parse_args().settled else rig.SHORT_WINDOWS
+    settle = windows[1][0]
     corner = spice.Corner()
     cpu = []
     stepped_vdd = corner.vdd + STEP if corner.vdd < 1.2 + 1e-9 else corner.vdd - STEP
     held = [("hold", corner.vdd, corner.temp), ("hold_step", stepped_vdd, corner.temp)]
-    code, tables = rig.subset_session(corner, "holdover", held, cpu)
+    code, tables = rig.subset_session(corner, "holdover", held, cpu, windows=windows)
 
-    frequency = rig.ck_frequency(tables["hold"], corner.vdd, rig.HELD_SETTLE)
-    stepped = rig.ck_frequency(tables["hold_step"], stepped_vdd, rig.HELD_SETTLE)
-    margin = rig.tail_margin(tables["hold"], rig.HELD_SETTLE)
+    frequency = rig.ck_frequency(tables["hold"], corner.vdd, settle)
+    stepped = rig.ck_frequency(tables["hold_step"], stepped_vdd, settle)
+    margin = rig.tail_margin(tables["hold"], settle)
 
     print(f"trim_code = {code}")
     print(f"holdover_mhz = {frequency / 1e6:.4f}")

@@ -184,14 +184,22 @@ TAIL_SOURCES = [f"v(xdut.xvco.cs{stage})" for stage in range(1, 5)]
 TAIL_SATURATION = "@n.xtailcopy.nsg13_lv_pmos[vdss]"
 HELD_VECTORS = ["v(ck)", "v(vdd)"] + TAIL_SOURCES + [TAIL_SATURATION]
 
-# settle windows from 300 to 600 ns runs of the extracted ring: the clamp loop settles in about 100 ns
-# at tt, where the trim window reads within 0.03% of the settled frequency and the held window within
-# 0.01% at 85 C and 1.08 V. At ss its 1 MHz crossover leaves both windows about 0.8% low, which cancels
-# in the error to about 0.15%.
+# the bench's windows, each from a transient started at the operating point with the ring held stopped.
+# Against the settled frequency from 1.0 to 1.5 us (holdover_settled, extracted vco_core): at tt the trim
+# window reads 0.21 to 0.24% under and the held window 0.04 to 0.08% under, and at ff both read within
+# 0.02%. At ss the clamp loop's crossover is about 1 MHz, and the trim window reads 1.2% under and the held
+# window 0.5 to 0.9% under, so the bench's code and error at ss are not those of a part trimmed by the
+# datasheet's procedure (signoff/pending, holdover_settled).
 TRIM_SETTLE = 100e-9
 TRIM_STOP = 145e-9
 HELD_SETTLE = 150e-9
 HELD_STOP = 200e-9
+SHORT_WINDOWS = ((TRIM_SETTLE, TRIM_STOP), (HELD_SETTLE, HELD_STOP))
+
+# settled windows for the recorded runs, which trim as the datasheet's procedure does, on a settled ring
+SETTLED_SETTLE = 1.0e-6
+SETTLED_STOP = 1.5e-6
+SETTLED_WINDOWS = ((SETTLED_SETTLE, SETTLED_STOP), (SETTLED_SETTLE, SETTLED_STOP))
 
 
 # the code that the search settles on at each process corner (holdover bench, extracted vco_core): the
@@ -244,10 +252,11 @@ def check_rising(measured):
                                f"{measured[lower] / 1e6:.3f} MHz")
 
 
-def ck_frequency(table, vdd, settle):
-    rises = [t for t in measure.crossings(table["time"], table["v(ck)"], vdd / 2, "rise", 0.1 * vdd) if t > settle]
+def ck_frequency(table, vdd, settle, stop=float("inf")):
+    """Mean frequency of ck's rising edges after settle and before stop."""
+    rises = [t for t in measure.crossings(table["time"], table["v(ck)"], vdd / 2, "rise", 0.1 * vdd) if settle < t < stop]
     if len(rises) < 4:
-        raise MeasureError(f"ck gave {len(rises)} edges after {settle * 1e9:.0f} ns, the ring did not run")
+        raise MeasureError(f"ck gave {len(rises)} edges from {settle * 1e9:.0f} ns, the ring did not run")
     return measure.frequency(rises)
 
 
@@ -268,7 +277,7 @@ def set_supply(vdd):
     return [f"alter vsup dc = {vdd}", f"alter vforce dc = {vdd}", f"alter vhold dc = {vdd}"]
 
 
-def subset_session(corner, name, held=(), cpu=None, log=print):
+def subset_session(corner, name, held=(), cpu=None, log=print, windows=SHORT_WINDOWS):
     """Trim at 27 C and 1.2 V, then each held point (name, vdd, temp), in one ngspice session on the VCO subset.
 
     Every step is a transient from the operating point with hold forced, and the session keeps the
@@ -277,6 +286,7 @@ def subset_session(corner, name, held=(), cpu=None, log=print):
     and the measured codes are checked to rise."""
     body = (OPTIONS + "\n" + supply(TRIM_VDD) + bandgap(corner.vbg, corner.rbg) + pins(0, TRIM_VDD, 1)
             + hold_on(TRIM_VDD) + VCO_SUBSET + TAIL_COPY + kick("xdut.ringp", corner.seed, span=SHORT_KICK_SPAN))
+    (trim_settle, trim_stop), (_, held_stop) = windows
     measured = {}
     tables = {}
     with spice.Session(corner, name, body, temp=TRIM_TEMP, cpu=cpu) as session:
@@ -285,9 +295,14 @@ def subset_session(corner, name, held=(), cpu=None, log=print):
         def frequency(code):
             if code not in measured:
                 wave = f"trim_{code:02d}"
-                session.command(*set_code(code, TRIM_VDD), f"tran 0.5n {TRIM_STOP:.4e} 0 100p", f"wrdata {wave}.txt v(ck)")
-                measured[code] = ck_frequency(spice.waves(corner, wave, ["v(ck)"]), TRIM_VDD, TRIM_SETTLE)
-                log(f"trim code {code}: {measured[code] / 1e6:.3f} MHz")
+                session.command(*set_code(code, TRIM_VDD), f"tran 0.5n {trim_stop:.4e} 0 100p", f"wrdata {wave}.txt v(ck)")
+                table = spice.waves(corner, wave, ["v(ck)"])
+                measured[code] = ck_frequency(table, TRIM_VDD, trim_settle)
+                note = ""
+                if windows != SHORT_WINDOWS:
+                    short = ck_frequency(table, TRIM_VDD, TRIM_SETTLE, TRIM_STOP)
+                    note = f" ({short / 1e6:.3f} MHz in the bench's window)"
+                log(f"trim code {code}: {measured[code] / 1e6:.3f} MHz{note}")
             return measured[code]
 
         code = settle(frequency, expected_code(corner.name))
@@ -296,8 +311,12 @@ def subset_session(corner, name, held=(), cpu=None, log=print):
         # held points at the trimmed code
         for wave, vdd, temp in held:
             session.command(*set_supply(vdd), *set_code(code, vdd), f"option temp={temp}",
-                            f"tran 0.5n {HELD_STOP:.4e} 0 100p", f"wrdata {wave}.txt " + " ".join(HELD_VECTORS))
+                            f"tran 0.5n {held_stop:.4e} 0 100p", f"wrdata {wave}.txt " + " ".join(HELD_VECTORS))
             tables[wave] = spice.waves(corner, wave, HELD_VECTORS)
+            if windows != SHORT_WINDOWS:
+                settled = ck_frequency(tables[wave], vdd, windows[1][0])
+                short = ck_frequency(tables[wave], vdd, HELD_SETTLE, HELD_STOP)
+                log(f"held {wave} at {vdd:.2f} V, {temp:g} C: {settled / 1e6:.3f} MHz ({short / 1e6:.3f} MHz in the bench's window)")
     return code, tables
 
 

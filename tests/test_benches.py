@@ -239,6 +239,21 @@ def test_ck_frequency_after_settle():
     assert rig.ck_frequency(table, 1.2, 50e-9) == pytest.approx(75e6, rel=2e-3)
 
 
+def test_ck_frequency_between_settle_and_stop():
+    # 150 MHz up to 80 ns, then 75 MHz: each window reads its own part, in either order of the two
+    slow_start = 80e-9
+    table = clock_table(1 / 150e6, 200e-9)
+    table["v(ck)"] = [1.2 if (t > 20e-9 and (t - 20e-9) % (1 / 150e6) < 0.5 / 150e6 and t < slow_start)
+                      or (t >= slow_start and (t - slow_start) % (2 / 150e6) < 1 / 150e6) else 0.0
+                      for t in table["time"]]
+    assert rig.ck_frequency(table, 1.2, 25e-9, 78e-9) == pytest.approx(150e6, rel=2e-3)
+    assert rig.ck_frequency(table, 1.2, 85e-9) == pytest.approx(75e6, rel=2e-3)
+    table["v(ck)"] = table["v(ck)"][::-1]
+    assert rig.ck_frequency(table, 1.2, 0.0, 115e-9) == pytest.approx(75e6, rel=2e-3)
+    with pytest.raises(MeasureError):
+        rig.ck_frequency(table, 1.2, 25e-9, 40e-9)
+
+
 def test_ck_frequency_needs_a_running_ring():
     with pytest.raises(MeasureError):
         rig.ck_frequency(clock_table(1 / 150e6, 120e-9, start=100e-9), 1.2, 50e-9)

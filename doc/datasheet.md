@@ -15,10 +15,12 @@ At power-up the supply detector keeps the power-on timer reset until VDD is vali
 The trim is done once at test, at 27 C and 1.2 V, with LOS_FORCE high so that the ring runs at the tap that TRIM[4:0] selects. The frequency rises with the code.
 
 1. Drive LOS_FORCE high and wait 6 us for the string and the loop filter to settle.
-2. Set the code's MSB and, after a further 6 us, count RCLK/8 over the tester window. Keep the bit when the count is at or below TARGET, which is set 0.34% above 155.52 MHz so that the temperature drift is centred.
+2. Set the code's MSB and, after a further 6 us, count RCLK/8 over the tester window. Keep the bit when the count is at or below TARGET, the count of 155.52 MHz x 1.0034 / 8 over the window, which is set 0.34% above 155.52 MHz so that the temperature drift is centred.
 3. Repeat step 2 for each lower bit.
 4. Count once more with the next code up and keep whichever of the two codes lies nearer TARGET.
 5. Blow the fuses with the code and release LOS_FORCE.
+
+The tester window is at least 100 us long. One count of RCLK/8 is then at most 0.051% of the frequency, a 31st of the least step between codes (1.582%, taps bench at ss in the CI run of commit 262766f), so the count's uncertainty of one edge cannot move the settled code unless the frequency lies within 0.051% of a decision level. A window of 65 us keeps one count at a 20th of the step, and a shorter one is not used. TARGET is 19.506 counts a microsecond of window, rounded to the nearest count: 1951 over 100 us and 3901 over 200 us. The 6 us waits are several times the settling of the clamp loop inside vco_core, whose crossover is at its lowest, about 1.1 MHz, at ss (stability_running in the same run).
 
 The benches find the code that these six decisions settle on from ck periods measured at 27 C and 1.2 V of their own process corner and mismatch sample: for a code-to-frequency map that rises with the code it is the highest code at or below TARGET, or the next one up where that is nearer, and the benches reach it by walking from the code expected at the process corner, checking that the map rises over the codes they measure.
 
