@@ -64,7 +64,7 @@ Every figure of the first table is from the CI sign-off run of commit 262766f on
 
 | Row | Limit | tt | ss | ff | Mismatch samples at tt | Bench |
 |---|---|---|---|---|---|---|
-| Holdover error, 1.08 and 1.32 V, 0 and 85 C | 3% | 0.71 to 1.72% | 0.36 to 1.81% | 0.37 to 1.67% | 0.04 to 1.03% at 1.2 V, 27 C (10); 0.02 to 0.94% on the second draw | holdover |
+| Holdover error, 1.08 and 1.32 V, 0 and 85 C | 3% | 0.71 to 1.72% | 0.36 to 1.81%, read while the clamp loop still settles (below) | 0.37 to 1.67% | 0.04 to 1.03% at 1.2 V, 27 C (10); 0.02 to 0.94% on the second draw | holdover |
 | Holdover supply pushing | 10 %/V | 2.48 to 4.60 | 3.25 to 6.28 | 1.95 to 3.93 | 2.70 to 3.96 (10); 2.72 to 4.30 on the second draw | holdover |
 | Lock time from holdover, first transition 0.45 UI off | 2 us | 0.090 us | 0.257 us | 0.199 us | 0.116 to 0.244 us (5); 0.116 to 0.257 us on the second draw | lock |
 | Retimed bit errors, last PRBS7 period | 0 | 0 | 0 | 0 | 0 (5) | lock |
@@ -87,9 +87,11 @@ Every figure of the first table is from the CI sign-off run of commit 262766f on
 
 The second draw (`signoff sim` with `--seed 1`) is not part of CI, and its figures are in the Recorded runs document, section "A second mismatch draw". The second-draw figures in the table are tt runs of commit c09ea95 (extracted vco_core). Its runs at ss and ff were made on earlier circuits, before the clamp loop's compensation capacitor moved across its driver, and were not repeated. On them the skew row is missed at every corner (61 to 69 ps sigma), the offset at 3 sigma is missed at ss and ff (-0.083 to +0.096 and -0.087 to +0.047 UI), and the pushing at ss reaches 10.35 %/V at mean plus 3 sigma with every sample under 10 %/V. Ten of its samples of the whole macro at ss each settle within 0.1 UI, at -0.050 to +0.061 UI, but reach -0.085 to +0.105 UI at mean plus or minus 3 sigma.
 
-Other figures from the same run: trim code 14 at tt (13 to 16 over ten samples), 22 at ss and 6 at ff; least ring tail margin 0.045 V at ss, 1.08 V, 0 C (holdover); phase wander while locked without ripple 0.036 UI at tt, 0.040 at ss and 0.036 at ff (lock); hold release after the first returning transition 4.3 ns (ss 5.2, ff 3.9, los); least margin of the pump's replica loop 76.2 degrees at ff (stability); clamp loop with the ring running 81.3 degrees at a 3.8 MHz crossover at tt, 93.4 at 1.1 MHz at ss and 75.0 at 5.5 MHz at ff (stability_running); pump share of the static offset 0.0090 UI sigma over the 20 samples of offset_total (offset).
+Other figures from the same run: trim code 14 at tt (13 to 16 over ten samples), 22 at ss (read while the clamp loop still settles, below) and 6 at ff; least ring tail margin 0.045 V at ss, 1.08 V, 0 C (holdover); phase wander while locked without ripple 0.036 UI at tt, 0.040 at ss and 0.036 at ff (lock); hold release after the first returning transition 4.3 ns (ss 5.2, ff 3.9, los); least margin of the pump's replica loop 76.2 degrees at ff (stability); clamp loop with the ring running 81.3 degrees at a 3.8 MHz crossover at tt, 93.4 at 1.1 MHz at ss and 75.0 at 5.5 MHz at ff (stability_running); pump share of the static offset 0.0090 UI sigma over the 20 samples of offset_total (offset).
 
-Every row of the specification that is built is met. The open items are in signoff/pending: the model and the trim logic are not built, the DN branch of the pump is a deviation from the specification's switched-source pump, the UP branches' charge still depends on the data pattern, and the skew correction loop and more tail headroom for the ring at ss, which hold the offset and the pushing on every mismatch draw, are not in the macro yet.
+The holdover bench reads each trim decision from 100 to 145 ns after its start and each held point from 150 to 200 ns. At ss the clamp loop inside vco_core, whose crossover is about 1.1 MHz there, is still settling then, so the ss cell of the holdover row and the ss code above are not the code or error of a part trimmed by the datasheet's procedure, on which the 2% stretch row fails at 1.08 V and 85 C. Read from 1.0 to 1.5 us on a settled ring (`make settled-records`, the holdover_settled bench, extracted vco_core, run on commit 8a2a957), ss trims to code 21 and its holdover error is 0.21 to 2.61%, with 2.61% at 1.08 V and 85 C; tt and ff keep codes 14 and 6, with errors of 0.65 to 1.76% and 0.37 to 1.69%. The figures are in the Recorded runs document, section "Holdover on a settled ring".
+
+Every row of the specification that is built is met, and the 2% stretch row at ss only in the bench's short windows. The open items are in signoff/pending: the model and the trim logic are not built, the DN branch of the pump is a deviation from the specification's switched-source pump, the UP branches' charge still depends on the data pattern, and the skew correction loop and more tail headroom for the ring at ss, which hold the offset and the pushing on every mismatch draw, are not in the macro yet, and the holdover bench does not yet trim ss on a settled ring.
 
 The VCO figures on the schematic and on the extraction, side by side. The schematic columns are the first circuit's, from the last CI run before the layout (load MIMs of 6.85 um). The present schematic has smaller load MIMs, which the drawn ring's wiring makes up, so it runs about 17% fast and is not the design that is signed off; where it was run, its figure is given in the last column.
 
@@ -145,4 +147,4 @@ Run the tests, the measurement tests and `signoff run` on every configuration in
 
     make test
 
-Other targets draw the VCO core (`make layout`, and its picture with `make layout-plot`), run one bench at the typical corner (`make bench-holdover`, `bench-los`, `bench-startup`, `bench-stability`, `bench-stability_running`, `bench-jitter`, `bench-offset`, `bench-skew`), and run the recorded runs that are too long for CI (`make records`, `make crossings`, `make offset-records`, `make ripple-records`, and `make draw-records` with its parts `draw-skew`, `draw-offset`, `draw-lock` and `draw-holdover` on a second draw of mismatch samples), whose results are kept in the Recorded runs document. `make plots` redraws the lock plot of the datasheet from the last `make lock`, with matplotlib.
+Other targets draw the VCO core (`make layout`, and its picture with `make layout-plot`), run one bench at the typical corner (`make bench-holdover`, `bench-los`, `bench-startup`, `bench-stability`, `bench-stability_running`, `bench-jitter`, `bench-offset`, `bench-skew`), and run the recorded runs that are too long for CI (`make records`, `make crossings`, `make settled-records`, `make offset-records`, `make ripple-records`, and `make draw-records` with its parts `draw-skew`, `draw-offset`, `draw-lock` and `draw-holdover` on a second draw of mismatch samples), whose results are kept in the Recorded runs document. `make plots` redraws the lock plot of the datasheet from the last `make lock`, with matplotlib.

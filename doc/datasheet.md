@@ -20,9 +20,9 @@ The trim is done once at test, at 27 C and 1.2 V, with LOS_FORCE high so that th
 4. Count once more with the next code up and keep whichever of the two codes lies nearer TARGET.
 5. Blow the fuses with the code and release LOS_FORCE.
 
-The tester window is at least 100 us long. One count of RCLK/8 is then at most 0.051% of the frequency, a 31st of the least step between codes (1.582%, taps bench at ss in the CI run of commit 262766f), so the count's uncertainty of one edge cannot move the settled code unless the frequency lies within 0.051% of a decision level. A window of 65 us keeps one count at a 20th of the step, and a shorter one is not used. TARGET is 19.506 counts a microsecond of window, rounded to the nearest count: 1951 over 100 us and 3901 over 200 us. The 6 us waits are several times the settling of the clamp loop inside vco_core, whose crossover is at its lowest, about 1.1 MHz, at ss (stability_running in the same run).
+The tester window is at least 100 us long. One count of RCLK/8 is then at most 0.051% of the count, a 31st of the least step between codes (1.582%, taps bench at ss in the CI run of commit 262766f), so the count's uncertainty of one edge moves the settled code only where the frequency lies within 0.051% of a decision level. TARGET is 19.506 counts a microsecond of window, rounded to the nearest count: 1951 over 100 us and 3901 over 200 us. The 6 us waits are long against the settling of the clamp loop inside vco_core, whose crossover is at its lowest, about 1.1 MHz, at ss (stability_running in the same run).
 
-The benches find the code that these six decisions settle on from ck periods measured at 27 C and 1.2 V of their own process corner and mismatch sample: for a code-to-frequency map that rises with the code it is the highest code at or below TARGET, or the next one up where that is nearer, and the benches reach it by walking from the code expected at the process corner, checking that the map rises over the codes they measure.
+The benches find the code that these six decisions settle on for the ck periods that they measure at 27 C and 1.2 V of their own process corner and mismatch sample: for a code-to-frequency map that rises with the code it is the highest code at or below TARGET, or the next one up where that is nearer, and the benches reach it by walking from the code expected at the process corner, checking that the map rises over the codes they measure. The benches of CI read each code from 100 to 145 ns after it is set. At tt and ff that gives the code of a settled ring (14 and 6), but at ss the clamp loop inside vco_core is still settling then, the window reads 1.2% low, and the benches keep code 22 where a part trimmed by this procedure keeps code 21. That part's holdover error at ss reaches 2.61% at 1.08 V and 85 C, inside the 3% limit and outside the 2% stretch goal (holdover_settled bench, `make settled-records`, extracted vco_core, on commit 8a2a957).
 
 ## Characteristics
 

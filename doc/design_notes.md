@@ -227,7 +227,7 @@ The planted fault that leaves out xccomp still fails the stability row at tt (27
 
 **Whole macro at 510 to 670 CPU seconds per simulated microsecond.** The plan assumed 200. The first whole-macro transient (100 ns in holdover at tt) ran at 610, and the lock runs of the sign-off run at 510 to 565. The PSP model costs about 30 us per device and time point, and the clock edges hold the step near 30 ps. KLU cut the time by a quarter, and the holdover subset leaves out the detector and the pump (their clock-input capacitance stands in), which brings it to about 150 seconds per microsecond. The lock bench ends once lock and the window of its figures are decided (above).
 
-**Holdover frequency read before the clamp loop settled.** Each held point starts the ring from its operating point, and at 85 C the clamp loop rings for about 100 ns after the ring starts. The holdover bench measured from 40 to 110 ns and read 152.90 MHz at tt, 1.08 V and 85 C (schematic, signoff sim), against 153.31 MHz from a 400 ns run of the same point, and 4.44 %/V of pushing against about 4.34. The held points are now measured from 100 to 150 ns, within 0.02% of the settled frequency at 0 and 85 C. The trim decisions at 27 C are measured from 50 to 95 ns, within 0.03%. With the clamp loop's larger compensation capacitor and the extracted ring, the loop settles in about 100 ns at tt and much more slowly at ss, where its crossover is about 1 MHz. At tt, 1.2 V and 27 C the old trim window read 156.05 MHz at code 13 against a settled 154.23 MHz, so the search chose a code 1.2% too low and the holdover error at 85 C and 1.08 V read 3.22% (signoff sim of the holdover bench, extracted vco_core). The trim windows now run from 100 to 145 ns and the held points from 150 to 200 ns, within 0.03% at tt (development runs of 300 to 600 ns). At ss both windows still read about 0.8% under the settled frequency, an error that mostly cancels between the trim and the held point.
+**Holdover frequency read before the clamp loop settled.** Each held point starts the ring from its operating point, and at 85 C the clamp loop rings for about 100 ns after the ring starts. The holdover bench measured from 40 to 110 ns and read 152.90 MHz at tt, 1.08 V and 85 C (schematic, signoff sim), against 153.31 MHz from a 400 ns run of the same point, and 4.44 %/V of pushing against about 4.34. The held points are now measured from 100 to 150 ns, within 0.02% of the settled frequency at 0 and 85 C. The trim decisions at 27 C are measured from 50 to 95 ns, within 0.03%. With the clamp loop's larger compensation capacitor and the extracted ring, the loop settles in about 100 ns at tt and much more slowly at ss, where its crossover is about 1 MHz. At tt, 1.2 V and 27 C the old trim window read 156.05 MHz at code 13 against a settled 154.23 MHz, so the search chose a code 1.2% too low and the holdover error at 85 C and 1.08 V read 3.22% (signoff sim of the holdover bench, extracted vco_core). The trim windows now run from 100 to 145 ns and the held points from 150 to 200 ns, within 0.03% at tt (development runs of 300 to 600 ns). At ss both windows still read under the settled frequency, and the two errors do not cancel. With the compensation capacitor across the clamp loop's driver (commit 262766f) the trim window reads 1.2% under at ss, so the bench trims ss to code 22, while a part trimmed on a settled ring, as by the datasheet's procedure, keeps code 21, whose error at 1.08 V and 85 C is 2.61%: the 3% row holds and the 2% stretch row fails (holdover_settled, `make settled-records`, extracted vco_core, commit 8a2a957). The held window reads 0.5 to 0.9% under there, and the trim window at tt 0.2% under, with the code unchanged. Reading every trim and held point from 1.0 to 1.5 us would take the holdover bench from about 27 to about 120 CPU minutes in CI, so the bench keeps its windows, the settled run is a recorded one, and the ss stretch row on a settled trim stands in signoff/pending.
 
 **Operating point of the whole macro failed at ss.** With the extracted vco_core, the jitter bench at ss (supply ripple starting at 1.065 V) stopped with 'timestep too small' at the operating point, after singular-matrix warnings on an internal node of an rppd segment of Rvi. The same deck at 1.08 V converged only after gmin and source stepping. More gmin and source steps did not help, and 1 Tohm from every node to ground (the ngspice option rshunt) let it converge at once. In the CI run of commit 7bbfa64 the lock bench's operating point at tt still failed the same way with 1 Tohm, and converged with 10 Gohm, which every bench now sets. It draws 100 pA per volt from each node, under 0.01% of the smallest bias current that charges a timer or the loop filter.
 

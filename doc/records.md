@@ -101,6 +101,18 @@ The stability_running rows were run with the clamp loop's capacitor across its d
 
 The los bench at ss, 1.32 V and 0 C first stopped at its 5 minute time-out on a loaded machine. Its limit is now 10 minutes, and it met both rows when run again.
 
+## Holdover on a settled ring
+
+`make settled-records` runs the holdover bench with `--settled` (bench holdover_settled), which makes the trim decisions at 27 C and 1.2 V and measures the held points from 1.0 to 1.5 us after each start, once the clamp loop inside vco_core has settled at every corner, as a part trimmed by the datasheet's procedure is. Each frequency is logged beside what the bench's own window (100 to 145 ns for the trim, 150 to 200 ns for a held point) reads on the same waveform. Extracted vco_core, at each process corner over 1.08 and 1.32 V and 0 and 85 C, on commit 8a2a957 (`signoff sim signoff/sevlock.toml holdover_settled --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_85C --at vdd=1.08,1.32 --at temp=0,85 --samples 0`, 65 CPU minutes).
+
+| Corner | Code | Settled trim reading, code and next (MHz) | Same, bench's window (MHz) | Error, 1.08 V 0 C | 1.32 V 0 C | 1.08 V 85 C | 1.32 V 85 C | Pushing (%/V) | Least tail margin |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 14 | 156.518 (13: 154.272) | 156.142 (13: 153.946) | 0.98% | 1.76% | 1.58% | 0.65% | 2.68 to 4.31 | 0.128 V |
+| ss | 21 | 155.013 (22: 157.247) | 153.152 (22: 155.279) | 0.21% | 0.78% | 2.61% | 1.57% | 3.17 to 5.59 | 0.051 V |
+| ff | 6 | 156.593 (5: 154.319) | 156.569 (5: 154.305) | 1.06% | 1.69% | 1.21% | 0.37% | 2.25 to 3.75 | 0.203 V |
+
+TARGET is 156.049 MHz. At ss the bench's window reads code 22 at 155.279 MHz, under TARGET, so the bench keeps code 22 (0.77 MHz from TARGET, against 1.44 MHz for code 23); on the settled ring code 22 reads 157.247 MHz, over TARGET, and code 21 (1.04 MHz under) is nearer than code 22 (1.20 MHz over), so the part keeps code 21. Its error at 1.08 V and 85 C, 2.61% low, meets the 3% row and fails the 2% stretch row. The held points at ss read 0.51 to 0.85% under their settled frequency in the bench's window, and those at tt 0.04 to 0.08% under; at ff every window reads within 0.02%. tt and ff keep the codes that CI's bench finds.
+
 ## Static phase offset and clock skew
 
 The offset bench (benches/offset.py) measures the static sampling-phase offset of the two converters, the detector and the pump. A first run of 110 ns starts the ring at vctl = 0.30 V with the converters, lf, pd and cp as its loads, and takes from it the ring's duty error at ringp and ringn, its levels and ramp time, the converter delay, the ring frequency and the bias voltages of ref and vco_core. The locked vctl is 0.30 V scaled by the bit rate over that frequency, since the ring is linear in vctl. A second run drives the converters through 1 kOhm from two complementary ramps at exactly the bit rate, with the measured levels and ramp time and the ring's own duty error, holds vctl at the locked value through 2 kOhm, and takes the converter bias and the pump reference from the macro's own sink and mirror devices biased at the first run's voltages. One PRBS7 period is sent with its transitions at the eye centre. The detector gain is the UP1 current just before UP1 ends, times a UI, read after every transition that follows three quiet bits, and the offset is the phase of zero net pump charge on the line of that slope through the measured point, in the sign convention of the lock bench (positive when ck samples late). Because each sample's clock carries that sample's ring skew and the converters, detector and pump carry their own mismatch, the offset of a mismatch sample is its whole static offset, and offset_total takes 3 sigma of it about the mean.
