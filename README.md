@@ -116,24 +116,24 @@ The first circuit had a switched-source pump whose source nodes floated while of
 
 ## Run time
 
-The CPU of every bench below is the time of its runs in the CI run of commit 262766f, read from the start and end of each run's folder, with all 8 cores busy. Each run is one ngspice process on one thread, so this is its CPU time on a fully loaded machine. The whole macro ran at 283 CPU seconds per simulated microsecond at tt in that run.
+The CPU of every bench below is the time of its runs in the CI run of commit 627168f, read from the start and end of each run's folder, with all 8 cores busy. Each run is one ngspice process on one thread, so this is its CPU time on a fully loaded machine. The whole macro ran at 222 CPU seconds per simulated microsecond at tt in that run. The circuit of that commit is the one of commit 262766f, whose run gives the results above.
 
 | Bench | Runs in a whole sign-off | Time per run, least to most | Total |
 |---|---|---|---|
-| holdover | 22 (12 corner points, 10 samples) | 49 to 97 s | 27 min |
-| lock | 8 (3 corners, 5 samples) | 493 to 511 s | 67 min |
-| jitter | 1 | 561 s | 9 min |
-| offset | 23 (3 corners, 20 samples) | 109 to 135 s | 46 min |
-| stability_running | 3 | 335 to 355 s | 17 min |
-| skew | 20 samples | 12 to 17 s | 4 min |
-| startup | 3 | 133 to 165 s | 7 min |
-| por | 3 | 125 to 164 s | 7 min |
-| los, stability, taps | 3, 3, 3 | 47 to 48 s, 10 to 13 s, 1 to 4 s | 3 min |
+| holdover | 22 (12 corner points, 10 samples) | 45 to 99 s | 27 min |
+| lock | 8 (3 corners, 5 samples) | 388 to 422 s | 53 min |
+| jitter | 1 | 528 s | 9 min |
+| offset | 23 (3 corners, 20 samples) | 105 to 121 s | 42 min |
+| stability_running | 3 | 311 to 328 s | 16 min |
+| skew | 20 samples | 12 to 13 s | 4 min |
+| startup | 3 | 129 to 159 s | 7 min |
+| por | 3 | 111 to 146 s | 6 min |
+| los, stability, taps | 3, 3, 3 | 44 to 49 s, 10 to 14 s, 1 to 5 s | 3 min |
 | stability under the planted fault | 3 | under a minute | under 1 min |
-| vco_core (DRC, LVS, ring, fault), beside the macro | 3 ring runs | 113 to 124 s for the ring rows | about 6 min |
-| Total | | | about 193 min |
+| vco_core (DRC, LVS, ring, fault), beside the macro | 3 ring runs | 121 to 126 s for the ring rows | about 6 min |
+| Total | | | about 174 min |
 
-That run took 25 minutes on 8 cores, within the 60-minute limit, and its 187 CPU minutes (the user time of `.ci/run`; the folders' spans above add to about 193 because each span also holds the run's waits) are within the 240 CPU-minute budget. Against the CI run of commit bb097f9 (34 minutes, 266 CPU minutes) it adds the stability_running runs, and every other bench took 20 to 40% less time per run. The netlists changed only by the clamp capacitor's connection, so most of the difference comes from the machine.
+That run took 22 minutes on 8 cores, within the 60-minute limit, and its 168 CPU minutes (the user time of `.ci/run`; the folders' spans above add to about 174 because each span also holds the run's waits) are within the 240 CPU-minute budget. The CI run of commit 262766f, on the same circuit, took 25 minutes and 187 CPU minutes, so the difference comes from the machine. The recorded run `make settled-records` (holdover_settled, 12 runs of 311 to 338 s) is not part of CI.
 
 ## Usage
 
