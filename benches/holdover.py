@@ -28,6 +28,10 @@ def main():
     frequency = rig.ck_frequency(tables["hold"], corner.vdd, settle)
     stepped = rig.ck_frequency(tables["hold_step"], stepped_vdd, settle)
     margin = rig.tail_margin(tables["hold"], settle)
+    if windows != rig.SHORT_WINDOWS:
+        for (wave, vdd, temp), settled in zip(held, (frequency, stepped)):
+            short = rig.ck_frequency(tables[wave], vdd, rig.HELD_SETTLE, rig.HELD_STOP)
+            print(f"held {wave} at {vdd:.2f} V, {temp:g} C: {settled / 1e6:.3f} MHz ({short / 1e6:.3f} MHz in the bench's window)")
 
     print(f"trim_code = {code}")
     print(f"holdover_mhz = {frequency / 1e6:.4f}")

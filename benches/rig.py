@@ -287,6 +287,7 @@ def subset_session(corner, name, held=(), cpu=None, log=print, windows=SHORT_WIN
     body = (OPTIONS + "\n" + supply(TRIM_VDD) + bandgap(corner.vbg, corner.rbg) + pins(0, TRIM_VDD, 1)
             + hold_on(TRIM_VDD) + VCO_SUBSET + TAIL_COPY + kick("xdut.ringp", corner.seed, span=SHORT_KICK_SPAN))
     (trim_settle, trim_stop), (_, held_stop) = windows
+    settled = windows != SHORT_WINDOWS
     measured = {}
     tables = {}
     with spice.Session(corner, name, body, temp=TRIM_TEMP, cpu=cpu) as session:
@@ -299,7 +300,7 @@ def subset_session(corner, name, held=(), cpu=None, log=print, windows=SHORT_WIN
                 table = spice.waves(corner, wave, ["v(ck)"])
                 measured[code] = ck_frequency(table, TRIM_VDD, trim_settle)
                 note = ""
-                if windows != SHORT_WINDOWS:
+                if settled:
                     short = ck_frequency(table, TRIM_VDD, TRIM_SETTLE, TRIM_STOP)
                     note = f" ({short / 1e6:.3f} MHz in the bench's window)"
                 log(f"trim code {code}: {measured[code] / 1e6:.3f} MHz{note}")
@@ -313,10 +314,6 @@ def subset_session(corner, name, held=(), cpu=None, log=print, windows=SHORT_WIN
             session.command(*set_supply(vdd), *set_code(code, vdd), f"option temp={temp}",
                             f"tran 0.5n {held_stop:.4e} 0 100p", f"wrdata {wave}.txt " + " ".join(HELD_VECTORS))
             tables[wave] = spice.waves(corner, wave, HELD_VECTORS)
-            if windows != SHORT_WINDOWS:
-                settled = ck_frequency(tables[wave], vdd, windows[1][0])
-                short = ck_frequency(tables[wave], vdd, HELD_SETTLE, HELD_STOP)
-                log(f"held {wave} at {vdd:.2f} V, {temp:g} C: {settled / 1e6:.3f} MHz ({short / 1e6:.3f} MHz in the bench's window)")
     return code, tables
 
 
