@@ -116,24 +116,24 @@ The first circuit had a switched-source pump whose source nodes floated while of
 
 ## Run time
 
-The CPU of every bench below is the time of its runs in the CI run of commit 627168f, read from the start and end of each run's folder, with all 8 cores busy. Each run is one ngspice process on one thread, so this is its CPU time on a fully loaded machine. The whole macro ran at 222 CPU seconds per simulated microsecond at tt in that run. The circuit of that commit is the one of commit 262766f, whose run gives the results above.
+The CPU of every bench below is the time of its runs in the CI run of commit 4999917, read from the start and end of each run's folder, with all 8 cores busy. Each run is one ngspice process on one thread, so this is its CPU time on a fully loaded machine. The whole macro ran at 275 CPU seconds per simulated microsecond at tt in that run. The circuit of that commit is the one of commit 262766f, whose run gives the results above, and its holdover figures are the same.
 
 | Bench | Runs in a whole sign-off | Time per run, least to most | Total |
 |---|---|---|---|
-| holdover | 22 (12 corner points, 10 samples) | 45 to 99 s | 27 min |
-| lock | 8 (3 corners, 5 samples) | 388 to 422 s | 53 min |
-| jitter | 1 | 528 s | 9 min |
-| offset | 23 (3 corners, 20 samples) | 105 to 121 s | 42 min |
-| stability_running | 3 | 311 to 328 s | 16 min |
-| skew | 20 samples | 12 to 13 s | 4 min |
-| startup | 3 | 129 to 159 s | 7 min |
-| por | 3 | 111 to 146 s | 6 min |
-| los, stability, taps | 3, 3, 3 | 44 to 49 s, 10 to 14 s, 1 to 5 s | 3 min |
+| holdover | 22 (12 corner points, 10 samples) | 50 to 103 s | 29 min |
+| lock | 8 (3 corners, 5 samples) | 477 to 516 s | 66 min |
+| jitter | 1 | 573 s | 10 min |
+| offset | 23 (3 corners, 20 samples) | 105 to 118 s | 42 min |
+| stability_running | 3 | 330 to 345 s | 17 min |
+| skew | 20 samples | 12 to 16 s | 5 min |
+| startup | 3 | 153 to 190 s | 9 min |
+| por | 3 | 112 to 148 s | 7 min |
+| los, stability, taps | 3, 3, 3 | 52 to 68 s, 14 to 21 s, 1 to 5 s | 4 min |
 | stability under the planted fault | 3 | under a minute | under 1 min |
-| vco_core (DRC, LVS, ring, fault), beside the macro | 3 ring runs | 121 to 126 s for the ring rows | about 6 min |
-| Total | | | about 174 min |
+| vco_core (DRC, LVS, ring, fault), beside the macro | 3 ring runs | 133 to 139 s for the ring rows | about 7 min |
+| Total | | | about 194 min |
 
-That run took 22 minutes on 8 cores, within the 60-minute limit, and its 168 CPU minutes (the user time of `.ci/run`; the folders' spans above add to about 174 because each span also holds the run's waits) are within the 240 CPU-minute budget. The CI run of commit 262766f, on the same circuit, took 25 minutes and 187 CPU minutes, so the difference comes from the machine. The recorded run `make settled-records` (holdover_settled, 12 runs of 311 to 338 s) is not part of CI.
+That run took 25 minutes on 8 cores, within the 60-minute limit, and its 187 CPU minutes (the user time of `.ci/run`; the folders' spans above add to about 194 because each span also holds the run's waits) are within the 240 CPU-minute budget. The CI run of commit 627168f, on the same circuit, took 22 minutes and 168 CPU minutes, so the difference comes from the machine. The recorded run `make settled-records` (holdover_settled, 12 runs of 311 to 338 s) is not part of CI.
 
 ## Usage
 
